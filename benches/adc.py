@@ -1,0 +1,65 @@
+"""adc bench (command): the whole converter on a 64-step staircase, one conversion a step, each step at the
+centre of a code (WEIPA specification, "Limits"). Prints stair_err_lsb (the worst step after an endpoint
+fit) and power_mw (the macro's VDD power plus the bias input's, averaged over the staircase's conversions).
+
+The staircase is cut into SEGMENTS runs in parallel (review R9): each starts in power-down, is released,
+holds its first step until VALID has risen, then converts its steps, then flushes the pipeline.
+"""
+import os
+from pathlib import Path
+
+from converter import LATENCY, READ_BEFORE, T, env, main, outputs, run_all, supply
+from meas.codes import codes_at
+from meas.power import supply_power_mw
+from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
+
+SEGMENTS = 8
+RELEASE = 2 * T + 1e-9       # power-down released 1 ns after a rising clock edge
+FIRST = 12                   # first step's sample period: VALID rises at edge 16, which registers period 11
+
+
+def segment(steps):
+    """Input and power-down levels and the read instants for one run of the given step codes."""
+    vin = [(0.0, centre_volts(steps[0]))]
+    # the input moves 5 ns into phi2 of the period before each step's sample, long after the sampling edge
+    vin += [(((FIRST + k) - 1) * T + T / 2 + 5e-9, centre_volts(c)) for k, c in enumerate(steps) if k]
+    reads = [(FIRST + k + LATENCY) * T - READ_BEFORE for k in range(len(steps))]
+    stop = reads[-1] + READ_BEFORE
+    return vin, [(0.0, 1), (RELEASE, 0)], reads, stop
+
+
+def body():
+    from converter import deck
+    codes = step_codes()
+    size = len(codes) // SEGMENTS
+    parts = [codes[k * size:(k + 1) * size] for k in range(SEGMENTS)]
+    work = os.environ["SIGNOFF_DIR"]
+    jobs, plans = [], []
+    for k, steps in enumerate(parts):
+        vin, pd, reads, stop = segment(steps)
+        jobs.append((Path(work, f"seg{k}"), deck(f"adc segment {k}", vin, pd, stop)))
+        plans.append((steps, reads))
+    folders = run_all(jobs, int(os.environ.get("WEIPA_JOBS", os.cpu_count() or 1)))
+    vdd = float(env("SIGNOFF_VDD"))
+    measured, powers = [], []
+    for folder, (steps, reads) in zip(folders, plans):
+        t, cols = outputs(folder)
+        measured += codes_at(t, cols, reads, vdd)
+        ts, cs = supply(folder)
+        # power over this segment's conversions: from its first step's sample to its last read
+        t0, t1 = FIRST * T, reads[-1]
+        total = [a + b for a, b in zip(cs["ivdd"], cs["ibias"])]
+        powers.append(supply_power_mw(ts, total, vdd, t0, t1))
+    errors = endpoint_errors(codes, measured)
+    err, k = worst(errors)
+    with open(os.path.join(work, "staircase.txt"), "w") as f:
+        f.write("# step ideal measured error_lsb\n")
+        for n, (c, m, e) in enumerate(zip(codes, measured, errors)):
+            f.write(f"{n} {c} {m} {e:+.3f}\n")
+    yield "stair_err_lsb", abs(err)
+    yield "stair_worst_step", k
+    yield "power_mw", sum(powers) / len(powers)
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,151 @@
+"""The whole-converter bench: weipa_core with the controller weipa_ctrl in d_cosim, fed as the WEIPA
+architecture's pin table says (inputs through 200 ohm a side, references and clock through 50 ohm, clock
+and power-down with 1 ns edges, IBIAS from a PMOS mirror on its own supply). Shared by the adc and wake
+command benches; each writes decks with this module and runs them under the sign-off's header and cells.
+
+Clock: CLK rises at n*T (n = 0, 1, ...), high for T/2. A sample taken in the CLK-high half of period n
+reaches DOUT at the controller's rising edge n+5 and is read just before CLK rises at (n+6)*T.
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.wave import MeasureError, read_wrdata  # noqa: E402
+
+T = 50e-9                 # 20 MS/s
+LATENCY = 6               # a sample of period n is read before CLK rises at (n + LATENCY) * T
+READ_BEFORE = 2e-9        # read that far ahead of the rising edge
+VCM = 0.9
+COSIM = ROOT / "build/cosim/weipa_ctrl_cosim.so"
+PIPELINE = ["spice/weipa_stage_a.spice", "spice/weipa_stage_b.spice", "spice/weipa_flash.spice",
+            "spice/weipa_core.spice"]
+OUTPUTS = [f"d{k}" for k in range(8)] + ["valid"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def pwl(points):
+    """A PWL source body from (time, value) pairs, with 1 ns edges between held levels."""
+    return "pwl(" + " ".join(f"{t:.4e} {v:.6f}" for t, v in points) + ")"
+
+
+def held_levels(levels, edge=1e-9):
+    """(start time, level) changes -> PWL points with an edge of `edge` seconds at each change."""
+    points = [(0.0, levels[0][1])]
+    for t, v in levels[1:]:
+        points += [(t, points[-1][1]), (t + edge, v)]
+    return points
+
+
+def deck(title, vin_levels, pd_levels, stop, save_supply=True):
+    """The bench deck text. vin_levels and pd_levels: [(time, value)] held from each time on."""
+    vdd = float(env("SIGNOFF_VDD"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing: run 'make cosim' first")
+    vp = held_levels([(t, VCM + v / 2) for t, v in vin_levels])
+    vn = held_levels([(t, VCM - v / 2) for t, v in vin_levels])
+    pd = held_levels([(t, vdd * p) for t, p in pd_levels])
+    ins = ["lclk_d", "pd_d"] + [f"dh{j}" for j in range(1, 7)] + [f"dl{j}" for j in range(1, 7)] + ["f0", "f1", "f2"]
+    analog_in = ["lclk", "pd"] + [f"d{j}h" for j in range(1, 7)] + [f"d{j}l" for j in range(1, 7)] + ["f0a", "f1a", "f2a"]
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *[f'.include "{ROOT / p}"' for p in PIPELINE],
+        "* supplies: the macro's VDD on its own source; the IBIAS mirror on a source of its own",
+        "vvdd vdd 0 {vdd}",
+        "vbsup vbsup 0 {vdd}",
+        "* IBIAS: 20 uA into a bench pfet diode, mirrored 1:1 into the pin (a blocked pin takes ~0 A)",
+        "ibref bd 0 20u",
+        "xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1",
+        "xmbo bo bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1",
+        "vibias bo ibias_pin 0",
+        "* references through 50 ohm each",
+        "vrp rp 0 1.15", "rrp rp vrefp 50",
+        "vrn rn 0 0.65", "rrn rn vrefn 50",
+        "vcmsrc cms 0 0.9", "rcm cms vcm 50",
+        "* clock: 0/VDD, 1 ns edges, rising at n*T, through 50 ohm",
+        f"vclk clks 0 pulse(0 {{vdd}} 0 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})", "rclk clks clk 50",
+        "* power-down: 0/VDD with 1 ns edges through 50 ohm",
+        f"vpd pds 0 {pwl(pd)}", "rpd pds pd 50",
+        "* inputs through 200 ohm a side",
+        f"vinp inps 0 {pwl(vp)}", "rinp inps vinp 200",
+        f"vinn inns 0 {pwl(vn)}", "rinn inns vinn 200",
+        "xdut vdd 0 vinp vinn vrefp vrefn vcm ibias_pin clk pd d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l",
+        "+ f0a f1a f2a lclk weipa_core",
+        "* the controller weipa_ctrl in d_cosim; the bridges' thresholds sit at 45 % and 55 % of VDD",
+        f".model a2d adc_bridge(in_low={0.45 * vdd:.3f} in_high={0.55 * vdd:.3f} rise_delay=1e-10 fall_delay=1e-10)",
+        f".model d2a dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=2e-10 t_fall=2e-10)",
+        f'.model ctrl d_cosim simulation="{COSIM}"',
+        f"abrin [{' '.join(analog_in)}] [{' '.join(ins)}] a2d",
+        f"actrl [{' '.join(ins)}] [o0 o1 o2 o3 o4 o5 o6 o7 ov] ctrl",
+        f"abrout [o0 o1 o2 o3 o4 o5 o6 o7 ov] [{' '.join(OUTPUTS)}] d2a",
+        "* the comparators' outputs see the bridges' input load only: give them the controller's estimated pin load",
+        *[f"cpin{n} {n} 0 5f" for n in analog_in[2:]],
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else ""),
+        f"tran 0.1n {stop:.4e} 0 0.2n",
+        "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
+    ]
+    if save_supply:
+        lines.append("wrdata supply.txt -i(vvdd) -i(vibias)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|could not find a valid modelname|too (few|many) parameters")
+
+
+def run(folder, text):
+    """Run one deck in its own folder; fail on any ngspice error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "bench.sp", "-o", "ngspice.log"], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
+    bad = FATAL.search(log)
+    if done.returncode or bad or not (folder / "outputs.txt").exists():
+        raise BenchError(f"{folder}: ngspice failed (exit {done.returncode}): {bad[0] if bad else 'no outputs'}")
+    return folder
+
+
+def run_all(jobs, workers):
+    """Run (folder, deck text) pairs, `workers` at a time; every one must succeed."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def outputs(folder):
+    return read_wrdata(folder / "outputs.txt", OUTPUTS)
+
+
+def supply(folder):
+    return read_wrdata(folder / "supply.txt", ["ivdd", "ibias"])
+
+
+def main(body):
+    """Run a bench body; print its figures; exit non-zero on any failure."""
+    try:
+        for name, value in body():
+            print(f"{name} = {value:.6g}")
+    except (BenchError, MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,37 @@
+* weipa_stage_a: one 1.5-bit switched-opamp pipeline stage of the first kind (stages 1 and 2).
+* Hand-written SPICE above the leaf cells (WEIPA architecture, "Blocks").
+* Per side: Cf = 250 fF, Cs_a = Cs_b = 125 fF (weipa_mdac_a); the opamp weipa_ota_a amplifies while AMP is
+* high and its split outputs OCF*/OCA*/OCB* are the next stage's capacitor plates (no sampling switch of its
+* own in the next stage). The two comparators (weipa_cmp_q) decide on CIN* when LAT rises (the early fall of
+* the sampling phase): DHI = Vin > +Vref/4, DLO = Vin > -Vref/4; the digit d = DHI + DLO - 1 picks the
+* reference halves in weipa_mdac_a, so OC* = 2 Vin - d Vref.
+* Ports:
+*  VDD VSS VREFP VREFN VCMI VBP VBN   supplies, references, bias lines (VBP: this opamp's own branch)
+*  CINP CINN                          comparator inputs (the sampled input; stage 1: the pins VINP/VINN)
+*  CFP CFN CAP CAN CBP CBN            this stage's capacitor plates (previous opamp's branches or sampler)
+*  RST AMP AMPB LAT PD                early sampling phase, amplification phase, latch clock, power-down
+*  OCFP OCFN OCAP OCAN OCBP OCBN      the next stage's Cf, Cs_a, Cs_b plates
+*  DHI DLO                            latched digits for the controller
+.subckt weipa_stage_a VDD VSS VREFP VREFN VCMI VBP VBN CINP CINN CFP CFN CAP CAN CBP CBN
++ RST AMP AMPB LAT PD OCFP OCFN OCAP OCAN OCBP OCBN DHI DLO
+xota VDD VSS XP XN AMP AMPB VBP VBN VREFP VREFN CFP CFN OCFP OCFN OCAP OCAN OCBP OCBN weipa_ota_a
+xmdac VDD VSS VREFP VREFN VCMI XP XN CFP CFN CAP CAN CBP CBN RST AMP AMPB DHI DHIB DLO DLOB weipa_mdac_a
+* upper comparator: reference pair (VREFN, VREFP) puts the trip at +Vref/4
+xchi VDD VSS CINP CINN VREFN VREFP LAT PD DHI DHIB weipa_cmp_q
+* lower comparator: reference pair (VREFP, VREFN) puts the trip at -Vref/4
+xclo VDD VSS CINP CINN VREFP VREFN LAT PD DLO DLOB weipa_cmp_q
+* estimated wire loads (not the kit's devices: routing estimates, 1 fF per 10 um of minimum metal)
+* summing nodes: ~20 um between the capacitor array and the input pair
+cwxp XP VSS 2f
+cwxn XN VSS 2f
+* digits: ~100 um from the comparators to the decoder and the controller's edge
+cwdh DHI VSS 10f
+cwdl DLO VSS 10f
+* the next stage's plates: ~60 um from this opamp's branch switches to the next capacitor array
+cwofp OCFP VSS 6f
+cwofn OCFN VSS 6f
+cwoap OCAP VSS 6f
+cwoan OCAN VSS 6f
+cwobp OCBP VSS 6f
+cwobn OCBN VSS 6f
+.ends weipa_stage_a
