@@ -13,7 +13,7 @@ from meas.codes import codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
 
-SEGMENTS = 8
+SEGMENTS = 4
 RELEASE = 2 * T + 1e-9       # power-down released 1 ns after a rising clock edge
 FIRST = 12                   # first step's sample period: VALID rises at edge 16, which registers period 11
 

@@ -1,5 +1,5 @@
 * WEIPA comparator trip points: weipa_cmp_q (stage pair, +/-125 mV) and weipa_cmp_h (flash, +250/0/-250 mV)
-* Each comparator gets its own slow differential ramp (1 mV a clock, 100 mV span around its nominal
+* Each comparator gets its own slow differential ramp (1.2 mV a clock, 120 mV span around its nominal
 * threshold) through 200 ohm a side at 0.9 V CM; references from VREFP/VREFN/VCM through 50 ohm; latch clock
 * 20 MHz, 1 ns edges, through 50 ohm. Trip = differential input at the first clock whose decision is Q=1 (Q crossing 0.8 V,
 * mid-supply at 1.62 V and below it at 1.98 V, so the one level serves every supply).
@@ -17,9 +17,9 @@ VCLK clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 RCLK clk_s clk 50
 VPD pd 0 0
 
-* ramps: vd = thr - 50 mV ... thr + 50 mV over 100 clocks (5 us), starting at 1 us; each side 0.9 +/- vd/2
+* ramps: vd = thr - 60 mV ... thr + 60 mV over 100 clocks (5 us), starting at 1 us; each side 0.9 +/- vd/2
 .param tr0=1u tr1=6u
-.param cm=0.9 hs=0.05
+.param cm=0.9 hs=0.06
 VAP a_p_s 0 pwl(0 {cm+(0.125-hs)/2} {tr0} {cm+(0.125-hs)/2} {tr1} {cm+(0.125+hs)/2})
 VAN a_n_s 0 pwl(0 {cm-(0.125-hs)/2} {tr0} {cm-(0.125-hs)/2} {tr1} {cm-(0.125+hs)/2})
 VBP b_p_s 0 pwl(0 {cm+(-0.125-hs)/2} {tr0} {cm+(-0.125-hs)/2} {tr1} {cm+(-0.125+hs)/2})

@@ -105,7 +105,8 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True):
         "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
     ]
     if save_supply:
-        lines.append("wrdata supply.txt -i(vvdd) -i(vibias)")
+        # currents into the macro: ngspice's i(V) flows into the source's positive node
+        lines += ["let ivdd = -i(vvdd)", "let ibias = -i(vibias)", "wrdata supply.txt ivdd ibias"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -20,91 +20,91 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=CLK}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=PD}
 C {opin.sym} -400 320 0 0 {name=p9 lab=Q}
 C {opin.sym} -400 360 0 0 {name=p10 lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MT_D lab=tail}
 C {lab_pin.sym} -20 0 2 0 {name=l_MT_G lab=CLK}
 C {lab_pin.sym} 20 30 0 0 {name=l_MT_S lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l_MT_B lab=VSS}
-T {clocked tail: Ron ~150 ohm, keeps the pair's sources near 0 V so the 0.65 V reference gate stays on} 90 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MIP1 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clocked tail: wide (Ron ~50 ohm) so the common source falls to ~0 V at once and the 0.65 V reference gate keeps its overdrive; 3 um gave a +8 % threshold error} 90 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MIP1 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l_MIP1_D lab=xp}
 C {lab_pin.sym} 680 0 2 0 {name=l_MIP1_G lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l_MIP1_S lab=tail}
 C {lab_pin.sym} 720 0 0 0 {name=l_MIP1_B lab=VSS}
-T {signal pair unit 1/4: 4 x 0.75/0.3 gives ~6 fF at INP and offset sigma ~4 mV (separate units for ratio matching)} 790 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MIN1 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {signal pair unit 1/4: 4 x 1.0/0.5 um gives ~12 fF at INP (2 um2 per side, for the offset budget); L=0.5 keeps the pull square-law so the 0.5 V reference step scales (L=0.3/0.15 read +8/+30 %)} 790 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MIN1 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_MIN1_D lab=xn}
 C {lab_pin.sym} 1380 0 2 0 {name=l_MIN1_G lab=INN}
 C {lab_pin.sym} 1420 30 0 0 {name=l_MIN1_S lab=tail}
 C {lab_pin.sym} 1420 0 0 0 {name=l_MIN1_B lab=VSS}
 T {signal pair unit 1/4, mirror of MIP1} 1490 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MIP2 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MIP2 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l_MIP2_D lab=xp}
 C {lab_pin.sym} -20 260 2 0 {name=l_MIP2_G lab=INP}
 C {lab_pin.sym} 20 290 0 0 {name=l_MIP2_S lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l_MIP2_B lab=VSS}
-T {signal pair unit 2/4: 4 x 0.75/0.3 gives ~6 fF at INP and offset sigma ~4 mV (separate units for ratio matching)} 90 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=MIN2 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {signal pair unit 2/4: 4 x 1.0/0.5 um gives ~12 fF at INP (2 um2 per side, for the offset budget); L=0.5 keeps the pull square-law so the 0.5 V reference step scales (L=0.3/0.15 read +8/+30 %)} 90 300 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=MIN2 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 0 {name=l_MIN2_D lab=xn}
 C {lab_pin.sym} 680 260 2 0 {name=l_MIN2_G lab=INN}
 C {lab_pin.sym} 720 290 0 0 {name=l_MIN2_S lab=tail}
 C {lab_pin.sym} 720 260 0 0 {name=l_MIN2_B lab=VSS}
 T {signal pair unit 2/4, mirror of MIP2} 790 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 0 {name=MIP3 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 0 {name=MIP3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 0 {name=l_MIP3_D lab=xp}
 C {lab_pin.sym} 1380 260 2 0 {name=l_MIP3_G lab=INP}
 C {lab_pin.sym} 1420 290 0 0 {name=l_MIP3_S lab=tail}
 C {lab_pin.sym} 1420 260 0 0 {name=l_MIP3_B lab=VSS}
-T {signal pair unit 3/4: 4 x 0.75/0.3 gives ~6 fF at INP and offset sigma ~4 mV (separate units for ratio matching)} 1490 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MIN3 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {signal pair unit 3/4: 4 x 1.0/0.5 um gives ~12 fF at INP (2 um2 per side, for the offset budget); L=0.5 keeps the pull square-law so the 0.5 V reference step scales (L=0.3/0.15 read +8/+30 %)} 1490 300 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MIN3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l_MIN3_D lab=xn}
 C {lab_pin.sym} -20 520 2 0 {name=l_MIN3_G lab=INN}
 C {lab_pin.sym} 20 550 0 0 {name=l_MIN3_S lab=tail}
 C {lab_pin.sym} 20 520 0 0 {name=l_MIN3_B lab=VSS}
 T {signal pair unit 3/4, mirror of MIP3} 90 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=MIP4 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=MIP4 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 490 0 0 {name=l_MIP4_D lab=xp}
 C {lab_pin.sym} 680 520 2 0 {name=l_MIP4_G lab=INP}
 C {lab_pin.sym} 720 550 0 0 {name=l_MIP4_S lab=tail}
 C {lab_pin.sym} 720 520 0 0 {name=l_MIP4_B lab=VSS}
-T {signal pair unit 4/4: 4 x 0.75/0.3 gives ~6 fF at INP and offset sigma ~4 mV (separate units for ratio matching)} 790 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MIN4 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {signal pair unit 4/4: 4 x 1.0/0.5 um gives ~12 fF at INP (2 um2 per side, for the offset budget); L=0.5 keeps the pull square-law so the 0.5 V reference step scales (L=0.3/0.15 read +8/+30 %)} 790 560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MIN4 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 0 {name=l_MIN4_D lab=xn}
 C {lab_pin.sym} 1380 520 2 0 {name=l_MIN4_G lab=INN}
 C {lab_pin.sym} 1420 550 0 0 {name=l_MIN4_S lab=tail}
 C {lab_pin.sym} 1420 520 0 0 {name=l_MIN4_B lab=VSS}
 T {signal pair unit 4/4, mirror of MIP4} 1490 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRP1 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRP1 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l_MRP1_D lab=xp}
 C {lab_pin.sym} -20 780 2 0 {name=l_MRP1_G lab=RP}
 C {lab_pin.sym} 20 810 0 0 {name=l_MRP1_S lab=tail}
 C {lab_pin.sym} 20 780 0 0 {name=l_MRP1_B lab=VSS}
 T {reference unit 1/1: same unit as the signal pair, so the 1:4 weight tracks over corners} 90 820 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=MRN1 W=0.75 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=MRN1 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 750 0 0 {name=l_MRN1_D lab=xn}
 C {lab_pin.sym} 680 780 2 0 {name=l_MRN1_G lab=RN}
 C {lab_pin.sym} 720 810 0 0 {name=l_MRN1_S lab=tail}
 C {lab_pin.sym} 720 780 0 0 {name=l_MRN1_B lab=VSS}
 T {reference unit 1/1, mirror of MRP1} 790 820 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 780 0 0 {name=MLP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 780 0 0 {name=MLP W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MLP_D lab=on}
 C {lab_pin.sym} 1380 780 2 0 {name=l_MLP_G lab=op}
 C {lab_pin.sym} 1420 810 0 0 {name=l_MLP_S lab=xp}
 C {lab_pin.sym} 1420 780 0 0 {name=l_MLP_B lab=VSS}
-T {latch NMOS: regenerates on xp/xn imbalance; 1 um for a ~0.1 ns regeneration tau} 1490 820 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MLN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {latch NMOS: 2/0.3 um (0.6 um2); with 1/0.15 latch devices and 0.5/0.5 units the offset sigma read ~14 mV} 1490 820 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MLN W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l_MLN_D lab=op}
 C {lab_pin.sym} -20 1040 2 0 {name=l_MLN_G lab=on}
 C {lab_pin.sym} 20 1070 0 0 {name=l_MLN_S lab=xn}
 C {lab_pin.sym} 20 1040 0 0 {name=l_MLN_B lab=VSS}
 T {latch NMOS, mirror of MLP} 90 1080 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1040 0 0 {name=MPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1040 0 0 {name=MPP W=2 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 0 {name=l_MPP_D lab=on}
 C {lab_pin.sym} 680 1040 2 0 {name=l_MPP_G lab=op}
 C {lab_pin.sym} 720 1010 0 0 {name=l_MPP_S lab=VDD}
 C {lab_pin.sym} 720 1040 0 0 {name=l_MPP_B lab=VDD}
-T {latch PMOS: restores the losing output to VDD, off once decided (no static current)} 790 1080 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1040 0 0 {name=MPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {latch PMOS: restores the losing output to VDD, off once decided (no static current); same area as MLP for matching} 790 1080 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1040 0 0 {name=MPN W=2 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1070 0 0 {name=l_MPN_D lab=op}
 C {lab_pin.sym} 1380 1040 2 0 {name=l_MPN_G lab=on}
 C {lab_pin.sym} 1420 1010 0 0 {name=l_MPN_S lab=VDD}

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Write the README's results table from a sign-off run (build/signoff/weipa/spec/table.md and values.csv).
+
+Usage: python3 tools/results_table.py [RUN_FOLDER] [--run "name of the run"]
+The table between the README's results markers is replaced; every row names the run that made it and
+the netlist its figures come from (schematic, extracted, or configured for the logic and flow benches).
+"""
+import argparse
+import csv
+import datetime
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("folder", nargs="?", default=str(ROOT / "build/signoff/weipa"))
+    ap.add_argument("--run", default=None)
+    args = ap.parse_args()
+    spec = Path(args.folder) / "spec"
+    table, values = spec / "table.md", spec / "values.csv"
+    if not table.exists() or not values.exists():
+        sys.exit(f"results_table: {table} or {values} is missing: run signoff first")
+    kinds = {}
+    with open(values) as f:
+        for row in csv.DictReader(f):
+            kinds.setdefault(row["row"], set()).add(row["netlist"])
+    lines = table.read_text().strip().split("\n")
+    if len(lines) < 2 or not lines[0].startswith("| Row"):
+        sys.exit(f"results_table: {table} is not the sign-off's table")
+    # the sign-off's table names rows by their 'about'; match them to the row names through the limits
+    limits = (ROOT / "signoff/weipa.limits.toml").read_text()
+    about = dict((m[1], m[0]) for m in re.findall(r'name = "(\w+)".*?about = "([^"]+)"', limits, re.S))
+    run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
+    out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics, no",
+           "extraction; `configured` = the logic and flow benches' own netlists; `not measured` rows are pending.",
+           "", lines[0].rstrip("|") + "| Row name | Netlist |", lines[1].rstrip("|") + "|---|---|"]
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        name = about.get(cells[0], "?")
+        netlist = ", ".join(sorted(kinds.get(name, []))) or "-"
+        out.append(line.rstrip("|") + f"| {name} | {netlist} |")
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
+    if begin not in text or end not in text:
+        sys.exit("results_table: the README has no results markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    generated = "<!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->"
+    readme.write_text(head + begin + "\n" + generated + "\n" + "\n".join(out) + "\n" + end + tail)
+
+
+if __name__ == "__main__":
+    main()
