@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlists sch cosim test signoff clean
+.PHONY: all setup netlists sch cosim test signoff check stage1-4x clean
 # Tools that the machine image carries (ngspice, xschem, Verilator, Icarus, Magic, Netgen, KLayout,
 # OpenROAD, signoff) are checked, not installed; Debian and PyPI packages are installed here.
 TOOLS := ngspice xschem verilator iverilog signoff g++ python3
@@ -47,6 +47,19 @@ build/spice/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/spice -N $*.spice $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# one bench at one corner while designing: make bench-adc CORNER=ss (any bench of signoff/weipa.toml)
+CORNER ?= tt
+BENCHES := adc wake stage1 stb bias cmp_trip clkgen ron logic flow
+bench-%: all
+	signoff sim signoff/weipa.toml $* --corner $(CORNER) --out build/signoff/sim_$*_$(CORNER)
+
+# review R2: stage 1's gain with a 4x longer phase, against the stage1 bench's (recorded in doc/stage1.rst)
+stage1-4x: all
+	signoff sim signoff/weipa.toml stage1_4x --corner $(CORNER) --out build/signoff/sim_stage1_4x_$(CORNER)
+
+# everything CI checks: the tests, then the sign-off
+check: test signoff
 
 clean:
 	rm -rf build

@@ -103,6 +103,7 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True):
         "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else ""),
         f"tran 0.1n {stop:.4e} 0 0.2n",
         "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
+        "rusage totaltime",
     ]
     if save_supply:
         # currents into the macro: ngspice's i(V) flows into the source's positive node

@@ -9,7 +9,7 @@
 .include stage1_body.inc
 .control
 set num_threads=1
-save s2fp s2fn p2e half
+save s2fp s2fn s2ap s2an s2bp s2bn p2e half
 tran 0.1n 620n 0 0.2n
 let res = v(s2fp) - v(s2fn)
 let vstep = 0.12
@@ -27,5 +27,25 @@ end
 * sum over two pairs of conversions is 2 (r_a - r_b)
 let gain = sum / 2 / vstep
 print gain
+* branch agreement (review case C1): stage 1's Cs_a and Cs_b branches against its Cf branch, on each side,
+* at the instant stage 2 samples them (P2E falling), over the same four conversions
+let spread = 0
+let dap = v(s2ap) - v(s2fp)
+let dbp = v(s2bp) - v(s2fp)
+let dan = v(s2an) - v(s2fn)
+let dbn = v(s2bn) - v(s2fn)
+let k = 8
+while k < 12
+  let tdel = (k + 1) * tclk - tclk / 5
+  foreach dvec dap dbp dan dbn
+    meas tran d find $dvec when v(p2e)=v(half) fall=1 td=$&tdel
+    if abs(d) > spread
+      let spread = abs(d)
+    end
+  end
+  let k = k + 1
+end
+let branch_mv = 1000 * spread
+print branch_mv
 .endc
 .end

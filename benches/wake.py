@@ -1,10 +1,20 @@
-"""wake bench (command): the whole converter runs a few clocks, enters power-down for more than 1 us, and
-is released 1 ns after a rising clock edge (the edge just missed: review R10) at a fixed input that uses
-stage 1's DAC (WEIPA architecture, "Benches and configurations"). Prints:
+"""wake bench (command): power-down and wake-up of the whole converter, at a fixed input that uses stage 1's
+DAC (WEIPA architecture, "Benches and configurations"), in two runs side by side:
+
+  long   the run starts in power-down from the operating point computed with PD high: every node that
+         floats in power-down sits where its leakage holds it after an arbitrarily long frame gap
+         (review case C4). The current is averaged over the last 200 ns before the release, then PD is
+         released 1 ns after a rising clock edge (the edge just missed: review R10).
+  short  the converter is released from power-down, runs a few clocks, enters power-down again
+         asynchronously for more than 1 us (capacitors still hold their running charge), and is
+         released the same way.
+
+Prints, each the worse of the two wake-ups:
   pd_ua            supply current in power-down, the macro's VDD plus the bias input, averaged over the
                    last 200 ns of power-down (review R5: from the transient, not an operating point)
   valid_clocks     rising clock edges after the release up to and including the one that raises VALID
   first_err_lsb    the first VALID code against the settled code for the same input, in LSB
+and the figures of each wake-up under names ending in _long and _short.
 """
 import os
 from pathlib import Path
@@ -13,45 +23,63 @@ from converter import READ_BEFORE, T, BenchError, deck, env, main, outputs, run_
 from meas.codes import codes_at
 from meas.wave import average
 
-START_RELEASE = 2 * T + 1e-9      # the first release from the power-down that defines the initial state
-PD_AT = 8 * T + 13e-9             # power-down asserted asynchronously, 13 ns into a period
-RELEASE = 30 * T + 1e-9           # 1.1 us later, 1 ns after a rising edge
-SETTLED_READS = 4                 # codes read after the first valid one, to find the settled code
 VIN = 0.30                        # differential volts: stage 1's digit is +1 (threshold +125 mV)
+SETTLED_READS = 4                 # codes read after the first valid one, to find the settled code
+RELEASE_LONG = 6 * T + 1e-9       # long run: 300 ns in power-down from the start
+STOP_LONG = 26 * T
+START = 2 * T + 1e-9              # short run: the first release, from the operating point
+PD_AT = 8 * T + 13e-9             # the short power-down, asserted 13 ns into a period
+RELEASE_SHORT = 30 * T + 1e-9     # 1.09 us later, 1 ns after a rising edge
+STOP_SHORT = 50 * T
+
+
+def wake_up(t, cols, vdd, release, end):
+    """(valid_clocks, first_err_lsb, settled code) of the wake-up released at `release`."""
+    valid = cols["valid"]
+    rise = next((k for k in range(1, len(t)) if release < t[k] < end and valid[k - 1] < vdd / 2 <= valid[k]), None)
+    if rise is None:
+        raise BenchError(f"VALID never rose after the release at {release:g} s")
+    t_valid = t[rise]
+    edges = [n for n in range(int(release // T) + 1, int(end // T) + 1) if n * T < t_valid]
+    # the first valid code is read before the edge after the one that raised VALID
+    first = edges[-1] + 1
+    reads = [(first + k) * T - READ_BEFORE for k in range(SETTLED_READS + 1)]
+    if reads[-1] > end:
+        raise BenchError("the run ends before the settled codes are read")
+    found = codes_at(t, cols, reads, vdd)
+    later = sorted(found[1:])
+    settled = later[len(later) // 2]
+    return len(edges), abs(found[0] - settled), settled
 
 
 def body():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(env("SIGNOFF_VDD"))
-    last_edge = 30 + 14 + 2 + SETTLED_READS + 4
-    stop = last_edge * T
-    text = deck("wake", [(0.0, VIN)], [(0.0, 1), (START_RELEASE, 0), (PD_AT, 1), (RELEASE, 0)], stop)
-    (folder,) = run_all([(work / "run", text)], 1)
-    t, cols = outputs(folder)
-    ts, cs = supply(folder)
-    total = [a + b for a, b in zip(cs["ivdd"], cs["ibias"])]
-    pd_ua = average(ts, total, RELEASE - 200e-9, RELEASE - 1e-9) * 1e6
-    # VALID must be low through power-down and rise after the release
-    valid = cols["valid"]
-    rise = next((k for k in range(1, len(t)) if t[k] > RELEASE and valid[k - 1] < vdd / 2 <= valid[k]), None)
-    if rise is None:
-        raise BenchError("VALID never rose after the release")
-    if any(v > vdd / 2 for tk, v in zip(t, valid) if PD_AT + 5e-9 < tk < RELEASE):
-        raise BenchError("VALID was high during power-down")
-    t_valid = t[rise]
-    first_edge = int(RELEASE // T) + 1
-    edges = [n for n in range(first_edge, last_edge + 1) if n * T < t_valid]
-    valid_clocks = len(edges)
-    # the first valid code is read before the edge after the one that raised VALID
-    n_first = edges[-1] + 1 if edges else first_edge
-    reads = [(n_first + k) * T - READ_BEFORE for k in range(SETTLED_READS + 1)]
-    found = codes_at(t, cols, reads, vdd)
-    later = sorted(found[1:])
-    settled = later[len(later) // 2]
-    yield "pd_ua", pd_ua
-    yield "valid_clocks", valid_clocks
-    yield "first_err_lsb", abs(found[0] - settled)
-    yield "settled_code", settled
+    long_run = deck("wake from a long power-down", [(0.0, VIN)], [(0.0, 1), (RELEASE_LONG, 0)], STOP_LONG)
+    short_run = deck("wake from a 1 us power-down", [(0.0, VIN)],
+                     [(0.0, 1), (START, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP_SHORT)
+    folders = run_all([(work / "long", long_run), (work / "short", short_run)], 2)
+    found = {}
+    for name, folder, pd_from, release, stop in (("long", folders[0], 0.0, RELEASE_LONG, STOP_LONG),
+                                                 ("short", folders[1], PD_AT, RELEASE_SHORT, STOP_SHORT)):
+        t, cols = outputs(folder)
+        ts, cs = supply(folder)
+        total = [a + b for a, b in zip(cs["ivdd"], cs["ibias"])]
+        if any(v > vdd / 2 for tk, v in zip(t, cols["valid"]) if pd_from + 5e-9 < tk < release):
+            raise BenchError(f"VALID was high during the {name} power-down")
+        pd_ua = average(ts, total, release - 200e-9, release - 1e-9) * 1e6
+        found[name] = (pd_ua, *wake_up(t, cols, vdd, release, stop))
+    (pd_l, clk_l, err_l, code_l), (pd_s, clk_s, err_s, code_s) = found["long"], found["short"]
+    yield "pd_ua", max(pd_l, pd_s)
+    yield "valid_clocks", max(clk_l, clk_s)
+    yield "first_err_lsb", max(err_l, err_s)
+    yield "pd_ua_long", pd_l
+    yield "pd_ua_short", pd_s
+    yield "valid_clocks_long", clk_l
+    yield "valid_clocks_short", clk_s
+    yield "first_err_lsb_long", err_l
+    yield "first_err_lsb_short", err_s
+    yield "settled_code", code_s
 
 
 if __name__ == "__main__":

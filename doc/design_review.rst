@@ -22,14 +22,15 @@ make target; its figures are in the README's results table and in the notes name
      - summing nodes at VCMI ~0.4 V reset by standard NMOS; PMOS lvt input pair; Cs split in halves switched
        only to VREFP (pfet lvt) or VREFN (nfet lvt); no switch in the feedback path; CMFB refreshed from
        VREFP/VREFN; lvt only in switches with no supply path, and in the branch switches (C1)
-     - bench ``ron`` (every switch kind swept over its terminal range at ss/1.62 V/-20 C), doc/ron_ss.png;
+     - bench ``ron`` (the reset, reference and sampler switches swept over their terminal ranges;
+       project rows ``review_r1_sampler_cf/cs``); the opamp's branch and refresh switches in doc/ota.rst;
        benches ``stage1`` and ``stb``
    * - R2
      - the settling budget assumed one pole: 1.7 % error at 50 deg and 70 MHz
      - serious
      - ota_a sized for crossover >= 80 MHz and PM >= 60 deg on the two-pole envelope
-     - bench ``stage1`` prints gain and gain_4x (the same run with a 4x longer phase) and their difference
-       settle_err_pct; bench ``stb`` at every corner and both temperature ends
+     - bench ``stage1`` (gain) against ``make stage1-4x`` (the same circuit with a 4x longer phase,
+       gain_4x; recorded in doc/stage1.rst); bench ``stb`` at every corner and both temperature ends
    * - R3
      - DC gain short of the 0.5 % gain row at 85 C/1.62 V
      - serious
@@ -39,7 +40,8 @@ make target; its figures are in the README's results table and in the notes name
      - comparator thresholds off with a half-width pair on (VREFP, VCM)
      - serious
      - weipa_cmp_q: quarter-width reference pair on (VREFP, VREFN); weipa_cmp_h for the flash
-     - bench ``cmp_trip`` at tt, ss/-20 C, ff/85 C (doc/cmp_clkgen.rst)
+     - bench ``cmp_trip`` at every corner, project rows ``review_r4_hi`` and ``review_r4_lo``
+       (doc/cmp_clkgen.rst)
    * - R5
      - latches undefined in power-down; power-down current read from an operating point
      - serious
@@ -51,7 +53,8 @@ make target; its figures are in the README's results table and in the notes name
      - serious
      - bench-only resistors proportional to 1/C across every capacitor (pole < 1 Hz); operating point
        checked against the expected output common mode
-     - bench ``stb`` prints op_err_mv beside each margin
+     - bench ``stb`` prints op_err_mv_j beside each margin; project row ``review_r6_op`` holds opamp 1's
+       to 10 mV (listed in signoff/pending while unmet: doc/stb.rst)
    * - R7
      - Miller capacitor on a low-impedance node
      - minor
@@ -75,8 +78,11 @@ make target; its figures are in the README's results table and in the notes name
    * - C1
      - ss/1.62 V/-20 C: standard-Vt branch switches both saturated near 0.9 V, so split outputs disagree
      - serious
-     - branch switches are lvt, so at every output level one of each pair is in triode (doc/ota.rst)
-     - opamp transient at ss/-20 C: spread of the branch nodes at the end of amplification (doc/ota.rst)
+     - branch switches are lvt, so at every output level one of each pair is in triode (doc/ota.rst);
+       still open: the branches agree within 4-8 mV at ss in the opamp's own transient, not 1 mV
+     - project row ``review_c1_branches``: bench ``stage1`` prints branch_mv, stage 1's Cs branches
+       against its Cf branch when stage 2 samples them, at ss/1.62 V/-20 C (listed in signoff/pending
+       while unmet)
    * - C2
      - the first stage drawn as separate cells: coupling between them is in no netlist
      - serious
@@ -90,5 +96,9 @@ make target; its figures are in the README's results table and in the notes name
    * - C4
      - the wake bench powers down for ~1 us, so floating nodes have not leaked
      - serious
-     - still open: a run from the long power-down state is not built yet (signoff/pending)
-     - pending
+     - the wake bench's run ``long`` starts in power-down from the operating point computed with PD high,
+       where every node that floats in power-down sits at its leakage equilibrium (the state after an
+       arbitrarily long frame gap); it measures the current there, releases PD and reports the worse of
+       the two wake-ups
+     - bench ``wake`` (pd_ua, valid_clocks, first_err_lsb are the worse of the runs ``long`` and
+       ``short``; each also printed with its suffix)

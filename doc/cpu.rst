@@ -1,0 +1,26 @@
+CPU budget of the whole-converter benches (review R9)
+=====================================================
+
+The whole converter is about 1,100 transistors and 200 MIM capacitors as schematics, with the controller
+in d_cosim. ngspice runs one thread a run (``set num_threads=1``).
+
+Measured
+--------
+- ``adc`` at ff/1.98 V/85 C (``signoff sim signoff/weipa.toml adc --corner ff``, schematic): each of its
+  four segments simulates 33 converter clocks (1.65 us: 12 clocks from power-down release to VALID, 16
+  steps, 5 clocks of latency) and took 11.1 min wall while seven ngspice runs shared the machine's eight
+  cores: about 20 s wall a converter clock a run.
+- An earlier whole-converter run of 24 clocks at tt, alone on the machine, took 285 s: about 12 CPU-s a
+  converter clock. The architecture's estimate was 12-20 CPU-s.
+
+So a single run of the 64-step staircase (81 clocks) would take 16-27 min wall, past the 10 min a corner
+that the plan allows: the adc bench therefore cuts the staircase into four segments of 16 steps run in
+parallel (``SEGMENTS`` in benches/adc.py), each with its own power-down release, settling to VALID and
+flush clocks. The wake bench runs its two wake-ups (from a long and from a 1 us power-down) side by side.
+
+CI
+--
+The wall time of the whole CI in a clean clone is printed on the last line of ``.ci/run``; the run that
+this page quotes is recorded below.
+
+(CI wall time: to be recorded from the clean-clone run.)
