@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlists sch cosim test signoff check stage1-4x clean
+.PHONY: all setup netlists sch cosim test signoff check stage1-4x ron-plot clean
 # Tools that the machine image carries (ngspice, xschem, Verilator, Icarus, Magic, Netgen, KLayout,
 # OpenROAD, signoff) are checked, not installed; Debian and PyPI packages are installed here.
 TOOLS := ngspice xschem verilator iverilog signoff g++ python3
@@ -57,6 +57,12 @@ bench-%: all
 # review R2: stage 1's gain with a 4x longer phase, against the stage1 bench's (recorded in doc/stage1.rst)
 stage1-4x: all
 	signoff sim signoff/weipa.toml stage1_4x --corner $(CORNER) --out build/signoff/sim_stage1_4x_$(CORNER)
+
+# review R1's plot: every switch's Ron at ss/1.62 V/-20 C (doc/ron_ss.png; matplotlib from PyPI)
+ron-plot: all
+	python3 -m pip install -q matplotlib
+	signoff sim signoff/weipa.toml ron --corner ss --out build/signoff/sim_ron_ss
+	python3 tools/plot_ron.py build/signoff/sim_ron_ss/spec/ron/ss doc/ron_ss.png "ss, 1.62 V, -20 C"
 
 # everything CI checks: the tests, then the sign-off
 check: test signoff

@@ -5,7 +5,8 @@
 *   VREFN switch (AMP=1, DHI=0):   CBP = VREFN + 10 mV, VREFN swept 0.55-0.80 V
 *   sampler: its own boost circuit in a transient, CK high from 10 ns, VIN ramped 0.6-1.2 V over 1 us,
 *            OCF/OCA = VIN - 10 mV
-* Figures: the worst (largest) Ron of each switch kind over its range, in ohm.
+* Figures: the worst (largest) Ron of each switch kind over its range, in ohm; the curves go to
+* ron_*.txt in the run folder for tools/plot_ron.py.
 VDD vdd 0 {vdd}
 VRP vrp 0 1.15
 VRN vrn 0 0.65
@@ -40,6 +41,7 @@ let rmax_a = vecmax(ra)
 let rmax_b = vecmax(rb)
 echo "ron_rst_a_ohm = $&rmax_a"
 echo "ron_rst_b_ohm = $&rmax_b"
+wrdata ron_rst.txt ra rb
 dc VRP 1.00 1.25 0.01
 let ra = 0.01/abs(i(VTPA))
 let rb = 0.01/abs(i(VTPB))
@@ -47,6 +49,7 @@ let rmax_a = vecmax(ra)
 let rmax_b = vecmax(rb)
 echo "ron_refp_a_ohm = $&rmax_a"
 echo "ron_refp_b_ohm = $&rmax_b"
+wrdata ron_refp.txt ra rb
 dc VRN 0.55 0.80 0.01
 let ra = 0.01/abs(i(VTNA))
 let rb = 0.01/abs(i(VTNB))
@@ -54,6 +57,7 @@ let rmax_a = vecmax(ra)
 let rmax_b = vecmax(rb)
 echo "ron_refn_a_ohm = $&rmax_a"
 echo "ron_refn_b_ohm = $&rmax_b"
+wrdata ron_refn.txt ra rb
 tran 0.5n 1100n 0 1n
 meas tran ion_cf_min max i(VOF) from=60n to=1050n
 meas tran ion_cs_min max i(VOA) from=60n to=1050n
@@ -63,5 +67,7 @@ echo "ron_samp_cf_ohm = $&rcf"
 echo "ron_samp_cs_ohm = $&rcs"
 let rf = -0.01/i(VOF)
 let ra = -0.01/i(VOA)
+* curves for tools/plot_ron.py (doc/ron_ss.png)
+wrdata ron_samp.txt rf ra
 .endc
 .end

@@ -78,11 +78,11 @@ make target; its figures are in the README's results table and in the notes name
    * - C1
      - ss/1.62 V/-20 C: standard-Vt branch switches both saturated near 0.9 V, so split outputs disagree
      - serious
-     - branch switches are lvt, so at every output level one of each pair is in triode (doc/ota.rst);
-       still open: the branches agree within 4-8 mV at ss in the opamp's own transient, not 1 mV
+     - branch switches are lvt, drawn as identical unit devices (a branch is a count of units), and the
+       PMOS switches' n-well sits on their own source (no body effect): the branches agree within
+       0.34 mV at ss/1.62 V/-20 C, from 13.6 mV in the first cut (doc/attempts_branches.rst)
      - project row ``review_c1_branches``: bench ``stage1`` prints branch_mv, stage 1's Cs branches
-       against its Cf branch when stage 2 samples them, at ss/1.62 V/-20 C (listed in signoff/pending
-       while unmet)
+       against its Cf branch when stage 2 samples them, at ss/1.62 V/-20 C
    * - C2
      - the first stage drawn as separate cells: coupling between them is in no netlist
      - serious

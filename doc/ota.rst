@@ -23,8 +23,10 @@ Topology
   the sink's Vgs at its density, and the output NMOS (same L and finger width) takes that density.
 * **Output stage.** Per side an NMOS common source (gate G1) and a PMOS source (gate VC, the CMFB
   node), joined only through a PMOS-lvt and an NMOS-lvt power switch per branch: FB (own Cf), CF,
-  CA, CB (next stage), CC (compensation) and CM (CMFB). Switch widths are in proportion to each
-  branch's capacitance (units 2.0 um PMOS / 0.84 um NMOS in ota_a, 1.0 / 0.42 um in ota_b).
+  CA, CB (next stage), CC (compensation) and CM (CMFB). Each branch is a number of identical unit
+  switches in proportion to its capacitance (FB 4, CF 4, CA 2, CB 2, CC 4 (ota_b 3), CM 1), each unit
+  its own instance: units 4 um PMOS / 3 um NMOS in ota_a, 1.0 / 0.42 um in ota_b. The PMOS switches
+  have their n-well on their source ``dp`` (no body effect). See "Branch agreement" below.
 * **Compensation.** Miller Cc (MIM, 160 fF; ota_b 75 fF) in series with a res_high_po nulling
   resistor (3 kohm; ota_b 8 kohm), from G1 to the dedicated CC branch.
 * **CMFB.** 60 fF (ota_b 30 fF) MIM from each CM branch node to VC. While off: OCMP to VREFP (PMOS,
@@ -105,15 +107,40 @@ Turn-on: the supply current reaches 80 % of its phase peak 0.01-0.25 ns after th
 (the first-stage nodes and Cc keep their state while off); the settling times above run from the
 ON edge and so include it.
 
+Branch agreement (review C1)
+----------------------------
+The note "Switching opamp: making the split output branches track (review C1)", section
+"Attempts", records each run. Every branch node is the divider of its two switch conductances
+between ``dp`` and ``dn``, and the output stage's DC current flows through it. In the first cut
+each branch was one device of its total width: the 2-unit and 4-unit devices differ in threshold by 14 mV (NMOS) and 22 mV (PMOS) through width effects, and at
+ss/1.62 V/-20 C, where the NMOS switch sits near saturation (Vth 0.79 V with body effect, Vgs
+0.87-0.90 V), that gave 13.6 mV between stage 1's branches. Identical unit instances, the PMOS
+n-well on ``dp`` and wider ota_a units (4 / 3 um) give (sign-off runs, schematic):
+
+=======================================  ======================  ======================
+figure                                   first cut               units (now)
+=======================================  ======================  ======================
+stage1 branch_mv, ss, 1.62 V, -20 C      13.6 mV                 0.34 mV
+stage1 gain, ss, 1.62 V, -20 C           2.0029                  2.0046
+stage1 gain, tt, 1.62 V, 20 samples      1.96-2.057 (1.5 %)      1.9875-2.0144 (0.34 %)
+stb lowest PM, ff, 1.98 V, 85 C          56.8 deg (opamp 6)      56.9 deg (opamp 6)
+stb PM opamp 1, ff, 1.98 V, 85 C         61.7 deg                57.2 deg
+stb op_err_mv_1, ff                      13.6 mV                 7.2 mV
+=======================================  ======================  ======================
+
+The loop-stability and switched-transient tables above are of the first cut and were not rerun in
+full with the units (only the ff and ss stb runs listed in "Attempts").
+
 Not met or not shown (open)
 ---------------------------
 * ON current: ~440-450 uA at the end of the phase in ota_a (budget ~350 uA), 170-190 uA in
   ota_b (~150 uA); the DC point is 381 uA. The G1 common mode settles above its DC value in the
   switched run (0.87-0.91 V against 0.857 V) and the output stage draws more; the CMFB loop crosses
   over at only 20-28 MHz.
-* Branch agreement within 1 mV: met at ff and mostly at tt, not at ss (up to 8.4 mV at
-  ss/1.62 V/-20 C, positive residue). The branch pairs are not exact scaled copies (one finger of
-  different width per branch); see the failure note on lvt fingers.
+* Branch agreement under mismatch: nominal 0.34 mV at ss/1.62 V/-20 C (review C1 met), but with
+  fixed-seed mismatch at tt/1.62 V the stage-1 gain still spreads 1.9875-2.0144 (sigma 0.34 %, 5 of
+  20 samples outside 2 +/- 0.5 %). Wider switches track better but cost phase margin; see "Branch
+  agreement" above.
 * The operating-point CM of the stb bench differs from the switched run's end-of-phase CM (0.883 V
   against 0.924 V at tt): review R6 asks for 10 mV.
 * ota_a PM at tt/1.62 V/85 C is 62.8 deg (target 65); crossover there is 80.2 MHz (floor 80).
@@ -144,4 +171,8 @@ Design failures met
 8. *Probe-based gain at the swing ends.* The two-injection return ratio taken on one side only is
    wrong when the two sides sit at different levels (it gave 41-45 dB). Fix: static two-point gain
    for the R3 check.
+9. *Split branches not scaled copies.* One device a branch (widths 1, 2 and 4 units) gave thresholds
+   that differ with width; with the NMOS switch near saturation at ss/-20 C the branches differed by
+   13.6 mV. Fix: identical unit instances, PMOS n-well on its source, wider ota_a units (the
+   mismatch part is reduced, not removed: wider units cost phase margin).
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the switch on-resistances of review R1 from a run of the ron bench (doc/ron_ss.png).
 
-Usage: python3 tools/plot_ron.py RUN_FOLDER OUT.png
+Usage: python3 tools/plot_ron.py RUN_FOLDER OUT.png "CORNER WORDS"
 RUN_FOLDER is the ron bench's run folder (it holds ron_rst.txt, ron_refp.txt, ron_refn.txt and
 ron_samp.txt, written by benches/ron.sp). Made by 'make ron-plot' (matplotlib from PyPI).
 """
@@ -22,9 +22,9 @@ def table(path, cols):
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    run, out = Path(sys.argv[1]), sys.argv[2]
+    run, out, corner = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
     fig, axes = plt.subplots(1, 4, figsize=(11, 2.8), dpi=90)
     panels = [("ron_rst.txt", "summing-node reset (nfet)", "VCMI (V)", ["stage a", "stage b"]),
               ("ron_refp.txt", "VREFP switch (pfet lvt)", "VREFP (V)", ["stage a", "stage b"]),
@@ -44,7 +44,7 @@ def main():
         ax.grid(alpha=0.3)
         ax.legend(fontsize=7)
     axes[0].set_ylabel("Ron (ohm)", fontsize=8)
-    fig.suptitle(f"Switch on-resistance, {run.name} (schematic, benches/ron.sp)", fontsize=9)
+    fig.suptitle(f"Switch on-resistance at {corner} (schematic, benches/ron.sp)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -22,6 +22,22 @@ Leaf cells are xschem schematics (`xschem/`, written from the device tables in `
 through d_cosim with Verilator. Benches are plain ngspice decks or small commands (`benches/`), measurement
 code is in `meas/`, notes and the design-review table in `doc/`.
 
+## Blocks
+
+| cell | what it is | notes |
+|---|---|---|
+| weipa_ota_a / weipa_ota_b | switching two-stage Miller opamp: folded-cascode PMOS-lvt first stage, NMOS common-source output joined through per-branch lvt power switches (six branches a side), Cc + Rz on its own branch, switched-capacitor CMFB refreshed from VREFP/VREFN | doc/ota.rst, doc/stb.rst |
+| weipa_mdac_a / weipa_mdac_b | Cf = 4 / 2 units, Cs_a = Cs_b = Cf/2 of 62.5 fF MIM units with dummies; summing-node reset to VCMI; lvt reference switches by the digit | doc/bias_sampler_mdac.rst |
+| weipa_sampler | bootstrapped NMOS switches, one boost circuit and three switches a side | doc/bias_sampler_mdac.rst |
+| weipa_cmp_q / weipa_cmp_h | StrongARM latch with a quarter- / half-width reference pair, SR latch cleared by PD | doc/cmp_clkgen.rst |
+| weipa_clkgen | non-overlapping phases, early phases, latch clocks, logic clock; PD holds every clock low | doc/cmp_clkgen.rst |
+| weipa_bias | cascoded mirror tree from IBIAS, one branch an opamp, VCMI; PD opens the input | doc/bias_sampler_mdac.rst |
+| weipa_stage_a/b, weipa_flash, weipa_core | the pipeline, hand-written SPICE | spice/ |
+| weipa_ctrl | digit alignment, redundancy correction, clamp, PD synchroniser, VALID after 12 clocks | rtl/, doc/logic_flow.rst |
+
+The design review's findings and where each is tested: doc/design_review.rst. Failures met on the way and
+their fixes: the notes named above and doc/integration.rst. CPU budget: doc/cpu.rst.
+
 ## Results
 
 <!-- results:begin -->
