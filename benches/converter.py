@@ -52,7 +52,11 @@ def held_levels(levels, edge=1e-9):
     return points
 
 
-def deck(title, vin_levels, pd_levels, stop, save_supply=True):
+# the core's digit outputs, in the controller's input order: stage upper bits, stage lower bits, flash
+DIGITS = [f"d{j}h" for j in range(1, 7)] + [f"d{j}l" for j in range(1, 7)] + ["f0a", "f1a", "f2a"]
+
+
+def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False):
     """The bench deck text. vin_levels and pd_levels: [(time, value)] held from each time on."""
     vdd = float(env("SIGNOFF_VDD"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -62,7 +66,7 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True):
     vn = held_levels([(t, VCM - v / 2) for t, v in vin_levels])
     pd = held_levels([(t, vdd * p) for t, p in pd_levels])
     ins = ["lclk_d", "pd_d"] + [f"dh{j}" for j in range(1, 7)] + [f"dl{j}" for j in range(1, 7)] + ["f0", "f1", "f2"]
-    analog_in = ["lclk", "pd"] + [f"d{j}h" for j in range(1, 7)] + [f"d{j}l" for j in range(1, 7)] + ["f0a", "f1a", "f2a"]
+    analog_in = ["lclk", "pd"] + DIGITS
     lines = [
         f"* {title}",
         f'.include "{header}"',
@@ -97,14 +101,17 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True):
         f"actrl [{' '.join(ins)}] [o0 o1 o2 o3 o4 o5 o6 o7 ov] ctrl",
         f"abrout [o0 o1 o2 o3 o4 o5 o6 o7 ov] [{' '.join(OUTPUTS)}] d2a",
         "* the comparators' outputs see the bridges' input load only: give them the controller's estimated pin load",
-        *[f"cpin{n} {n} 0 5f" for n in analog_in[2:]],
+        *[f"cpin{n} {n} 0 5f" for n in DIGITS],
         ".control",
         "set num_threads=1",
-        "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else ""),
+        "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else "")
+        + (" " + " ".join(DIGITS) if save_digits else ""),
         f"tran 0.1n {stop:.4e} 0 0.2n",
         "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
         "rusage totaltime",
     ]
+    if save_digits:
+        lines.append("wrdata digits.txt " + " ".join(f"v({n})" for n in DIGITS))
     if save_supply:
         # currents into the macro: ngspice's i(V) flows into the source's positive node
         lines += ["let ivdd = -i(vvdd)", "let ibias = -i(vibias)", "wrdata supply.txt ivdd ibias"]
@@ -137,6 +144,10 @@ def run_all(jobs, workers):
 
 def outputs(folder):
     return read_wrdata(folder / "outputs.txt", OUTPUTS)
+
+
+def digits(folder):
+    return read_wrdata(folder / "digits.txt", DIGITS)
 
 
 def supply(folder):

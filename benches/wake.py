@@ -14,12 +14,14 @@ Prints, each the worse of the two wake-ups:
                    last 200 ns of power-down (review R5: from the transient, not an operating point)
   valid_clocks     rising clock edges after the release up to and including the one that raises VALID
   first_err_lsb    the first VALID code against the settled code for the same input, in LSB
-and the figures of each wake-up under names ending in _long and _short.
+and the figures of each wake-up under names ending in _long and _short, and
+  pd_rail_mv       the farthest that any comparator latch output (the 15 digits) sits from its nearest
+                   rail over the last 200 ns of either power-down (review R5: within 100 mV)
 """
 import os
 from pathlib import Path
 
-from converter import READ_BEFORE, T, BenchError, deck, env, main, outputs, run_all, supply
+from converter import DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run_all, supply
 from meas.codes import codes_at
 from meas.wave import average
 
@@ -55,11 +57,12 @@ def wake_up(t, cols, vdd, release, end):
 def body():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(env("SIGNOFF_VDD"))
-    long_run = deck("wake from a long power-down", [(0.0, VIN)], [(0.0, 1), (RELEASE_LONG, 0)], STOP_LONG)
+    long_run = deck("wake from a long power-down", [(0.0, VIN)], [(0.0, 1), (RELEASE_LONG, 0)], STOP_LONG,
+                    save_digits=True)
     short_run = deck("wake from a 1 us power-down", [(0.0, VIN)],
-                     [(0.0, 1), (START, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP_SHORT)
+                     [(0.0, 1), (START, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP_SHORT, save_digits=True)
     folders = run_all([(work / "long", long_run), (work / "short", short_run)], 2)
-    found = {}
+    found, rail = {}, 0.0
     for name, folder, pd_from, release, stop in (("long", folders[0], 0.0, RELEASE_LONG, STOP_LONG),
                                                  ("short", folders[1], PD_AT, RELEASE_SHORT, STOP_SHORT)):
         t, cols = outputs(folder)
@@ -68,6 +71,12 @@ def body():
         if any(v > vdd / 2 for tk, v in zip(t, cols["valid"]) if pd_from + 5e-9 < tk < release):
             raise BenchError(f"VALID was high during the {name} power-down")
         pd_ua = average(ts, total, release - 200e-9, release - 1e-9) * 1e6
+        td, cd = digits(folder)
+        for node in DIGITS:
+            levels = [v for tk, v in zip(td, cd[node]) if release - 200e-9 <= tk <= release - 1e-9]
+            if not levels:
+                raise BenchError(f"no points of {node} in the last 200 ns of the {name} power-down")
+            rail = max(rail, max(min(abs(v), abs(vdd - v)) for v in levels))
         found[name] = (pd_ua, *wake_up(t, cols, vdd, release, stop))
     (pd_l, clk_l, err_l, code_l), (pd_s, clk_s, err_s, code_s) = found["long"], found["short"]
     yield "pd_ua", max(pd_l, pd_s)
@@ -80,6 +89,7 @@ def body():
     yield "first_err_lsb_long", err_l
     yield "first_err_lsb_short", err_s
     yield "settled_code", code_s
+    yield "pd_rail_mv", rail * 1e3
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ All figures are schematic simulations (ngspice 45, SKY130 models). "signoff" run
 ``signoff sim signoff/weipa.toml stage1|stb --corner C`` (stage1 nominal only: ``--samples 0``; the
 tt stage1 run has its 10 fixed-seed mismatch samples at -20 C and at 85 C); "scratch" runs are
 copies of those decks with only the opamp's branch switches changed in the netlist. The first cut's
-tt figures were measured with the same sign-off run before this work.
+mismatch figures below were measured with the same sign-off bench before this work.
 
 Starting point (first cut)
 --------------------------
@@ -20,8 +20,9 @@ device of that many unit widths (ota_a PMOS 2 um/L 0.35 per unit, n-well on VDD;
 per unit; ota_b half the widths).
 
 * signoff stage1, ss, 1.62 V, -20 C, nominal: ``branch_mv`` = 13.6 mV, gain 2.0029.
-* signoff stage1, tt, 1.62 V, -20 C and 85 C, 10 fixed-seed mismatch samples each: branch
-  differences 14-42 mV, gain 1.96-2.057 (sigma 1.5 %); the row asks 2 +/- 0.5 %.
+* signoff stage1 with ``--corner ss``, 1.62 V, -20 C and 85 C, the row's 10 fixed-seed mismatch
+  samples each (so at ss process, not the row's tt): branch differences 14-42 mV, gain 1.96-2.057
+  (sigma 1.5 %); the row asks 2 +/- 0.5 %. No tt mismatch run of the first cut was made.
 * signoff stb, ff (1.98 V): phase margin (lowest of dm/cm) per opamp at 85 C: 61.7, 65.8, 58.6, 58.6,
   58.6, 56.8 deg (opamps 1-6); at -20 C 62.4 ... 57.1 deg. op_err_mv_1 = 13.6 mV at ff/85 C (row
   review_r6_op, already outside +/- 10 mV before this work).

@@ -20,7 +20,17 @@ flush clocks. The wake bench runs its two wake-ups (from a long and from a 1 us 
 
 CI
 --
-The wall time of the whole CI in a clean clone is printed on the last line of ``.ci/run``; the run that
-this page quotes is recorded below.
+The wall time of the whole CI in a clean clone is printed on the last line of ``.ci/run``.
 
-(CI wall time: to be recorded from the clean-clone run.)
+- ``.ci/run`` in a clean clone of commit 2f2727f (empty HOME, a copy of the shared folder beside it), on
+  this machine's 8 cores, 2026-12-19: **3521 s (59 min)**, exit 0, verdict SIGNOFF OPEN. Of that, the
+  sign-off's spec rows took 2957 s and its planted faults 553 s (the capacitor-ratio fault reruns the
+  20 mismatch runs of stage1_gain); set-up, netlists, the controller's library and the tests took under a
+  minute. One other whole-converter run (two ngspice processes) shared the machine for the first 45 min.
+- The sign-off runs eight benches at a time and each adc run starts four segments, so up to about 20
+  ngspice processes shared the eight cores: the four adc segments of one corner then took about 45 min
+  wall each.
+
+This misses the plan's 30 min aim for CI (review R9), though it stays inside the 120 min that a CI run
+may take. What would cut it most: fewer whole-converter clocks (the wake bench's two runs are 76 clocks
+a corner, the adc's four segments 132), and a fault aimed at a shorter bench than the 20-run gain row.

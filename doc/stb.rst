@@ -6,6 +6,11 @@ Row: ``phase_margin`` (``stb.pm_deg`` >= 50 deg at every corner, -20 C and 85 C;
 "Limits"). Method: WEIPA architecture, "Benches"; WEIPA design review, R6. All figures are schematic
 simulations (ngspice, SKY130 models, leaf cells netlisted from their xschem sheets).
 
+The tables below were measured on the opamps' first cut. Since then the branch switches were redrawn as
+identical units with the PMOS wells on their sources (doc/attempts_branches.rst); the margins of that
+design are those of the CI run in the README (lowest 56.9 deg, opamp 6 at ff/1.98 V/85 C), and
+doc/attempts_branches.rst lists them per opamp at ff and ss.
+
 What the deck holds
 -------------------
 One block per opamp j = 1..6 (weipa_ota_a for 1-2, weipa_ota_b for 3-6), each built from the project's

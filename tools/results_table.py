@@ -8,8 +8,8 @@ the netlist its figures come from (schematic, extracted, or configured for the l
 import argparse
 import csv
 import datetime
-import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +32,10 @@ def main():
     if len(lines) < 2 or not lines[0].startswith("| Row"):
         sys.exit(f"results_table: {table} is not the sign-off's table")
     # the sign-off's table names rows by their 'about'; match them to the row names through the limits
-    limits = (ROOT / "signoff/weipa.limits.toml").read_text()
-    about = dict((m[1], m[0]) for m in re.findall(r'name = "(\w+)".*?about = "([^"]+)"', limits, re.S))
+    rows = []
+    for name in ("signoff/weipa.limits.toml", "signoff/weipa.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    about = {row["about"]: row["name"] for row in rows if "about" in row}
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
     out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics, no",
            "extraction; `configured` = the logic and flow benches' own netlists; `not measured` rows are pending.",
