@@ -29,11 +29,11 @@ build/cosim/weipa_ctrl_cosim.so: rtl/weipa_ctrl.sv rtl/weipa_ctrl_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module weipa_ctrl_cosim weipa_ctrl_cosim.v weipa_ctrl.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 
-test: all
+test: setup all
 	python3 -m pytest -q tests
 
 # the main job: every configuration in signoff/, whole
-signoff: all
+signoff: setup all
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
 
 sch: $(SCH)
