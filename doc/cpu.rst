@@ -27,6 +27,8 @@ The wall time of the whole CI in a clean clone is printed on the last line of ``
   sign-off's spec rows took 2957 s and its planted faults 553 s (the capacitor-ratio fault reruns the
   20 mismatch runs of stage1_gain); set-up, netlists, the controller's library and the tests took under a
   minute. One other whole-converter run (two ngspice processes) shared the machine for the first 45 min.
+- The same in a clean clone of commit 89d5cf1, nothing else running: **3410 s (57 min)**, exit 0,
+  SIGNOFF OPEN; spec rows 2996 s, faults 398 s.
 - The sign-off runs eight benches at a time and each adc run starts four segments, so up to about 20
   ngspice processes shared the eight cores: the four adc segments of one corner then took about 45 min
   wall each.

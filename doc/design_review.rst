@@ -48,9 +48,10 @@ make target; its figures are in the README's results table and in the notes name
      - PD clears every SR latch (weipa_cmp_q/h) and holds every clock low (weipa_clkgen); the wake bench
        averages the transient's last 200 ns of power-down
      - bench ``wake`` at every corner (pd_ua); it also prints pd_rail_mv, the farthest any of the 15
-       comparator latch outputs sits from a rail in the last 200 ns of power-down (tt, long power-down:
-       0.00003 mV, ``signoff sim signoff/weipa.toml wake --corner tt``; the mdac decoders are driven by
-       those outputs and by phases that the clock generator holds at rails in power-down)
+       comparator latch outputs sits from a rail in the last 200 ns of either power-down: at most
+       0.0025 mV (ff), 0.0004 mV (tt), 0.0002 mV (ss) in the clean-clone CI run of commit 89d5cf1; the mdac
+       decoders are driven by those outputs and by phases that the clock generator holds at rails in
+       power-down, and were not probed themselves
    * - R6
      - the phase-margin bench has no DC point
      - serious
