@@ -50,7 +50,6 @@ build/spice/%.spice: xschem/%.sch
 
 # one bench at one corner while designing: make bench-adc CORNER=ss (any bench of signoff/weipa.toml)
 CORNER ?= tt
-BENCHES := adc wake stage1 stb bias cmp_trip clkgen ron logic flow
 bench-%: all
 	signoff sim signoff/weipa.toml $* --corner $(CORNER) --out build/signoff/sim_$*_$(CORNER)
 
