@@ -85,11 +85,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CKP W=5.5 L=5.5 MF=1 model=cap
 C {lab_pin.sym} 0 750 2 0 {name=l_CKP_c0 lab=G1P}
 C {lab_pin.sym} 0 810 0 0 {name=l_CKP_c1 lab=CMS}
 T {~60 fF across the sense resistor: the CM sense follows G1 at once by 0.7 (20 fF: 0.47), so the slow resistive part after turn-on is smaller; more loads G1 and rings the differential loop} 90 820 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 780 0 0 {name=RCP L=360 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 780 0 0 {name=RCP L=720 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 700 750 2 0 {name=l_RCP_P lab=G1P}
 C {lab_pin.sym} 700 810 0 0 {name=l_RCP_M lab=CMS}
 C {lab_pin.sym} 680 780 2 0 {name=l_RCP_B lab=VSS}
-T {first-stage CM sense, ~400 kohm (1112 ohm/um): G1 average drives the sink gates (local CM loop); large against the fold's ~1 Mohm} 790 820 0 0 0.18 0.18 {}
+T {first-stage CM sense, ~800 kohm (1112 ohm/um): G1 average drives the sink gates; against 400 kohm the stability bench's DC point of the output CM moved from 13 to 9 mV off the switched run at ff/85 C} 790 820 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 780 0 0 {name=MKN W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MKN_D lab=FN}
 C {lab_pin.sym} 1380 780 2 0 {name=l_MKN_G lab=CMS}
@@ -124,11 +124,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=CKN W=5.5 L=5.5 MF=1 model=
 C {lab_pin.sym} 700 1270 2 0 {name=l_CKN_c0 lab=G1N}
 C {lab_pin.sym} 700 1330 0 0 {name=l_CKN_c1 lab=CMS}
 T {~60 fF across the sense resistor: the CM sense follows G1 at once by 0.7 (20 fF: 0.47), so the slow resistive part after turn-on is smaller; more loads G1 and rings the differential loop} 790 1340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1300 0 0 {name=RCN L=360 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1300 0 0 {name=RCN L=720 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1400 1270 2 0 {name=l_RCN_P lab=G1N}
 C {lab_pin.sym} 1400 1330 0 0 {name=l_RCN_M lab=CMS}
 C {lab_pin.sym} 1380 1300 2 0 {name=l_RCN_B lab=VSS}
-T {first-stage CM sense, ~400 kohm (1112 ohm/um): G1 average drives the sink gates (local CM loop); large against the fold's ~1 Mohm} 1490 1340 0 0 0.18 0.18 {}
+T {first-stage CM sense, ~800 kohm (1112 ohm/um): G1 average drives the sink gates; against 400 kohm the stability bench's DC point of the output CM moved from 13 to 9 mV off the switched run at ff/85 C} 1490 1340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MPB W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l_MPB_D lab=cb1}
 C {lab_pin.sym} -20 1560 2 0 {name=l_MPB_G lab=VBP}
@@ -517,20 +517,20 @@ C {lab_pin.sym} 680 7020 2 0 {name=l_TCMN1P_G lab=ONB}
 C {lab_pin.sym} 720 6990 0 0 {name=l_TCMN1P_S lab=OUTN}
 C {lab_pin.sym} 720 7020 0 0 {name=l_TCMN1P_B lab=OUTN}
 T {CM unit 1 of 1 (CMFB capacitor), as TFBN1P} 790 7060 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 7020 0 0 {name=RZP L=2.2 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 7020 0 0 {name=RZP L=6 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1400 6990 2 0 {name=l_RZP_P lab=G1P}
 C {lab_pin.sym} 1400 7050 0 0 {name=l_RZP_M lab=zP}
 C {lab_pin.sym} 1380 7020 2 0 {name=l_RZP_B lab=VSS}
-T {nulling resistor ~3 kohm: LHP zero near the output pole (1/gm2 (1+CL/Cc))} 1490 7060 0 0 0.18 0.18 {}
+T {nulling resistor ~7 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~170 MHz must meet the output pole gm2/CL; 3 kohm left 53 deg at tt/85 C} 1490 7060 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7280 0 0 {name=CCP W=8.9 L=8.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 7250 2 0 {name=l_CCP_c0 lab=zP}
 C {lab_pin.sym} 0 7310 0 0 {name=l_CCP_c1 lab=OUTP}
 T {Miller Cc ~160 fF: loop crossover beta gm1/(2 pi Cc)} 90 7320 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 7280 0 0 {name=RZN L=2.2 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 7280 0 0 {name=RZN L=6 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 700 7250 2 0 {name=l_RZN_P lab=G1N}
 C {lab_pin.sym} 700 7310 0 0 {name=l_RZN_M lab=zN}
 C {lab_pin.sym} 680 7280 2 0 {name=l_RZN_B lab=VSS}
-T {nulling resistor ~3 kohm: LHP zero near the output pole (1/gm2 (1+CL/Cc))} 790 7320 0 0 0.18 0.18 {}
+T {nulling resistor ~7 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~170 MHz must meet the output pole gm2/CL; 3 kohm left 53 deg at tt/85 C} 790 7320 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 7280 0 0 {name=CCN W=8.9 L=8.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 7250 2 0 {name=l_CCN_c0 lab=zN}
 C {lab_pin.sym} 1400 7310 0 0 {name=l_CCN_c1 lab=OUTN}
