@@ -535,14 +535,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 7280 0 0 {name=CCN W=8.9 L=8.9 MF=1 model
 C {lab_pin.sym} 1400 7250 2 0 {name=l_CCN_c0 lab=zN}
 C {lab_pin.sym} 1400 7310 0 0 {name=l_CCN_c1 lab=OUTN}
 T {Miller Cc ~160 fF: loop crossover beta gm1/(2 pi Cc)} 1490 7320 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7540 0 0 {name=CMP W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7540 0 0 {name=CMP W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 7510 2 0 {name=l_CMP_c0 lab=VC}
 C {lab_pin.sym} 0 7570 0 0 {name=l_CMP_c1 lab=OCMP}
-T {CM sense cap ~60 fF from the CMFB branch to VC (P side)} 90 7580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 7540 0 0 {name=CMN W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {CM sense cap ~120 fF from the CMFB branch to VC: against VC's ~250 fF of output-PMOS gate it sets the CMFB gain, so the CM loop crosses over at >= 1/3 of the differential loop (60 fF: 0.29 at ss/-20 C) (P side)} 90 7580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 7540 0 0 {name=CMN W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 7510 2 0 {name=l_CMN_c0 lab=VC}
 C {lab_pin.sym} 700 7570 0 0 {name=l_CMN_c1 lab=OCMN}
-T {CM sense cap ~60 fF from the CMFB branch to VC (N side)} 790 7580 0 0 0.18 0.18 {}
+T {CM sense cap ~120 fF from the CMFB branch to VC: against VC's ~250 fF of output-PMOS gate it sets the CMFB gain, so the CM loop crosses over at >= 1/3 of the differential loop (60 fF: 0.29 at ss/-20 C) (N side)} 790 7580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 7540 0 0 {name=SRP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 7570 0 0 {name=l_SRP_D lab=OCMP}
 C {lab_pin.sym} 1380 7540 2 0 {name=l_SRP_G lab=ON}
