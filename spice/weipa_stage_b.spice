@@ -12,26 +12,14 @@
 *  RST AMP AMPB LAT PD                early sampling phase, amplification phase, latch clock, power-down
 *  OCFP OCFN OCAP OCAN OCBP OCBN      the next stage's Cf, Cs_a, Cs_b plates
 *  DHI DLO                            latched digits for the controller
+*  XP XN                              summing nodes
+*  OFBP OFBN                          the opamp's feedback branch, joined to CFP/CFN by the level above
 .subckt weipa_stage_b VDD VSS VREFP VREFN VCMI VBP VBN CINP CINN CFP CFN CAP CAN CBP CBN
-+ RST AMP AMPB LAT PD OCFP OCFN OCAP OCAN OCBP OCBN DHI DLO
-xota VDD VSS XP XN AMP AMPB VBP VBN VREFP VREFN CFP CFN OCFP OCFN OCAP OCAN OCBP OCBN weipa_ota_b
++ RST AMP AMPB LAT PD OCFP OCFN OCAP OCAN OCBP OCBN DHI DLO XP XN OFBP OFBN
+xota VDD VSS XP XN AMP AMPB VBP VBN VREFP VREFN OFBP OFBN OCFP OCFN OCAP OCAN OCBP OCBN weipa_ota_b
 xmdac VDD VSS VREFP VREFN VCMI XP XN CFP CFN CAP CAN CBP CBN RST AMP AMPB DHI DHIB DLO DLOB weipa_mdac_b
 * upper comparator: reference pair (VREFN, VREFP) puts the trip at +Vref/4
 xchi VDD VSS CINP CINN VREFN VREFP LAT PD DHI DHIB weipa_cmp_q
 * lower comparator: reference pair (VREFP, VREFN) puts the trip at -Vref/4
 xclo VDD VSS CINP CINN VREFP VREFN LAT PD DLO DLOB weipa_cmp_q
-* estimated wire loads (not the kit's devices: routing estimates, 1 fF per 10 um of minimum metal)
-* summing nodes: ~20 um between the capacitor array and the input pair
-cwxp XP VSS 2f
-cwxn XN VSS 2f
-* digits: ~100 um from the comparators to the decoder and the controller's edge
-cwdh DHI VSS 10f
-cwdl DLO VSS 10f
-* the next stage's plates: ~60 um from this opamp's branch switches to the next capacitor array
-cwofp OCFP VSS 6f
-cwofn OCFN VSS 6f
-cwoap OCAP VSS 6f
-cwoan OCAN VSS 6f
-cwobp OCBP VSS 6f
-cwobn OCBN VSS 6f
 .ends weipa_stage_b

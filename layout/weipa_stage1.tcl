@@ -1,0 +1,583 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/weipa_stage1.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+cd $build
+snap internal
+drc off
+
+set netlists [list \
+    $root/build/spice/weipa_sampler.spice $root/build/spice/weipa_ota_a.spice \
+    $root/build/spice/weipa_mdac_a.spice $root/build/spice/weipa_cmp_q.spice \
+    $root/spice/weipa_stage_a.spice $root/spice/weipa_stage1.spice]
+set top weipa_stage1
+
+# grid and rules (um)
+set grid 0.005
+set track_pitch 0.7
+set track_width 0.34
+set stub_width 0.2
+set jumper_pitch 0.9
+set mim_keepout 1.34
+
+proc on_grid {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
+
+proc draw {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc stop_with {message} {
+    puts stderr "weipa_stage1.tcl: $message"
+    exit 1
+}
+
+# netlist reading
+proc read_netlists {files} {
+    set cells [dict create]
+    foreach file $files {
+        if {![file exists $file]} { stop_with "missing netlist $file (run make netlists)" }
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        set lines {}
+        foreach line [split $text \n] {
+            if {[string match "+*" $line] && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        set cell ""
+        foreach line $lines {
+            set line [string trim $line]
+            if {$line eq "" || [string match "\\**" $line]} continue
+            set words [regexp -all -inline {\S+} $line]
+            set head [string tolower [lindex $words 0]]
+            if {$head eq ".subckt"} {
+                set cell [lindex $words 1]
+                dict set cells $cell ports [lrange $words 2 end]
+                dict set cells $cell elements {}
+            } elseif {$head eq ".ends"} {
+                set cell ""
+            } elseif {$cell ne "" && [string match {[xX]*} $head]} {
+                dict with cells $cell { lappend elements $line }
+            }
+        }
+    }
+    return $cells
+}
+
+proc size_of {line name} {
+    if {[regexp -nocase "\\m$name=(\[0-9.eE+-\]+)" $line -> value]} { return [expr {double($value)}] }
+    return ""
+}
+
+# flatten into devices: {path kind model w l nf nets}; nets by terminal order D G S B, c0 c1, P M B
+proc expand_cell {cells cell prefix netmap} {
+    set devices {}
+    foreach line [dict get $cells $cell elements] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set model ""
+        set position 0
+        foreach word [lrange $words 1 end] {
+            incr position
+            if {[string match sky130_fd_pr__* $word] || [dict exists $cells $word]} { set model $word; break }
+        }
+        if {$model eq ""} { stop_with "no model in: $line" }
+        set nets {}
+        foreach net [lrange $words 1 [expr {$position - 1}]] {
+            if {[dict exists $netmap $net]} {
+                lappend nets [dict get $netmap $net]
+            } elseif {$prefix eq ""} {
+                lappend nets $net
+            } else {
+                lappend nets "$prefix/$net"
+            }
+        }
+        set path [expr {$prefix eq "" ? $name : "$prefix/$name"}]
+        if {[dict exists $cells $model]} {
+            set map [dict create]
+            foreach port [dict get $cells $model ports] net $nets { dict set map $port $net }
+            set devices [concat $devices [expand_cell $cells $model $path $map]]
+            continue
+        }
+        set base [string range $model 14 end]
+        if {[string match *fet* $base]} {
+            set kind [expr {[string match pfet* $base] ? "pfet" : "nfet"}]
+            set nf [size_of $line nf]
+            if {$nf eq ""} { set nf 1 }
+            lappend devices [list $path $kind $base [size_of $line W] [size_of $line L] [expr {int($nf)}] $nets]
+        } elseif {[string match cap_mim* $base]} {
+            lappend devices [list $path cap $base [size_of $line W] [size_of $line L] 1 $nets]
+        } elseif {[string match res_* $base]} {
+            lappend devices [list $path res $base 0.35 [size_of $line L] 1 $nets]
+        } else {
+            stop_with "unknown device $model in $path"
+        }
+    }
+    return $devices
+}
+
+set cells [read_netlists $netlists]
+set ports [dict get $cells $top ports]
+set netmap [dict create]
+foreach port $ports { dict set netmap $port $port }
+set devices [expand_cell $cells $top "" $netmap]
+foreach device $devices { dict set device_of [lindex $device 0] $device }
+puts "weipa_stage1.tcl: [llength $devices] devices"
+
+# floorplan: rows from the bottom; an entry is a device path (glob), or {path units index} for one of a
+# device's identical units of nf/units fingers
+set o xs/xota
+set m xs/xmdac
+set quad_top [list [list $o/XM1 2 0] [list $o/XM2 2 0]]
+set quad_bottom [list [list $o/XM2 2 1] [list $o/XM1 2 1]]
+set array {
+    {XCD1 XCD2 XCD3 XCD4 XCD5 XCD6}
+    {XCD7 XCFP1 XCAP1 XCFN1 XCBN1 XCD8}
+    {XCD9 XCFN2 XCBP1 XCFP2 XCAN1 XCD10}
+    {XCD11 XCAN2 XCFP3 XCBP2 XCFN3 XCD12}
+    {XCD13 XCBN2 XCFN4 XCAP2 XCFP4 XCD14}
+    {XCD15 XCD16 XCD17 XCD18 XCD19 XCD20}
+}
+set rows {}
+foreach side {xchi xclo} {
+    lappend rows [list nfet [concat xs/$side/XMT xs/$side/XMIP1 xs/$side/XMIN1 xs/$side/XMIN2 xs/$side/XMIP2 \
+        xs/$side/XMIP3 xs/$side/XMIN3 xs/$side/XMIN4 xs/$side/XMIP4 xs/$side/XMRP1 xs/$side/XMRN1 xs/$side/XM*]]
+}
+lappend rows [list pfet [concat xs/xchi/XM* xs/xclo/XM*]]
+lappend rows [list nfet [concat xsp/XMSF xsp/XMSA xsp/XMSB xsp/XM* xsn/XMSF xsn/XMSA xsn/XMSB xsn/XM* \
+    $m/XMNC* $m/XNN* $m/XON*]]
+lappend rows [list pfet [concat xsp/XM* xsn/XM* $m/XMPC* $m/XNP* $m/XOP*]]
+lappend rows [list cap [list xsp/XCB xsn/XCB]]
+foreach line $array {
+    set entries {}
+    foreach unit $line { lappend entries $m/$unit }
+    lappend rows [list cap $entries]
+}
+lappend rows [list pfet [concat $quad_top $o/XMT $o/XMST $o/XMUP $o/XMSUP $o/XMPB $o/XMSB $o/XSR*]]
+lappend rows [list pfet [concat $quad_bottom $o/XMUN $o/XMSUN $o/XMPP $o/XSPP $o/XMPN $o/XSPN $o/XM* $o/XS*]]
+lappend rows [list nfet [concat $m/XMRP $m/XMRN $o/XMKP $o/XMSKP $o/XMCP $o/XMKN $o/XMSKN $o/XMCN $o/XMDB \
+    $o/XMSBN $o/XMNP $o/XSNP $o/XMNN $o/XSNN $o/XM* $o/XS*]]
+lappend rows [list nfet [list $o/XT*P?N $o/XT*N?N]]
+lappend rows [list pfet [list $o/XT*P?P $o/XT*N?P]]
+lappend rows [list res [list $o/XRCP $o/XRCN $o/XRZP $o/XRZN]]
+lappend rows [list cap [list $o/XCCP $o/XCCN $o/XCKP $o/XCKN $o/XCMP $o/XCMN $o/XCB]]
+
+# the summing nodes and the opamp's high-impedance nodes get an empty track beside theirs and keep other
+# jumpers 3 um away; the summing nodes' jumpers pass the capacitor array on opposite sides
+set quiet [list XP XN $o/VC $o/G1P $o/G1N]
+set jumper_start [dict create XP -1.5 XN 55.5]
+
+# assign devices to rows, in row order; what no row names goes to a row of its kind at the top
+set placed [dict create]
+set layout_rows {}
+foreach row $rows {
+    lassign $row kind entries
+    set members {}
+    foreach entry $entries {
+        lassign $entry pattern units index
+        if {$units ne ""} {
+            if {![dict exists $device_of $pattern]} { stop_with "no device $pattern" }
+            lappend members [list $pattern $units $index]
+            dict set placed $pattern 1
+            continue
+        }
+        foreach device $devices {
+            set path [lindex $device 0]
+            if {[dict exists $placed $path] || [lindex $device 1] ne $kind} continue
+            if {[string match $pattern $path]} {
+                lappend members [list $path 1 0]
+                dict set placed $path 1
+            }
+        }
+    }
+    lappend layout_rows [list $kind $members]
+}
+foreach kind {nfet pfet cap res} {
+    set members {}
+    foreach device $devices {
+        set path [lindex $device 0]
+        if {![dict exists $placed $path] && [lindex $device 1] eq $kind} {
+            lappend members [list $path 1 0]
+            dict set placed $path 1
+        }
+    }
+    if {[llength $members]} {
+        puts "weipa_stage1.tcl: [llength $members] $kind devices in an extra row"
+        lappend layout_rows [list $kind $members]
+    }
+}
+
+# start from an empty cell: a saved one would come back with its devices
+file delete -force $top.mag $top.gds
+load $top -silent
+
+# kit devices, sizes from the netlist
+set count 0
+proc make_device {device units} {
+    lassign $device path kind model w l nf nets
+    set name d[incr ::count]
+    # each new device starts at a place of its own: Magic refuses an exact copy on top of another
+    box [expr {$::count * 100}]um -2000um [expr {$::count * 100}]um -2000um
+    switch $kind {
+        nfet - pfet {
+            set fingers [expr {$nf / $units}]
+            set finger_width [expr {double($w) / $nf}]
+            magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $l nf $fingers \
+                guard 1 topc 0 botc 1 full_metal 0
+        }
+        cap { magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l }
+        res {
+            if {$l > 20} {
+                set segments [expr {int(ceil($l / 80.0)) | 1}]
+                magic::gencell sky130::sky130_fd_pr__$model $name l [expr {$l / $segments}] nx $segments snake 1
+            } else {
+                magic::gencell sky130::sky130_fd_pr__$model $name l $l
+            }
+        }
+    }
+    select clear
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    return [list $name [expr {($x2 - $x1) * $::grid / 2}] [expr {($y2 - $y1) * $::grid / 2}]]
+}
+
+# Pins in the device's own frame (origin at its centre) are {net x y direction from reach}. Source and drain
+# stubs (metal2) rise to a channel of metal3 tracks above the row, gate stubs fall to one below; the via stack
+# starts on metal1, a guard ring or resistor end (li), a plate's metal3 or a top plate's metal4.
+proc local_pins {device units half_width half_height} {
+    lassign $device path kind model w l nf nets
+    set pins {}
+    set ring [expr {$half_width - 0.265}]
+    set bulk_y [expr {$half_height - 0.865}]
+    switch $kind {
+        nfet - pfet {
+            lassign $nets drain gate source bulk
+            set fingers [expr {$nf / $units}]
+            set finger_width [expr {double($w) / $nf}]
+            set pitch [expr {$l + 0.29}]
+            set shift [expr {$kind eq "nfet" ? 0.155 : 0.18}]
+            set gate_gap [expr {$kind eq "nfet" ? 0.275 : 0.32}]
+            set strip_top [expr {$shift + $finger_width / 2}]
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set x [expr {($k - $fingers / 2.0) * $pitch}]
+                lappend pins [list [expr {$k % 2 ? $drain : $source}] $x [expr {$strip_top - 0.16}] up m1]
+            }
+            set gate_y [expr {$shift - $finger_width / 2 - $gate_gap}]
+            for {set k 0} {$k < $fingers} {incr k} {
+                set x [expr {($k - ($fingers - 1) / 2.0) * $pitch}]
+                lappend pins [list $gate $x $gate_y down gate]
+            }
+            lappend pins [list $bulk [expr {-$ring}] $bulk_y up ring]
+        }
+        cap {
+            lassign $nets plate bottom
+            set plate_y [expr {$l / 2 + $::mim_keepout + 0.3}]
+            lappend pins [list $plate [expr {-0.53}] $plate_y up m4 [expr {$l / 2 - 0.3}]]
+            lappend pins [list $bottom 0 [expr {-$l / 2 - 0.6}] down m3 [expr {-$l / 2 - 0.1}]]
+        }
+        res {
+            lassign $nets first second bulk
+            # a straight resistor comes with metal1 on its ends, a snake with local interconnect only
+            if {$l > 20} {
+                set segments [expr {int(ceil($l / 80.0)) | 1}]
+                set length [expr {$l / $segments}]
+                set x [expr {($segments - 1) / 2.0 * 0.83}]
+                lappend pins [list $first [expr {-$x}] [expr {-$length / 2 + 0.3}] down li]
+                lappend pins [list $second $x [expr {$length / 2 - 0.3}] up li]
+            } else {
+                lappend pins [list $first 0 [expr {-$l / 2 - 1.78}] down m1]
+                lappend pins [list $second 0 [expr {$l / 2 + 1.78}] up m1]
+            }
+            lappend pins [list $bulk [expr {-$ring}] $bulk_y up ring]
+        }
+    }
+    return $pins
+}
+
+# via stacks up to metal2
+proc via12 {x y} {
+    draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via23 {x y} {
+    draw metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    draw metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via34 {x y} {
+    draw metal3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    draw metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    draw via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc pin_stack {pin} {
+    lassign $pin net x y direction from reach
+    switch $from {
+        m1 { via12 $x $y }
+        gate {
+            draw metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.115}]
+            draw metal2 [expr {$x - 0.13}] [expr {$y - 0.175}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+            draw via1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.115}]
+        }
+        ring - li {
+            draw mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            draw metal1 [expr {$x - 0.15}] [expr {$y - 0.17}] [expr {$x + 0.15}] [expr {$y + 0.17}]
+            via12 $x $y
+        }
+        m3 {
+            draw metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $reach
+            via23 $x $y
+        }
+        m4 {
+            draw metal4 [expr {$x - 0.25}] $reach [expr {$x + 0.25}] [expr {$y + 0.2}]
+            draw metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            via34 $x $y
+            via23 $x $y
+        }
+    }
+}
+
+# devices of each row side by side; pins relative to the row's bottom edge
+set gap_of [dict create nfet 0.2 pfet 1.3 cap 1.6 res 0.6]
+set rows_placed {}
+set width 0
+foreach row $layout_rows {
+    lassign $row kind members
+    set items {}
+    set height 0
+    foreach member $members {
+        lassign $member path units index
+        lassign [make_device [dict get $device_of $path] $units] name half_width half_height
+        lappend items [list $path $units $name $half_width $half_height]
+        set height [expr {max($height, 2 * $half_height)}]
+    }
+    set x 0
+    set pins {}
+    set lowest 0
+    set highest $height
+    set blocked {}
+    set placed_items {}
+    foreach item $items {
+        lassign $item path units name half_width half_height
+        set cx [expr {$x + $half_width}]
+        foreach pin [local_pins [dict get $device_of $path] $units $half_width $half_height] {
+            lassign $pin net px py direction from reach
+            set py [expr {$half_height + $py}]
+            if {$reach ne ""} { set reach [expr {$half_height + $reach}] }
+            lappend pins [list $net [expr {$cx + $px}] $py $direction $from $reach]
+            if {$direction eq "up"} {
+                set highest [expr {max($highest, $py + 0.4)}]
+            } else {
+                set lowest [expr {min($lowest, $py - 0.4)}]
+            }
+        }
+        lappend placed_items [list $name [expr {$cx - $half_width}] $half_height]
+        if {$kind eq "cap"} { lappend blocked [list [expr {$x - 0.6}] [expr {$x + 2 * $half_width + 0.6}]] }
+        set x [expr {$x + 2 * $half_width + [dict get $gap_of $kind]}]
+        # PMOS whose wells share a net abut, so their n-wells merge
+        set next [lindex $items [expr {[lsearch -exact $items $item] + 1}] 0]
+        if {$kind eq "pfet" && $next ne "" && [lindex [dict get $device_of $path] 6 3] eq [lindex [dict get $device_of $next] 6 3]} {
+            set x [expr {$x - [dict get $gap_of $kind]}]
+        }
+    }
+    if {$kind eq "cap"} { set lowest [expr {min($lowest, -$mim_keepout - 0.3)}] }
+    set width [expr {max($width, $x)}]
+    lappend rows_placed [list $kind $placed_items $pins $lowest $highest $blocked]
+}
+
+# channel 2r lies below row r, 2r+1 above it; net spans per channel
+set channel_count [expr {2 * [llength $rows_placed]}]
+for {set c 0} {$c < $channel_count} {incr c} { set span($c) [dict create] }
+set net_channels [dict create]
+set net_xs [dict create]
+set r 0
+foreach row $rows_placed {
+    foreach pin [lindex $row 2] {
+        lassign $pin net x y direction
+        set c [expr {2 * $r + ($direction eq "up")}]
+        if {[dict exists $span($c) $net]} {
+            lassign [dict get $span($c) $net] x1 x2
+            dict set span($c) $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set span($c) $net [list $x $x]
+            dict lappend net_channels $net $c
+        }
+        dict lappend net_xs $net $x
+    }
+    incr r
+}
+
+# one metal4 jumper per net that reaches more than one channel, near the middle of its pins, clear of the
+# jumpers that share its channels and of the capacitors of the rows it crosses
+set jumpers [dict create]
+set taken {}
+set order $quiet
+foreach net [lsort [dict keys $net_channels]] { if {$net ni $quiet} { lappend order $net } }
+foreach net $order {
+    if {![dict exists $net_channels $net]} continue
+    set list [dict get $net_channels $net]
+    if {[llength $list] < 2} continue
+    set first [tcl::mathfunc::min {*}$list]
+    set last [tcl::mathfunc::max {*}$list]
+    set xs [lsort -real [dict get $net_xs $net]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    if {[dict exists $jumper_start $net]} { set middle [dict get $jumper_start $net] }
+    set blocked {}
+    set r 0
+    foreach row $rows_placed {
+        if {2 * $r >= $first && 2 * $r + 1 <= $last} { set blocked [concat $blocked [lindex $row 5]] }
+        incr r
+    }
+    set choice ""
+    for {set step 0} {$step < 4000 && $choice eq ""} {incr step} {
+        set candidate [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.45}]
+        if {$candidate < -10} continue
+        set clear 1
+        foreach used $taken {
+            lassign $used ux ufirst ulast unet
+            set pitch [expr {($net in $quiet || $unet in $quiet) ? 3.0 : $jumper_pitch}]
+            if {abs($ux - $candidate) < $pitch && $ufirst <= $last && $ulast >= $first} { set clear 0; break }
+        }
+        foreach range $blocked {
+            lassign $range bx1 bx2
+            if {$candidate > $bx1 && $candidate < $bx2} { set clear 0; break }
+        }
+        if {$clear} { set choice $candidate }
+    }
+    if {$choice eq ""} { stop_with "no place for the jumper of $net" }
+    dict set jumpers $net [list $choice $first $last]
+    lappend taken [list $choice $first $last $net]
+    foreach c $list {
+        lassign [dict get $span($c) $net] x1 x2
+        dict set span($c) $net [list [expr {min($x1, $choice)}] [expr {max($x2, $choice)}]]
+    }
+}
+
+# tracks by the left-edge rule
+for {set c 0} {$c < $channel_count} {incr c} {
+    set segments {}
+    dict for {net range} $span($c) {
+        lassign $range x1 x2
+        lappend segments [list $net [expr {$x1 - 0.4}] [expr {$x2 + 0.4}]]
+    }
+    set track_ends {}
+    set track($c) [dict create]
+    foreach segment $segments {
+        lassign $segment net x1 x2
+        if {$net ni $quiet} continue
+        dict set track($c) $net [list [llength $track_ends] $x1 $x2]
+        lappend track_ends 1e9 1e9
+    }
+    foreach segment [lsort -real -index 1 $segments] {
+        lassign $segment net x1 x2
+        if {$net in $quiet} continue
+        set chosen -1
+        set t 0
+        foreach end $track_ends {
+            if {$end + 0.4 < $x1} { set chosen $t; break }
+            incr t
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_ends]
+            lappend track_ends $x2
+        } else {
+            lset track_ends $chosen $x2
+        }
+        dict set track($c) $net [list $chosen $x1 $x2]
+    }
+    set tracks($c) [llength $track_ends]
+}
+
+# vertical positions
+set y 0
+set r 0
+foreach row $rows_placed {
+    lassign $row kind items pins lowest highest
+    set c [expr {2 * $r}]
+    set channel_y($c) $y
+    set y [expr {$y + 0.8 + max(0, $tracks($c) - 1) * $track_pitch}]
+    set row_y($r) [expr {$y - $lowest + 0.2}]
+    set y [expr {$row_y($r) + $highest + 0.2}]
+    incr c
+    set channel_y($c) $y
+    set y [expr {$y + 0.8 + max(0, $tracks($c) - 1) * $track_pitch}]
+    incr r
+}
+set height $y
+proc track_y {c t} { return [expr {$::channel_y($c) + 0.4 + $t * $::track_pitch}] }
+
+# devices
+set r 0
+foreach row $rows_placed {
+    foreach item [lindex $row 1] {
+        lassign $item name x half_height
+        select clear
+        select cell $name
+        move to [on_grid $x]um [on_grid $row_y($r)]um
+    }
+    incr r
+}
+select clear
+
+# pins, stubs and tracks
+set r 0
+foreach row $rows_placed {
+    foreach pin [lindex $row 2] {
+        lassign $pin net x py direction from reach
+        set c [expr {2 * $r + ($direction eq "up")}]
+        set pin_y [expr {$row_y($r) + $py}]
+        if {$reach ne ""} { set reach [expr {$row_y($r) + $reach}] }
+        pin_stack [list $net $x $pin_y $direction $from $reach]
+        set ty [track_y $c [lindex [dict get $track($c) $net] 0]]
+        draw metal2 [expr {$x - $stub_width / 2}] [expr {min($pin_y, $ty)}] [expr {$x + $stub_width / 2}] [expr {max($pin_y, $ty)}]
+        via23 $x $ty
+    }
+    incr r
+}
+for {set c 0} {$c < $channel_count} {incr c} {
+    dict for {net entry} $track($c) {
+        lassign $entry t x1 x2
+        set ty [track_y $c $t]
+        draw metal3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
+    }
+}
+dict for {net jumper} $jumpers {
+    lassign $jumper x first last
+    set y1 [track_y $first [lindex [dict get $track($first) $net] 0]]
+    set y2 [track_y $last [lindex [dict get $track($last) $net] 0]]
+    draw metal4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    foreach c [dict get $net_channels $net] {
+        via34 $x [track_y $c [lindex [dict get $track($c) $net] 0]]
+    }
+}
+
+# ports, labelled on their first track; a port that no device uses (VBN: the opamp takes its bias from VBP
+# alone) gets a piece of metal3 of its own
+set spare_y [expr {$height + 1}]
+foreach port $ports {
+    if {![dict exists $net_channels $port]} {
+        box 0um [on_grid $spare_y]um 1.0um [on_grid [expr {$spare_y + 0.34}]]um
+        paint metal3
+        label $port c metal3
+        port make
+        set spare_y [expr {$spare_y + 0.8}]
+        continue
+    }
+    set c [lindex [dict get $net_channels $port] 0]
+    lassign [dict get $track($c) $port] t x1 x2
+    set ty [track_y $c $t]
+    box [on_grid $x1]um [on_grid [expr {$ty - 0.17}]]um [on_grid [expr {$x1 + 0.6}]]um [on_grid [expr {$ty + 0.17}]]um
+    label $port c metal3
+    port make
+}
+
+puts "weipa_stage1.tcl: [format %.1f $width] x [format %.1f $height] um, [llength $rows_placed] rows, [dict size $jumpers] jumpers"
+select top cell
+save $top
+gds write $top.gds
+quit -noprompt
