@@ -7,10 +7,10 @@ CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlists sch cosim test signoff check stage1-4x ron-plot clean
+.PHONY: all setup netlists sch cosim layout layout-plot test signoff check ron-plot ota-plot clean
 # Tools that the machine image carries (ngspice, xschem, Verilator, Icarus, Magic, Netgen, KLayout,
 # OpenROAD, signoff) are checked, not installed; Debian and PyPI packages are installed here.
-TOOLS := ngspice xschem verilator iverilog signoff g++ python3
+TOOLS := ngspice xschem verilator iverilog signoff g++ python3 magic
 APT := make g++ python3-pip
 setup:
 	@for t in $(TOOLS); do command -v $$t > /dev/null || { echo "setup: $$t is missing from this machine"; exit 1; }; done
@@ -18,7 +18,7 @@ setup:
 	python3 -m pip install -q -r requirements.txt
 	mkdir -p $(HOME)/.xschem
 
-all: netlists cosim
+all: netlists cosim layout
 
 # the controller for ngspice's d_cosim: vlnggen names the library after the first .v file it is given
 cosim: build/cosim/weipa_ctrl_cosim.so
@@ -35,6 +35,20 @@ test: setup all
 # the main job: every configuration in signoff/, whole
 signoff: setup all
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
+
+# the first stage's layout, drawn by its Magic script from the netlists; nothing drawn is committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/weipa_stage1.gds
+build/layout/weipa_stage1.gds: layout/weipa_stage1.tcl spice/weipa_stage1.spice spice/weipa_stage_a.spice $(NETLISTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/weipa_stage1.tcl > build/layout/magic.log 2>&1 \
+	  || { grep weipa_stage1.tcl build/layout/magic.log; exit 1; }
+	@test -s $@ || { grep weipa_stage1.tcl build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+
+# the layout's picture in doc/ (KLayout with the kit's layer colours)
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/weipa_stage1.gds -rd png=doc/layout_stage1.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r tools/plot_layout.py
 
 sch: $(SCH)
 netlists: $(NETLISTS)
@@ -53,15 +67,17 @@ CORNER ?= tt
 bench-%: all
 	signoff sim signoff/weipa.toml $* --corner $(CORNER) --out build/signoff/sim_$*_$(CORNER)
 
-# review R2: stage 1's gain with a 4x longer phase, against the stage1 bench's (recorded in doc/stage1.rst)
-stage1-4x: all
-	signoff sim signoff/weipa.toml stage1_4x --corner $(CORNER) --out build/signoff/sim_stage1_4x_$(CORNER)
-
 # review R1's plot: every switch's Ron at ss/1.62 V/-20 C (doc/ron_ss.png; matplotlib from PyPI)
 ron-plot: all
 	python3 -m pip install -q matplotlib
 	signoff sim signoff/weipa.toml ron --corner ss --out build/signoff/sim_ron_ss
 	python3 tools/plot_ron.py build/signoff/sim_ron_ss/spec/ron/ss doc/ron_ss.png "ss, 1.62 V, -20 C"
+
+# one opamp's supply current and plates over two clocks (doc/ota_switching.png; matplotlib from PyPI)
+ota-plot: all
+	python3 -m pip install -q matplotlib
+	signoff sim signoff/weipa.toml ota_tran --corner tt --out build/signoff/sim_ota_tran_tt
+	python3 tools/plot_ota.py build/signoff/sim_ota_tran_tt/spec/ota_tran/tt doc/ota_switching.png "tt, 1.8 V, 27 C"
 
 # everything CI checks: the tests, then the sign-off
 check: test signoff

@@ -2,9 +2,9 @@ Switching opamps: weipa_ota_a (stages 1-2) and weipa_ota_b (stages 3-6)
 ==========================================================================
 
 Sources: ``xschem/src/weipa_ota_a.cell``, ``xschem/src/weipa_ota_b.cell`` (device tables with the
-reason for each size), the sheets ``xschem/weipa_ota_*.sch/.sym`` made from them, and the bench
-``benches/ota_stb.sp``. Technique: WEIPA architecture, "Switching opamp"; "A 10-Bit 300-MS/s
-Pipelined ADC With Digital Calibration and Digital Bias Generation" (Fang and Wu), Sections III and
+reason for each size), the sheets ``xschem/weipa_ota_*.sch/.sym`` made from them, and the stability
+bench ``stb`` (note "Stability bench"). Technique: WEIPA architecture, "Switching opamp"; "A 10-Bit
+300-MS/s Pipelined ADC With Digital Calibration and Digital Bias Generation" (Fang and Wu), Sections III and
 VI. All figures below are schematic simulations (ngspice 45, SKY130 models), first cut.
 
 Ports (fixed): ``VDD VSS INP INN ON ONB VBP VBN VREFP VREFN OFBP OFBN OCFP OCFN OCAP OCAN OCBP OCBN``.
@@ -52,8 +52,8 @@ supply current (DC op)     ~381 uA                ~165 uA (sum of ratios)
 
 Figures measured
 ----------------
-**Loop stability** (``benches/ota_stb.sp``, run as a copy with the kit's lib; opamp held on with
-its real load, CMFB loop by Blackman's relation at the outputs, see the deck header):
+**Loop stability** (a single-opamp deck of the first cut, since folded into the ``stb`` bench; opamp
+held on with its real load, CMFB loop by Blackman's relation at the outputs):
 
 =================  =====  =======  =========  =================  ======  ======
 corner             opamp  A0*beta  UGF (MHz)  PM dm (deg) PM cm  op_err
@@ -75,6 +75,8 @@ ff, 1.98 V, 85 C   b      56.2 dB  56.1       62.0               86.2    +14 mV
 **Gain at the swing ends (review R3)**: static loop gain from two operating points of the stb
 configuration (sampled level offset by d and d+0.5 mV on every capacitor, A0*beta = 1/(1-G/G0)),
 outputs at VCM and VCM +/- 0.25 V per side. Needed: A0*beta >= 56.5 dB (A0 >= 64 dB at beta 0.42).
+The ``stb`` bench now prints this for opamp 1 at every run as a0beta_lo_db_1 and a0beta_hi_db_1
+(note "Stability bench", "Method").
 
 =================  =======  ========  ========  =======  ========  ========
 corner             a, VCM   a, +0.25  a, -0.25  b, VCM   b, +0.25  b, -0.25

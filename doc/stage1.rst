@@ -1,32 +1,65 @@
 Stage-1 gain and its settling (review R2)
 =========================================
 
-Bench ``stage1`` (benches/stage1.sp with benches/stage1_body.inc): bias, clock generator and both
-bootstrapped samplers feed stage 1, loaded by stage 2 and stage 3's capacitors. The input alternates
-+60 mV / -60 mV differential (digit 0 both ways) through 200 ohm a side; the residue is read on stage 2's
-Cf plates as P2E falls, and gain = residue step / input step over four conversions. The bench also prints
-branch_mv (review case C1): the largest difference between stage 1's Cs_a/Cs_b branches and its Cf branch
-at the same instants.
+The bench ``stage1`` (``benches/stage1.sp``) runs the bias, the clock generator and the drawn first stage
+(weipa_stage1: both bootstrapped samplers and stage 1), loaded by stage 2 and by stage 3's capacitors,
+with the core's wire estimates on stage 1's branches and on stage 2. The input alternates between +60 mV
+and -60 mV differential (digit 0 both ways), from PWL sources with 1 ns edges through 200 ohm a side. The
+residue is read on stage 2's Cf plates as P2E falls, the instant stage 2 samples it, and gain = residue
+step / input step.
 
-``make stage1-4x`` runs the same circuit with a 4x longer clock (5 MS/s): its residue has settled fully, so
-the difference is the settling error of the 20 MS/s phase.
+The deck runs its circuit twice: at 20 MS/s, reading four conversions after the bias has settled, and
+then (``alterparam tclk``, ``reset``) with a 4x longer clock, reading two conversions, whose residue has
+settled fully. Power-down is released at 101 ns in both runs, and both use a 0.2 ns step limit. A
+mismatch sample (the kit's MC_MM_SWITCH set) runs at 20 MS/s alone and prints gain and branch_mv: only
+the nominal runs' settled gain has rows, and the 4x run would almost double the CPU time of the
+20-sample gain row and of the fault that reruns it.
 
-All figures from the schematic (no extraction), nominal devices unless said:
+==================  ==============================================================================
+figure              meaning
+==================  ==============================================================================
+gain                closed-loop gain at 20 MS/s (row stage1_gain, 2 +/- 0.5 %)
+gain_settled        the same with the 4x longer clock
+settle_err_pct      100 * abs(gain - gain_settled) / gain_settled (rows review_r2_settle_tt and
+                    review_r2_settle_ss, at most 0.1 %)
+branch_mv           largest difference between stage 1's Cs_a/Cs_b branches and its Cf branch as stage
+                    2 samples them, at 20 MS/s (row review_c1_branches, 1 mV)
+==================  ==============================================================================
 
-=====================================  ==========  ===========  ========================================
-condition                              gain        gain_4x      run
-=====================================  ==========  ===========  ========================================
-tt, 1.8 V, 27 C                        2.0036      1.9888       ``signoff sim ... stage1 --corner tt
-                                                                --samples 0``; ``make stage1-4x``
-ss, 1.62 V, -20 C                      2.0029                   ``signoff sim ... stage1 --corner ss``
-ss, 1.62 V, -20 C, 10 mismatch seeds   1.960-2.057 (sigma 0.029) ``signoff sim ... stage1 --corner ss``
-ss, 1.62 V, 85 C, 10 mismatch seeds    1.980-2.043 (sigma 0.019) (the row's samples, run at ss)
-=====================================  ==========  ===========  ========================================
+Results
+-------
+All figures are schematic simulations (no extraction), nominal devices, from
+``signoff sim signoff/weipa.toml stage1 --corner tt --samples 0``.
 
-Reading: at 20 MS/s the residue is 0.74 % above the fully settled one (2.0036 against 1.9888): the
-two-pole loop (phase margin 62-67 deg at tt, doc/stb.rst) still rings above its final value at the early
-edge, as review R2 feared, and here it happens to offset the settled gain's 0.56 % shortfall (finite loop
-gain and parasitic capacitance at the summing node). Neither is a margin to rely on. The spread under
-mismatch is larger still: the split output branches (review case C1) differ by 14-42 mV under mismatch,
-and the gain read on the Cf branch moves with them. The row stage1_gain is unmet and pending; the
-attempts on it are recorded in doc/attempts_branches.rst.
+=====================  ===============================  ======  ============  ==========  ======
+condition              netlist and deck                 gain    gain_settled  settle_err  branch
+                                                                              %           mV
+=====================  ===============================  ======  ============  ==========  ======
+tt, 1.8 V, -20 C       commit cf7edcf, former deck      2.0076                            0.70
+tt, 1.8 V, 27 C        commit cf7edcf, former 4x deck           1.9935
+tt, 1.8 V, 27 C        opamp rework, this deck          2.0051  2.0054        0.016       0.53
+tt, 1.8 V, -20 C       opamp rework, this deck          2.0052  2.0069        0.085       0.67
+=====================  ===============================  ======  ============  ==========  ======
+
+"Opamp rework" is the opamp netlist of the drain-switched output stage as it stood during these runs
+(WEIPA architecture, "Switching opamp", amended), not a finished design; the rows show that the deck
+runs and what it prints. Run time on that netlist: 131 CPU-s a nominal run (75 CPU-s of it at 20 MS/s),
+75 CPU-s a mismatch sample; the former 20 MS/s deck took 34 CPU-s on the netlist of commit cf7edcf.
+Not run here: ss, and the stage1_gain row's mismatch samples.
+
+Failures met
+------------
+1. *Settled gain below 2 at tt.* With the first cut's branches the fully settled gain was 0.56 % low at
+   tt (finite loop gain and parasitic capacitance at the summing node), and the 20 MS/s gain was lifted
+   back by ringing (2.0036 against 1.9888): review R2's case of an overshoot that cancels a shortfall.
+   Under mismatch the split branches spread the gain over 1.9875-2.0144 (note "Switching opamp: making
+   the split output branches track"). The amended output stage answers both (WEIPA design review,
+   S0).
+2. *Settled gain moves with the time step.* On the reworked opamp at tt, 1.8 V, 27 C the 4x run's gain
+   read 1.9901, 1.9918, 2.0013 and 1.9994 with step limits of 1, 0.4, 0.2 and 0.1 ns. The scatter (0.5 %)
+   is five times the R2 limit. The deck now uses the 20 MS/s run's 0.2 ns limit in both runs, so that the
+   two gains are read with the same numerics. The scatter itself is not explained yet; until it is,
+   settle_err_pct resolves about 0.5 %, and the R2 rows cannot be judged below that. The first cut's
+   0.56 % (failure 1) was read with 0.2 and 0.4 ns limits and may be partly this effect.
+3. *Separate decks for the two clocks.* The 4x run was its own bench, run by hand, so review R2 had no
+   row. Both runs are now in one deck and the difference is a figure with two rows.

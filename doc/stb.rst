@@ -1,161 +1,150 @@
 Stability bench: the six switching opamps in their amplification phase
 =======================================================================
 
-Bench: ``benches/stb.sp`` (a plain deck; the sign-off tool supplies models, temperature and ``{vdd}``).
-Row: ``phase_margin`` (``stb.pm_deg`` >= 50 deg at every corner, -20 C and 85 C; WEIPA specification,
-"Limits"). Method: WEIPA architecture, "Benches"; WEIPA design review, R6. All figures are schematic
-simulations (ngspice, SKY130 models, leaf cells netlisted from their xschem sheets).
+The bench ``stb`` (``benches/stb.sp``) holds each of the six opamps in its amplification phase with its
+real load and measures its differential loop and its CMFB loop. It gives the row ``phase_margin``
+(``stb.pm_deg`` at least 50 deg at every corner, -20 C and 85 C) and the project's row ``review_r6_op``.
+Every figure here is a schematic simulation (ngspice, SKY130 models, leaf cells netlisted from their xschem
+sheets).
 
-The tables below were measured on the opamps' first cut. Since then the branch switches were redrawn as
-identical units with the PMOS wells on their sources (doc/attempts_branches.rst); the margins of that
-design are those of the CI run in the README (lowest 56.9 deg, opamp 6 at ff/1.98 V/85 C), and
-doc/attempts_branches.rst lists them per opamp at ff and ss.
+Harness
+-------
+What the bench adds around one opamp is one subcircuit, ``stb_harness`` (``benches/stb_harness.inc``),
+instantiated once per opamp. The opamp, its own array, the plates' sampling switches and the next stage's
+load are instantiated beside it, so a deck for the drawn first stage can wrap the same harness around its
+extracted cell. The harness contains the block's own references (1.15 V and 0.65 V through 50 ohm, each
+with the core's 10 pF MIM), the loop probes, the DC network and the estimated wire loads.
 
-What the deck holds
--------------------
-One block per opamp j = 1..6 (weipa_ota_a for 1-2, weipa_ota_b for 3-6), each built from the project's
-cells and held in its amplification phase:
+=====================  ==========================================================================
+port or parameter      connection
+=====================  ==========================================================================
+VDD VSS VCM VCMI VBP   supply, ground, common mode, summing-node level, the opamp's bias line
+VREFP VREFN            the block's references (driven by the harness)
+FBP FBN                the opamp's feedback pin (OFBP/OFBN)
+CFP CFN                the Cf plates; the differential probe sits between FB* and CF*
+CAP CAN CBP CBN        the Cs halves' plates
+XP XN                  the summing nodes
+OCFP ... OCBN          the next stage's plates (route estimate ``cwo`` on each)
+VC OCMP OCMN           the opamp's CMFB gate node and CMFB capacitor plates (inner nodes)
+cf, ccm                Cf and the CMFB capacitor per side (250 fF / 60 fF for ota_a, 125 / 30 for ota_b)
+cwx, cwo               wire estimates on the summing nodes (2 fF) and on each branch route (6 fF)
+=====================  ==========================================================================
 
-* opamp j ON; stage j's own weipa_mdac_a/b (summing-node reset open, AMP on, digit 0 from static
-  levels: P side Cs_a to VREFP and Cs_b to VREFN, mirrored on N);
-* the next stage sampling: its weipa_mdac (reset on, so its summing nodes sit at VCMI through its own
-  reset switches) and its two weipa_cmp_q on the Cf branch (CLK = 0, PD = VDD); for opamp 6 the flash
-  (weipa_flash: three weipa_cmp_h and its dummy MIMs);
-* the estimated wire loads of weipa_stage_a/b (2 fF per summing node, 6 fF per branch route);
-* bias lines from weipa_bias (PD = 0, 20 uA from a bench pfet mirror), opamp j on VBPj;
-* references through 50 ohm with the core's 10 pF MIM decoupling, one set per block;
-* stage j's plates sampled by two weipa_sampler (inputs at VCM through 200 ohm): stage 1's own
-  samplers, and for stages 2-6 a stand-in for opamp j-1's branches (same job: put a level near VCM
-  on the plates while opamp j is off). They make a switched transient of every block possible.
+The deck places opamp j (weipa_ota_a for 1-2, weipa_ota_b for 3-6) ON in stage j, with stage j's array at
+digit 0 (P side Cs_a on VREFP, Cs_b on VREFN, mirrored on N), its plates sampled by two weipa_sampler
+(stage 1's own samplers; for stages 2-6 they stand in for opamp j-1's branches), and stage j+1 sampling as
+its load: that stage's array with its summing nodes reset, and its two weipa_cmp_q on the Cf branch with
+the clock low. Opamp 6 drives the flash. Bias lines come from weipa_bias fed by 20 uA from a bench PMOS
+mirror. Left out for run time are the next opamp (off), the previous opamp's branches and stage j's own
+comparators; added back to opamp 3 in a scratch run of the first cut they lowered its margin by 1.0 deg.
 
-Left out, for run time: the next opamp (off), the previous opamp's branch switches (stages 2-6) and
-stage j's own comparators on its Cf plates. Added back to opamp 3 in a scratch run (tt, 1.8 V, 27 C)
-they lower pm_dm_deg by 1.0 deg (61.4 to 60.4) and the crossover by 0.7 %; the CMFB margin moves by
-0.2 deg. Netlist expansion in ngspice grows with the square of the device count with the kit's
-models (1000 transistors 20 s, 2000 transistors 91 s, measured): the deck has about 1470.
+Method
+------
+*DC point (review R6).* Across Cf and each Cs half the harness places R = 1e-4 s / C in series with the
+sampled charge state VCM - VCMI and a correction source; across the CMFB capacitors R = 1e-4 s / C with
+VBP - VREFP and VBP - VREFN. R is proportional to 1/C, so the feedback divider does not change with
+frequency. The deck first switches every block through two conversions from that state (sample with the
+summing nodes reset, amplify) and takes the end of the second amplification, 0.5 ns before P falls, as
+the switched operating point. It sets each correction source to the capacitor's voltage there minus its
+nominal state and solves the operating point.
 
-Operating point (review R6)
----------------------------
-Across Cf and each Cs half: a bench-only resistor R = 1e-4 s / C (proportional to 1/C, so the
-feedback divider is the same at all frequencies and the loop gain at 1 kHz is not changed by it) in
-series with the capacitor's charge state: a VCVS giving the sampled VCM - VCMI, plus a correction
-source. Across the opamp's CMFB capacitors: R = 1e-4 s / C with VBP - VREFP / VBP - VREFN plus a
-correction. The review's R*C (pole below 1 Hz, 1e11-1e12 ohm) does not survive junction leakage on
-the summing nodes: see failure 1 below.
+*Differential loop.* A series source and then a shunt current at the feedback pin, in opposite phase on
+the two sides, give T = 1/(i1 v2/i2 + i2) - 1 (two-injection method).
 
-The deck first runs a transient: from the held state every block is switched through two conversions
-(sample with the summing nodes reset, amplify), and the end of the second amplification (0.5 ns
-before the phase falls) is taken as the switched operating point. A third and fourth conversion move
-the output CM by less than 1 mV (tt, scratch run). The correction sources are then set to each
-capacitor's voltage at that instant minus its nominal charge state, the operating point is solved, and
-the ac runs use it. Printed per opamp:
+*CMFB loop.* It closes inside the opamp, so Blackman's relation at the output is used: a common-mode
+current into both feedback pins with the loop live and with VC held by a 1 F bench capacitor gives
+T = Z_held/Z_live - 1.
 
-* ``tran_cm_v_j``: output CM at the end of the switched amplification;
-* ``op_err_mv_j``: operating-point output CM minus that (the R6 check, 10 mV);
-* ``op0_err_mv_j``: the same for the nominal charge state (VCM - VCMI on every Cf/Cs, VBP - VREF on
-  the CMFB capacitors: the review's network as written);
-* ``x_err_mv_j``: summing-node CM against the transient's.
+All six opamps are measured in the same four ac runs (1 kHz to 3 GHz, 30 points a decade). A loop with
+no unity crossing prints 0 for its crossover and margin.
 
-Loop measurement
-----------------
-Differential loop: probe at the feedback branch (opamp pin to Cf plates), series source then shunt
-current, opposite phase on the two sides, T = 1/(i1*v2/i2 + i2) - 1 (two-injection method). CMFB loop
-(it closes inside the cell): Blackman's relation at the output, a common-mode current into both
-feedback branches with the loop live and with VC held by a bench 1 F capacitor, T = Z_held/Z_live - 1.
-ac from 1 kHz to 3 GHz, 30 points a decade; all six opamps are measured in the same four ac runs.
-Against opamp 3 alone (scratch run, tt, 27 C): pm_dm_deg within 0.05 deg, pm_cm_deg within 1.1 deg,
-tran_cm_v within 4 mV (six blocks reset VCMI at once; the core resets three stages a phase).
-pm_deg is the smaller of the two margins, printed once per opamp; a loop with no unity crossing prints
-0 for crossover and margin.
+*Gain at the swing ends (review R3).* After the ac runs the deck offsets every charge state of opamp 1's
+P side by d and of its N side by -d, which moves its outputs by 2d a side, and solves two operating points
+4 mV apart in d at d = +/-0.125 V. A0 is the output step over the summing-node step, and the printed
+figure is A0 times the capacitive feedback factor read at 1 MHz in the first ac run. With 2 mV and 8 mV
+steps the figure moved by less than 0.1 dB.
+
+Printed figures, per opamp j:
+
+=================  ====================================================================================
+figure             meaning
+=================  ====================================================================================
+tran_cm_v_j        output common mode at the end of the switched amplification
+op_err_mv_j        operating-point common mode minus that (review R6, 10 mV)
+op0_err_mv_j       the same for the nominal charge state, before correction
+x_err_mv_j         summing-node common mode, operating point minus transient
+a0beta_db_j        differential loop gain at 1 kHz
+ugf_mhz_j          differential crossover
+pm_dm_deg_j        differential phase margin
+ugf_cm_mhz_j       CMFB crossover
+pm_cm_deg_j        CMFB phase margin
+cm_ratio_j         ugf_cm_mhz_j / ugf_mhz_j (the plan asks at least 1/3)
+pm_deg             the smaller margin, once per opamp (row phase_margin)
+beta_1             opamp 1's capacitive feedback factor at 1 MHz
+a0beta_lo_db_1     opamp 1's static A0*beta, P output 0.25 V below its operating point, N above
+a0beta_hi_db_1     the same with P 0.25 V above and N below (review R3 needs 56.5 dB)
+=================  ====================================================================================
 
 Results
 -------
-``signoff sim signoff/weipa.toml stb --corner tt|ss|ff`` (each corner at -20 C and 85 C). Run time
-65-110 s per corner, the two temperatures in parallel, one thread each.
+Runs: the deck as ``signoff sim signoff/weipa.toml stb --corner tt`` writes it, run on the cell netlists
+of commit cf7edcf (split branches carrying DC current, note "Switching opamp: making the split output
+branches track"), tt, 1.8 V.
 
-=================  ==  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
-corner             j   A0*b   UGF    PM     UGF    PM     pm     CM     op_err  op0_err  x_err
-                       dB     dm     dm     cm     cm     deg    tran   mV      mV       mV
-                              MHz    deg    MHz    deg           V
-=================  ==  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
-tt, 1.8 V, -20 C   1   68.6   105.9  67.2   29.3   84.4   67.2   0.962  +22.4   -65.1    -9.2  
-tt, 1.8 V, -20 C   2   68.7   118.6  70.5   32.1   84.6   70.5   0.966  +20.5   -69.2    -10.1 
-tt, 1.8 V, -20 C   3   67.5   87.7   64.4   22.7   80.6   64.4   0.973  +23.4   -69.7    -8.7  
-tt, 1.8 V, -20 C   4   67.5   87.7   64.4   22.7   80.6   64.4   0.973  +23.4   -69.7    -8.7  
-tt, 1.8 V, -20 C   5   67.5   87.7   64.4   22.7   80.6   64.4   0.973  +23.4   -69.7    -8.7  
-tt, 1.8 V, -20 C   6   67.4   89.9   61.4   21.8   78.5   61.4   0.971  +24.6   -67.3    -8.1  
-tt, 1.8 V, 85 C    1   62.4   81.8   64.3   26.6   86.2   64.3   0.954  +30.0   -56.3    -0.2  
-tt, 1.8 V, 85 C    2   62.5   91.0   67.6   29.2   86.6   67.6   0.959  +27.7   -61.1    -1.3  
-tt, 1.8 V, 85 C    3   61.4   68.3   61.4   21.0   82.8   61.4   0.978  +25.9   -71.9    -2.3  
-tt, 1.8 V, 85 C    4   61.4   68.3   61.4   21.0   82.8   61.4   0.978  +25.9   -71.9    -2.3  
-tt, 1.8 V, 85 C    5   61.4   68.3   61.4   21.0   82.8   61.4   0.978  +25.9   -71.9    -2.3  
-tt, 1.8 V, 85 C    6   61.4   70.2   58.3   20.1   80.6   58.3   0.975  +27.5   -68.9    -1.5  
-ss, 1.62 V, -20 C  1   72.6   95.8   76.0   18.7   81.0   76.0   0.890  +43.4   -25.9    +8.6  
-ss, 1.62 V, -20 C  2   72.6   106.9  77.1   20.7   80.4   77.1   0.894  +41.4   -30.0    +7.6  
-ss, 1.62 V, -20 C  3   70.9   80.3   72.3   15.3   77.2   72.3   0.901  +42.0   -36.7    +7.9  
-ss, 1.62 V, -20 C  4   70.9   80.3   72.3   15.3   77.2   72.3   0.901  +42.0   -36.7    +7.9  
-ss, 1.62 V, -20 C  5   70.9   80.3   72.3   15.3   77.2   72.3   0.901  +42.0   -36.7    +7.9  
-ss, 1.62 V, -20 C  6   70.9   81.4   67.4   14.6   74.8   67.4   0.898  +43.5   -34.0    +8.7  
-ss, 1.62 V, 85 C   1   65.8   73.9   70.7   19.6   83.5   70.7   0.896  +40.3   -18.2    +11.4 
-ss, 1.62 V, 85 C   2   65.8   82.4   72.3   21.6   83.4   72.3   0.899  +38.5   -21.9    +10.5 
-ss, 1.62 V, 85 C   3   64.5   61.1   68.1   15.2   79.8   68.1   0.921  +33.6   -42.1    +8.0  
-ss, 1.62 V, 85 C   4   64.5   61.1   68.1   15.2   79.8   68.1   0.921  +33.6   -42.1    +8.0  
-ss, 1.62 V, 85 C   5   64.5   61.1   68.1   15.2   79.8   68.1   0.921  +33.6   -42.1    +8.0  
-ss, 1.62 V, 85 C   6   64.5   62.6   62.9   14.5   77.3   62.9   0.918  +35.2   -39.0    +8.9  
-ff, 1.98 V, -20 C  1   65.7   118.3  62.4   36.3   87.6   62.4   1.015  +10.4   -114.9   -23.9 
-ff, 1.98 V, -20 C  2   65.7   131.0  66.8   39.6   88.0   66.8   1.019  +8.5    -119.1   -24.8 
-ff, 1.98 V, -20 C  3   64.5   99.5   59.1   29.4   84.6   59.1   1.028  +11.0   -120.0   -23.6 
-ff, 1.98 V, -20 C  4   64.5   99.5   59.1   29.4   84.6   59.1   1.028  +11.0   -120.0   -23.6 
-ff, 1.98 V, -20 C  5   64.5   99.5   59.1   29.4   84.6   59.1   1.028  +11.0   -120.0   -23.6 
-ff, 1.98 V, -20 C  6   64.5   101.7  57.1   28.2   82.7   57.1   1.025  +12.0   -117.6   -23.0 
-ff, 1.98 V, 85 C   1   59.1   85.4   61.7   31.7   87.6   61.7   1.015  +13.6   -113.3   -3.5  
-ff, 1.98 V, 85 C   2   59.2   93.8   65.8   34.5   87.9   65.8   1.020  +11.5   -118.1   -4.6  
-ff, 1.98 V, 85 C   3   58.9   74.1   58.6   25.9   84.6   58.6   1.045  +6.7    -134.4   -7.0  
-ff, 1.98 V, 85 C   4   58.9   74.1   58.6   25.9   84.6   58.6   1.045  +6.7    -134.4   -7.0  
-ff, 1.98 V, 85 C   5   58.9   74.1   58.6   25.9   84.6   58.6   1.045  +6.7    -134.4   -7.0  
-ff, 1.98 V, 85 C   6   58.8   75.6   56.8   24.9   82.8   56.8   1.043  +8.0    -131.7   -6.3  
-=================  ==  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
+=====  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
+temp   j      A0*b   UGF    PM     UGF    PM     ratio  CM      op_err   op0_err
+              dB     dm     dm     cm     cm            tran    mV       mV
+                     MHz    deg    MHz    deg           V
+=====  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
+-20 C  1      67.5   103.1  62.3   32.2   89.7   0.31   0.960   +22.0    -60.0
+-20 C  2      67.5   114.4  65.8   35.0   90.0   0.31   0.964   +20.0    -64.2
+-20 C  3-5    67.6   89.5   64.3   22.9   80.7   0.26   0.977   +19.6    -70.1
+-20 C  6      67.5   91.8   61.2   21.9   78.6   0.24   0.975   +20.9    -67.4
+85 C   1      61.9   80.1   60.0   28.9   91.1   0.36   0.963   +25.2    -63.5
+85 C   2      61.9   88.4   63.3   31.4   91.4   0.36   0.967   +23.0    -68.1
+85 C   3-5    61.8   69.9   61.9   20.9   82.5   0.30   0.993   +19.1    -83.3
+85 C   6      61.8   71.9   58.6   20.1   80.3   0.28   0.990   +20.8    -80.0
+=====  =====  =====  =====  =====  =====  =====  =====  ======  =======  ======
 
-The phase_margin row is met at every corner: lowest 56.8 deg (opamp 6, ff, 1.98 V, 85 C); lowest
-ota_a margin 61.7 deg (opamp 1, ff, 85 C). With the loads left out, about 1 deg less (see above).
-Opamps 3, 4 and 5 have the same circuit and load and give the same figures; opamp 6 drives the flash
-and has 2-3 deg less than them.
+Opamp 1 at the swing ends: beta_1 0.465 and 0.458, a0beta_lo_db_1 67.5 and 61.7 dB, a0beta_hi_db_1
+67.5 and 61.7 dB at -20 C and 85 C, against 56.5 dB.
 
-Not met or open
----------------
-* **R6 operating-point check (10 mV) is not met.** With the capacitors' charge taken from the
-  transient, the operating point's output CM is 7-44 mV above the switched end of amplification (ff
-  7-14 mV, tt 20-30 mV, ss 34-44 mV). The remaining error is the opamp's first-stage common mode: in
-  the switched run G1 ends 17 mV above its DC value (ota_a, tt, 27 C, scratch run: 0.872 V against
-  0.855 V; the CM sense of 400-800 kohm with 10-20 fF has not settled in the 23 ns phase), so the
-  output stage carries more current and VC sits lower than any DC point gives. That state cannot be
-  carried into a DC point from outside the cell (the sense resistor shorts it at DC). With the
-  review's nominal charge state the operating point is 18-134 mV below the switched one
-  (op0_err_mv_j): the capacitors hold another charge after switching than the nominal one (not
-  broken down per capacitor here; the output CM includes the CMFB capacitors' charge sharing with
-  the VC node: "Switching opamps" record, Topology, CMFB). The margins above are taken at the corrected
-  point.
-* **Switched output CM is high.** The output CM at the end of amplification (digit 0, VCM in) is
-  0.89-0.92 V at ss, 0.95-0.98 V at tt and 1.02-1.05 V at ff, against VCM = 0.90 V; ota_b is
-  10-30 mV above ota_a. This belongs to the opamp's CMFB design (WEIPA architecture, "Switching
-  opamp"); the +/-0.25 V swing a side then reaches 1.30 V at ff.
-* x_err_mv_j reaches -24 mV at ff, -20 C: the summing nodes follow VCMI, which the six blocks'
-  simultaneous resets move in the transient.
-* Not run: mismatch, supply values other than each corner's own, output levels other than VCM (review
-  R7 asks 0.65, 0.9 and 1.15 V per side), the extracted first stage (no layout yet), opamps with the
-  loads left out above, a transient that carries the real previous opamp for stages 2-6.
+Before the harness the deck held six copies of the same block written out by hand. Run on the same
+netlists at tt, -20 C and 85 C, the two decks agree within 0.0001 deg on every margin and within 1 uV on
+every common mode. A run of the harness deck took 76 CPU-s at 85 C on one thread (the former deck about
+66 CPU-s; the R3 points add four operating points), about 35 s of it netlist expansion.
+
+On the opamp netlists of the reworked output stage (WEIPA architecture, "Switching opamp", amended) as
+they stood during this work, the same command gave a lowest margin of 56.4 deg (opamp 6, -20 C),
+op_err_mv_1 of -1.9 mV at 27 C, a CMFB ratio of 0.41-0.54 and a0beta_lo_db_1 of 74.6 and 66.5 dB at
+-20 C and 85 C, in 104 CPU-s a run.
+
+The phase_margin row is met at tt (lowest 58.6 deg, opamp 6 at 85 C). Review R6 is not met: the
+operating point lies 19-25 mV above the switched common mode. The CMFB loop crosses over at 0.24-0.36 of
+the differential loop's frequency, below the plan's 1/3 for ota_b at both temperatures and for ota_a at
+-20 C.
+
+Not run here: ss and ff (the CI run gives them), mismatch, supplies other than each corner's own, and
+output levels other than the common mode for opamps 2-6.
 
 Failures met while building the bench
 -------------------------------------
 1. *Summing nodes pulled by leakage at 85 C.* With R*C = 0.2 s (1e11-1e12 ohm) the summing nodes of
-   opamp 1 sat at 0.15 V instead of 0.43 V at tt, 85 C (about 0.7 pA of junction leakage from the
-   reset switch drains); the input pair's drains were then at 0.04 V from its source, in triode, and
-   the bench read 44 dB and 27 MHz. Fix: R*C = 1e-4 s (2e8 ohm on an ota_a summing node: 0.2 mV a
-   pA); R stays proportional to 1/C so the divider is unchanged.
-2. *Run time.* The first deck (whole previous and next stages around every opamp, about 2300
-   transistors, 24 ac runs) took 6 min a run, 95 s of it netlist expansion. Fix: the loads behind open
-   switches left out (cost measured above), all six opamps in four shared ac runs, and each block on
-   its own references so they do not couple.
-3. *One switched conversion is not a steady state.* After one conversion from the held state the
-   output CM was 8 mV from its value after two or four. Fix: two conversions before the sampled
-   instant.
+   opamp 1 sat at 0.15 V instead of 0.43 V at tt, 85 C, from about 0.7 pA of junction leakage, and the
+   bench read 44 dB and 27 MHz. R*C is now 1e-4 s (2e8 ohm on an ota_a summing node, 0.2 mV a pA).
+2. *Run time.* The first deck (whole previous and next stages around every opamp, about 2300 transistors,
+   24 ac runs) took 6 min a run, 95 s of it netlist expansion. The loads behind open switches were left
+   out and all six opamps share four ac runs.
+3. *One switched conversion is not a steady state.* After one conversion the output common mode was 8 mV
+   from its value after two or four, so the bench switches two.
+4. *R6 check against the nominal charge state.* The review's network as written puts the operating point
+   18-134 mV below the switched one (op0_err_mv_j): after switching the capacitors hold another charge.
+   The correction sources carry the transient's charge into the operating point; what remains
+   (op_err_mv_j) is the first stage's common mode, which has not settled at the end of the 23 ns phase and
+   cannot be carried into a DC point from outside the cell.
+5. *Static gain with tight tolerances.* Solving the R3 points with reltol 1e-6 failed to converge at -20 C
+   (gmin and source stepping both failed, then a transient operating point). With the default tolerances
+   the figure agrees within 0.1 dB between 2 mV and 8 mV steps, and at 85 C it is the same with reltol
+   1e-5, so the deck keeps the defaults.
+6. *Device names in loops.* ngspice reads ``$j.vdp`` as the variable ``j.vdp``; the deck writes
+   ``{$j}`` wherever a dot follows the index.

@@ -517,20 +517,20 @@ C {lab_pin.sym} 680 7020 2 0 {name=l_TCMN1P_G lab=ONB}
 C {lab_pin.sym} 720 6990 0 0 {name=l_TCMN1P_S lab=OUTN}
 C {lab_pin.sym} 720 7020 0 0 {name=l_TCMN1P_B lab=OUTN}
 T {CM unit 1 of 1 (CMFB capacitor), as TFBN1P} 790 7060 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 7020 0 0 {name=RZP L=6 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 7020 0 0 {name=RZP L=8 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1400 6990 2 0 {name=l_RZP_P lab=G1P}
 C {lab_pin.sym} 1400 7050 0 0 {name=l_RZP_M lab=zP}
 C {lab_pin.sym} 1380 7020 2 0 {name=l_RZP_B lab=VSS}
-T {nulling resistor ~7 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~170 MHz must meet the output pole gm2/CL; 3 kohm left 53 deg at tt/85 C} 1490 7060 0 0 0.18 0.18 {}
+T {nulling resistor ~9 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~130 MHz must meet the output pole gm2/CL with the drawn wiring on OUT; 3 kohm left 53 deg at tt/85 C, 7 kohm 51 deg on the extracted stage at ff/-20 C} 1490 7060 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7280 0 0 {name=CCP W=8.9 L=8.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 7250 2 0 {name=l_CCP_c0 lab=zP}
 C {lab_pin.sym} 0 7310 0 0 {name=l_CCP_c1 lab=OUTP}
 T {Miller Cc ~160 fF: loop crossover beta gm1/(2 pi Cc)} 90 7320 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 7280 0 0 {name=RZN L=6 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 7280 0 0 {name=RZN L=8 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 700 7250 2 0 {name=l_RZN_P lab=G1N}
 C {lab_pin.sym} 700 7310 0 0 {name=l_RZN_M lab=zN}
 C {lab_pin.sym} 680 7280 2 0 {name=l_RZN_B lab=VSS}
-T {nulling resistor ~7 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~170 MHz must meet the output pole gm2/CL; 3 kohm left 53 deg at tt/85 C} 790 7320 0 0 0.18 0.18 {}
+T {nulling resistor ~9 kohm: Cc sits on OUT, so the LHP zero 1/(Cc (Rz - 1/gm2)) ~130 MHz must meet the output pole gm2/CL with the drawn wiring on OUT; 3 kohm left 53 deg at tt/85 C, 7 kohm 51 deg on the extracted stage at ff/-20 C} 790 7320 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 7280 0 0 {name=CCN W=8.9 L=8.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 7250 2 0 {name=l_CCN_c0 lab=zN}
 C {lab_pin.sym} 1400 7310 0 0 {name=l_CCN_c1 lab=OUTN}
