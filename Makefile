@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlists sch cosim layout layout-plot test signoff check ron-plot ota-plot clean
+.PHONY: all setup netlists sch cosim layout layout-plot test signoff check ron-plot ota-plot crossed clean
 # Tools that the machine image carries (ngspice, xschem, Verilator, Icarus, Magic, Netgen, KLayout,
 # OpenROAD, signoff) are checked, not installed; Debian and PyPI packages are installed here.
 TOOLS := ngspice xschem verilator iverilog signoff g++ python3 magic
@@ -78,6 +78,11 @@ ota-plot: all
 	python3 -m pip install -q matplotlib
 	signoff sim signoff/weipa.toml ota_tran --corner tt --out build/signoff/sim_ota_tran_tt
 	python3 tools/plot_ota.py build/signoff/sim_ota_tran_tt/spec/ota_tran/tt doc/ota_switching.png "tt, 1.8 V, 27 C"
+
+# crossed corners: each block's shortest bench once at the crossings of benches/crossed.toml, outside CI
+# (results recorded in doc/corners.rst, failures too)
+crossed: all
+	signoff sim -j $(or $(JOBS),2) benches/crossed.toml bias clkgen cmp_trip ron stb stage1 --out build/signoff/crossed
 
 # everything CI checks: the tests, then the sign-off
 check: test signoff

@@ -90,8 +90,9 @@ end
 
 * 20 MS/s, then the same circuit with a 4x longer clock, whose residue has settled fully; conversions
 * k0 .. k0+n-1 are read as P2E falls at the end of their phi2, once the bias has settled after the
-* power-down release. Both runs use the same 0.2 ns step limit, because the settled gain moved by 0.5 %
-* between 0.2 ns and 1 ns and the difference of the two gains is the figure.
+* power-down release. The residue is read 0.5 ns before P2E's crossing: read at the crossing it took the
+* reset switch's kick, and the settled gain moved by 0.25 % between step limits of 0.1 and 0.4 ns (0.005 %
+* read before the edge).
 foreach run $runs
   if $run = 1
     let tclk = 50n
@@ -103,7 +104,7 @@ foreach run $runs
     reset
     setplot const
     let tclk = 200n
-    let tmax = 0.2n
+    let tmax = 0.4n
     let k0 = 3
     let n = 2
   end
@@ -116,7 +117,9 @@ foreach run $runs
   let k = k0
   while k < k0 + n
     let tdel = (k + 1)*tclk - tclk/5
-    meas tran r find res when v(p2e)=v(half) fall=1 td=$&tdel
+    meas tran tx when v(p2e)=v(half) fall=1 td=$&tdel
+    let tread = tx - 0.5n
+    meas tran r find res at=$&tread
     let sgn = 2*(k - 2*floor(k/2)) - 1
     let sum = sum + sgn*r
     let k = k + 1
@@ -134,8 +137,10 @@ foreach run $runs
     let k = k0
     while k < k0 + n
       let tdel = (k + 1)*tclk - tclk/5
+      meas tran tx when v(p2e)=v(half) fall=1 td=$&tdel
+      let tread = tx - 0.5n
       foreach dvec dap dbp dan dbn
-        meas tran d find $dvec when v(p2e)=v(half) fall=1 td=$&tdel
+        meas tran d find $dvec at=$&tread
         if abs(d) > spread
           let spread = abs(d)
         end

@@ -1,4 +1,6 @@
 * WEIPA stb bench: the six switching opamps in their amplification phase, each with its real load
+.include ../spice/weipa_stage_a.spice
+.include ../spice/weipa_stage1.spice
 .include ../spice/weipa_flash.spice
 .include stb_harness.inc
 
@@ -38,15 +40,28 @@ vin0 vin0 0 0.9
 * branches), and stage j+1 sampling as its load (array with RST on, comparators on the Cf branch with
 * CLK low and PD high) or for opamp 6 the flash
 
-* opamp 1: weipa_ota_a, stage 2 as load
+* opamp 1: the drawn first stage weipa_stage1 (its samplers, array, opamp and comparators; extracted
+* where the layout exists), stage 2 as load. Its comparators are cleared (PD high), so its digit is -1:
+* the input sits 0.25 V below zero, so the residue 2 Vin + Vref puts the outputs at their common mode
+* as digit 0 at zero input does in the other blocks. Its inner plates and CMFB nodes reach the harness
+* through 0 V sources, and the summing nodes carry no wire estimate (drawn).
 xh1 vdd 0 vcm vcmi vbp1 vrefp_1 vrefn_1 fbp_1 fbn_1 cfp_1 cfn_1 cap_1 can_1 cbp_1 cbn_1 xp_1 xn_1
-+ nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 xo1.vc xo1.ocmp xo1.ocmn stb_harness cf=250f ccm=60f
-xo1 vdd 0 xp_1 xn_1 p pb vbp1 vbn vrefp_1 vrefn_1 fbp_1 fbn_1 nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 weipa_ota_a
-xm1 vdd 0 vrefp_1 vrefn_1 vcmi xp_1 xn_1 cfp_1 cfn_1 cap_1 can_1 cbp_1 cbn_1 se p pb lo hi hi lo weipa_mdac_a
-rvp1 vin0 vip_1 200
-rvn1 vin0 vin_1 200
-xsp1 vdd 0 vip_1 s sb cfp_1 cap_1 cbp_1 weipa_sampler
-xsn1 vdd 0 vin_1 s sb cfn_1 can_1 cbn_1 weipa_sampler
++ nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 vc_1 ocmp_1 ocmn_1 stb_harness cf=250f ccm=120f cwx=1e-21
+vi1p vi1p0 0 0.775
+vi1n vi1n0 0 1.025
+rvp1 vi1p0 vip_1 200
+rvn1 vi1n0 vin_1 200
+xs1 vdd 0 vip_1 vin_1 vrefp_1 vrefn_1 vcmi vbp1 vbn s sb se p pb lo hi
++ cfp_1 cfn_1 fbp_1 fbn_1 nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 d1h_1 d1l_1 xp_1 xn_1 weipa_stage1
+cd1h1 d1h_1 0 10f
+cd1l1 d1l_1 0 10f
+vtap1 cap_1 xs1.cap 0
+vtan1 can_1 xs1.can 0
+vtbp1 cbp_1 xs1.cbp 0
+vtbn1 cbn_1 xs1.cbn 0
+vtvc1 vc_1 xs1.xs.xota.vc 0
+vtmp1 ocmp_1 xs1.xs.xota.ocmp 0
+vtmn1 ocmn_1 xs1.xs.xota.ocmn 0
 xmn1 vdd 0 vrefp_1 vrefn_1 vcmi yp_1 yn_1 nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 hi lo hi dh_1 dhb_1 dl_1 dlb_1 weipa_mdac_a
 xchn1 vdd 0 nfp_1 nfn_1 vrefn_1 vrefp_1 lo hi dh_1 dhb_1 weipa_cmp_q
 xcln1 vdd 0 nfp_1 nfn_1 vrefp_1 vrefn_1 lo hi dl_1 dlb_1 weipa_cmp_q
@@ -55,7 +70,10 @@ cwyn1 yn_1 0 2f
 
 * opamp 2: weipa_ota_a, stage 3 as load
 xh2 vdd 0 vcm vcmi vbp2 vrefp_2 vrefn_2 fbp_2 fbn_2 cfp_2 cfn_2 cap_2 can_2 cbp_2 cbn_2 xp_2 xn_2
-+ nfp_2 nfn_2 nap_2 nan_2 nbp_2 nbn_2 xo2.vc xo2.ocmp xo2.ocmn stb_harness cf=250f ccm=60f
++ nfp_2 nfn_2 nap_2 nan_2 nbp_2 nbn_2 vc_2 ocmp_2 ocmn_2 stb_harness cf=250f ccm=120f
+vtvc2 vc_2 xo2.vc 0
+vtmp2 ocmp_2 xo2.ocmp 0
+vtmn2 ocmn_2 xo2.ocmn 0
 xo2 vdd 0 xp_2 xn_2 p pb vbp2 vbn vrefp_2 vrefn_2 fbp_2 fbn_2 nfp_2 nfn_2 nap_2 nan_2 nbp_2 nbn_2 weipa_ota_a
 xm2 vdd 0 vrefp_2 vrefn_2 vcmi xp_2 xn_2 cfp_2 cfn_2 cap_2 can_2 cbp_2 cbn_2 se p pb lo hi hi lo weipa_mdac_a
 rvp2 vin0 vip_2 200
@@ -70,7 +88,10 @@ cwyn2 yn_2 0 2f
 
 * opamp 3: weipa_ota_b, stage 4 as load
 xh3 vdd 0 vcm vcmi vbp3 vrefp_3 vrefn_3 fbp_3 fbn_3 cfp_3 cfn_3 cap_3 can_3 cbp_3 cbn_3 xp_3 xn_3
-+ nfp_3 nfn_3 nap_3 nan_3 nbp_3 nbn_3 xo3.vc xo3.ocmp xo3.ocmn stb_harness cf=125f ccm=30f
++ nfp_3 nfn_3 nap_3 nan_3 nbp_3 nbn_3 vc_3 ocmp_3 ocmn_3 stb_harness cf=125f ccm=100f
+vtvc3 vc_3 xo3.vc 0
+vtmp3 ocmp_3 xo3.ocmp 0
+vtmn3 ocmn_3 xo3.ocmn 0
 xo3 vdd 0 xp_3 xn_3 p pb vbp3 vbn vrefp_3 vrefn_3 fbp_3 fbn_3 nfp_3 nfn_3 nap_3 nan_3 nbp_3 nbn_3 weipa_ota_b
 xm3 vdd 0 vrefp_3 vrefn_3 vcmi xp_3 xn_3 cfp_3 cfn_3 cap_3 can_3 cbp_3 cbn_3 se p pb lo hi hi lo weipa_mdac_b
 rvp3 vin0 vip_3 200
@@ -85,7 +106,10 @@ cwyn3 yn_3 0 2f
 
 * opamp 4: weipa_ota_b, stage 5 as load
 xh4 vdd 0 vcm vcmi vbp4 vrefp_4 vrefn_4 fbp_4 fbn_4 cfp_4 cfn_4 cap_4 can_4 cbp_4 cbn_4 xp_4 xn_4
-+ nfp_4 nfn_4 nap_4 nan_4 nbp_4 nbn_4 xo4.vc xo4.ocmp xo4.ocmn stb_harness cf=125f ccm=30f
++ nfp_4 nfn_4 nap_4 nan_4 nbp_4 nbn_4 vc_4 ocmp_4 ocmn_4 stb_harness cf=125f ccm=100f
+vtvc4 vc_4 xo4.vc 0
+vtmp4 ocmp_4 xo4.ocmp 0
+vtmn4 ocmn_4 xo4.ocmn 0
 xo4 vdd 0 xp_4 xn_4 p pb vbp4 vbn vrefp_4 vrefn_4 fbp_4 fbn_4 nfp_4 nfn_4 nap_4 nan_4 nbp_4 nbn_4 weipa_ota_b
 xm4 vdd 0 vrefp_4 vrefn_4 vcmi xp_4 xn_4 cfp_4 cfn_4 cap_4 can_4 cbp_4 cbn_4 se p pb lo hi hi lo weipa_mdac_b
 rvp4 vin0 vip_4 200
@@ -100,7 +124,10 @@ cwyn4 yn_4 0 2f
 
 * opamp 5: weipa_ota_b, stage 6 as load
 xh5 vdd 0 vcm vcmi vbp5 vrefp_5 vrefn_5 fbp_5 fbn_5 cfp_5 cfn_5 cap_5 can_5 cbp_5 cbn_5 xp_5 xn_5
-+ nfp_5 nfn_5 nap_5 nan_5 nbp_5 nbn_5 xo5.vc xo5.ocmp xo5.ocmn stb_harness cf=125f ccm=30f
++ nfp_5 nfn_5 nap_5 nan_5 nbp_5 nbn_5 vc_5 ocmp_5 ocmn_5 stb_harness cf=125f ccm=100f
+vtvc5 vc_5 xo5.vc 0
+vtmp5 ocmp_5 xo5.ocmp 0
+vtmn5 ocmn_5 xo5.ocmn 0
 xo5 vdd 0 xp_5 xn_5 p pb vbp5 vbn vrefp_5 vrefn_5 fbp_5 fbn_5 nfp_5 nfn_5 nap_5 nan_5 nbp_5 nbn_5 weipa_ota_b
 xm5 vdd 0 vrefp_5 vrefn_5 vcmi xp_5 xn_5 cfp_5 cfn_5 cap_5 can_5 cbp_5 cbn_5 se p pb lo hi hi lo weipa_mdac_b
 rvp5 vin0 vip_5 200
@@ -115,7 +142,10 @@ cwyn5 yn_5 0 2f
 
 * opamp 6: weipa_ota_b, the flash as load
 xh6 vdd 0 vcm vcmi vbp6 vrefp_6 vrefn_6 fbp_6 fbn_6 cfp_6 cfn_6 cap_6 can_6 cbp_6 cbn_6 xp_6 xn_6
-+ nfp_6 nfn_6 nap_6 nan_6 nbp_6 nbn_6 xo6.vc xo6.ocmp xo6.ocmn stb_harness cf=125f ccm=30f
++ nfp_6 nfn_6 nap_6 nan_6 nbp_6 nbn_6 vc_6 ocmp_6 ocmn_6 stb_harness cf=125f ccm=100f
+vtvc6 vc_6 xo6.vc 0
+vtmp6 ocmp_6 xo6.ocmp 0
+vtmn6 ocmn_6 xo6.ocmn 0
 xo6 vdd 0 xp_6 xn_6 p pb vbp6 vbn vrefp_6 vrefn_6 fbp_6 fbn_6 nfp_6 nfn_6 nap_6 nan_6 nbp_6 nbn_6 weipa_ota_b
 xm6 vdd 0 vrefp_6 vrefn_6 vcmi xp_6 xn_6 cfp_6 cfn_6 cap_6 can_6 cbp_6 cbn_6 se p pb lo hi hi lo weipa_mdac_b
 rvp6 vin0 vip_6 200
@@ -132,7 +162,7 @@ set blocks = ( 1 2 3 4 5 6 )
 save vcm vcmi cfp_1 cfn_1
 foreach j $blocks
   save fbp_$j fbn_$j xp_$j xn_$j cap_$j can_$j cbp_$j cbn_$j vbp$j vrefp_$j vrefn_$j
-  save xo{$j}.vc xo{$j}.ocmp xo{$j}.ocmn v.xh{$j}.vdp#branch
+  save vc_$j ocmp_$j ocmn_$j v.xh{$j}.vdp#branch
 end
 
 * switched transient: two conversions from the held state; its last point is the end of amplification
@@ -152,9 +182,9 @@ foreach j $blocks
       alter v.xh{$j}.vq{$k}{$s} dc = $&dq
     end
   end
-  let dq = v(xo{$j}.vc)[nt] - v(xo{$j}.ocmp)[nt] - (v(vbp$j)[nt] - v(vrefp_$j)[nt])
+  let dq = v(vc_$j)[nt] - v(ocmp_$j)[nt] - (v(vbp$j)[nt] - v(vrefp_$j)[nt])
   alter v.xh{$j}.vqmp dc = $&dq
-  let dq = v(xo{$j}.vc)[nt] - v(xo{$j}.ocmn)[nt] - (v(vbp$j)[nt] - v(vrefn_$j)[nt])
+  let dq = v(vc_$j)[nt] - v(ocmn_$j)[nt] - (v(vbp$j)[nt] - v(vrefn_$j)[nt])
   alter v.xh{$j}.vqmn dc = $&dq
 end
 
@@ -286,6 +316,19 @@ foreach j $blocks
   let pmd = ac4.pmd_$j
   let ugc = ac4.ugc_$j
   let pmc = ac4.pmc_$j
+  * the continuous phase starts from the 1 kHz point, which can sit a turn away: margins back into (-180, 180]
+  while pmd > 180
+    let pmd = pmd - 360
+  end
+  while pmd <= -180
+    let pmd = pmd + 360
+  end
+  while pmc > 180
+    let pmc = pmc - 360
+  end
+  while pmc <= -180
+    let pmc = pmc + 360
+  end
   let pmm = pmd
   if pmc < pmd
     let pmm = pmc

@@ -46,7 +46,7 @@ rinn inn vinn 200
 
 * stage 1 as drawn; its summing-node estimate is zero because the extraction holds that wire
 xh1 vdd 0 vcm vcmi vbp1 vrefp vrefn fbp fbn cfp cfn xs1.cap xs1.can xs1.cbp xs1.cbn xp xn
-+ nfp nfn nap nan nbp nbn xs1.xs.xota.vc xs1.xs.xota.ocmp xs1.xs.xota.ocmn stb_harness cf=250f ccm=60f cwx=1e-21
++ nfp nfn nap nan nbp nbn xs1.xs.xota.vc xs1.xs.xota.ocmp xs1.xs.xota.ocmn stb_harness cf=250f ccm=120f cwx=1e-21
 xs1 vdd 0 vinp vinn vrefp vrefn vcmi vbp1 vbn s sb se p pb lo hi
 + cfp cfn fbp fbn nfp nfn nap nan nbp nbn d1h d1l xp xn weipa_stage1
 cd1h d1h 0 10f
