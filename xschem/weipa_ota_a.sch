@@ -129,25 +129,25 @@ C {lab_pin.sym} 1400 1270 2 0 {name=l_RCN_P lab=G1N}
 C {lab_pin.sym} 1400 1330 0 0 {name=l_RCN_M lab=CMS}
 C {lab_pin.sym} 1380 1300 2 0 {name=l_RCN_B lab=VSS}
 T {first-stage CM sense, ~800 kohm (1112 ohm/um): G1 average drives the sink gates; against 400 kohm the stability bench's DC point of the output CM moved from 13 to 9 mV off the switched run at ff/85 C} 1490 1340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MPB W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MPB W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l_MPB_D lab=cb1}
 C {lab_pin.sym} -20 1560 2 0 {name=l_MPB_G lab=VBP}
 C {lab_pin.sym} 20 1530 0 0 {name=l_MPB_S lab=VDD}
 C {lab_pin.sym} 20 1560 0 0 {name=l_MPB_B lab=VDD}
-T {cascode bias current 5 uA (half the VBP reference)} 90 1600 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1560 0 0 {name=MSB W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cascode bias current 20 uA (twice the VBP reference): at 5 uA VCN took ~20 ns to recover from the turn-on kick, and the fold's drift moved the output CM 8 mV after the end of the phase (ff/85 C); 20 uA: 0.1 mV} 90 1600 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1560 0 0 {name=MSB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1590 0 0 {name=l_MSB_D lab=VCN}
 C {lab_pin.sym} 680 1560 2 0 {name=l_MSB_G lab=ONB}
 C {lab_pin.sym} 720 1530 0 0 {name=l_MSB_S lab=cb1}
 C {lab_pin.sym} 720 1560 0 0 {name=l_MSB_B lab=VDD}
-T {cascode-bias power switch (top)} 790 1600 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1560 0 0 {name=MDB W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode-bias power switch (top), scaled with the current} 790 1600 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1560 0 0 {name=MDB W=1.68 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1530 0 0 {name=l_MDB_D lab=VCN}
 C {lab_pin.sym} 1380 1560 2 0 {name=l_MDB_G lab=VCN}
 C {lab_pin.sym} 1420 1590 0 0 {name=l_MDB_S lab=cb2}
 C {lab_pin.sym} 1420 1560 0 0 {name=l_MDB_B lab=VSS}
-T {narrow long diode: Vgs ~1.26-1.35 V at 5 uA = cascode Vgs + ~0.45 V sink Vds (brings the sink density nearer the output NMOS's), tracks nfet Vt} 1490 1600 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MSBN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long diode at 20 uA, the density of the 5 uA W=0.42 first cut: narrow long diode: Vgs ~1.26-1.35 V at 5 uA = cascode Vgs + ~0.45 V sink Vds (brings the sink density nearer the output NMOS's), tracks nfet Vt} 1490 1600 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MSBN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l_MSBN_D lab=cb2}
 C {lab_pin.sym} -20 1820 2 0 {name=l_MSBN_G lab=ON}
 C {lab_pin.sym} 20 1850 0 0 {name=l_MSBN_S lab=VSS}
