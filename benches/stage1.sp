@@ -90,15 +90,16 @@ end
 
 * 20 MS/s, then the same circuit with a 4x longer clock, whose residue has settled fully; conversions
 * k0 .. k0+n-1 are read as P2E falls at the end of their phi2, once the bias has settled after the
-* power-down release. The residue is read 0.5 ns before P2E's crossing: read at the crossing it took the
+* power-down release (the bias settles within 170 ns, conversion 7 is sampled 270 ns after it; conversions
+* 8 to 11 gave the same residues to 10 uV). The residue is read 0.5 ns before P2E's crossing: read at the crossing it took the
 * reset switch's kick, and the settled gain moved by 0.25 % between step limits of 0.1 and 0.4 ns (0.005 %
 * read before the edge).
 foreach run $runs
   if $run = 1
     let tclk = 50n
     let tmax = 0.2n
-    let k0 = 8
-    let n = 4
+    let k0 = 7
+    let n = 2
   else
     alterparam tclk=200n
     reset
