@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan of WEIPA was reviewed before design work (WEIPA design review of the plan, one round, R1-R10),
-and a second reading of the plan and the specification raised four more cases (C1-C4). Each row says the
+a second reading of the plan and the specification raised four more cases (C1-C4), and the re-planned
+output stage of the switching opamp was read once more (S0-S4). Each row says the
 failing case in short, its severity, the fix or the reason for none, and the test or run that covers it.
 "Run" names a bench of ``signoff/weipa.toml`` (``signoff sim signoff/weipa.toml BENCH --corner C``) or a
 make target; its figures are in the README's results table and in the notes named.
@@ -29,13 +30,15 @@ make target; its figures are in the README's results table and in the notes name
      - the settling budget assumed one pole: 1.7 % error at 50 deg and 70 MHz
      - serious
      - ota_a sized for crossover >= 80 MHz and PM >= 60 deg on the two-pole envelope
-     - bench ``stage1`` (gain) against ``make stage1-4x`` (the same circuit with a 4x longer phase,
-       gain_4x; recorded in doc/stage1.rst); bench ``stb`` at every corner and both temperature ends
+     - bench ``stage1`` runs the circuit at 20 MS/s and with a 4x longer clock in one deck and prints
+       settle_err_pct; project rows ``review_r2_settle_tt`` and ``review_r2_settle_ss`` hold it to 0.1 %
+       at tt and at ss/1.62 V/-20 C; bench ``stb`` at every corner and both temperature ends
    * - R3
      - DC gain short of the 0.5 % gain row at 85 C/1.62 V
      - serious
      - see doc/ota.rst for the first stage as built and its measured A0
-     - A0*beta of ota_a in its amplification configuration (doc/ota.rst); bench ``stage1``
+     - bench ``stb`` prints opamp 1's loop gain with the outputs at VCM and VCM +/- 0.25 V a side
+       (a0beta_db_1, a0beta_lo_db_1, a0beta_hi_db_1) at every corner; bench ``stage1``
    * - R4
      - comparator thresholds off with a half-width pair on (VREFP, VCM)
      - serious
@@ -58,11 +61,13 @@ make target; its figures are in the README's results table and in the notes name
      - bench-only resistors proportional to 1/C across every capacitor (pole < 1 Hz); operating point
        checked against the expected output common mode
      - bench ``stb`` prints op_err_mv_j beside each margin; project row ``review_r6_op`` holds opamp 1's
-       to 10 mV (listed in signoff/pending while unmet: doc/stb.rst)
+       (the drawn, extracted first stage) to 10 mV; the opamp's cascode bias was raised to 20 uA for it
+       (doc/ota.rst)
    * - R7
      - Miller capacitor on a low-impedance node
      - minor
-     - Cc returns to a dedicated compensation branch of the opamp
+     - with the re-planned output stage (S0) OUT is the true high-impedance output node and Cc returns
+       to it with its nulling resistor; the drain switches only cascode it near the ends of the swing
      - bench ``stb``
    * - R8
      - the model settles from the wrong state
@@ -72,8 +77,9 @@ make target; its figures are in the README's results table and in the notes name
    * - R9
      - CPU time of the whole converter
      - minor
-     - the adc bench splits the staircase into segments run in parallel
-     - doc/cpu.rst: CPU-s per converter clock at tt and CI wall time in a clean clone
+     - the adc bench runs the staircase in two segments side by side, each from its first useful
+       conversion; the wake bench covers both wake-ups in one run; KLU in the converter decks
+     - doc/cpu.rst: CPU-s per converter clock, CI wall and CPU time in a clean clone
    * - R10
      - wake-up count at the limit
      - minor
@@ -90,8 +96,10 @@ make target; its figures are in the README's results table and in the notes name
    * - C2
      - the first stage drawn as separate cells: coupling between them is in no netlist
      - serious
-     - not built yet: the first-stage layout is pending; it is to be drawn as one assembled cell
-     - pending
+     - the first stage is drawn as one assembled cell ``weipa_stage1`` (two samplers, opamp, array,
+       comparators; layout/weipa_stage1.tcl), so the wiring between them is in its extracted netlist
+     - ``signoff/weipa_stage1.toml`` (DRC, LVS, extracted stability bench); every bench of
+       ``signoff/weipa.toml`` that instantiates ``weipa_stage1`` simulates its extraction (doc/layout.rst)
    * - C3
      - the stability bench checks only the differential loop
      - serious
@@ -106,3 +114,36 @@ make target; its figures are in the README's results table and in the notes name
        the two wake-ups
      - bench ``wake`` (pd_ua, valid_clocks, first_err_lsb are the worse of the runs ``long`` and
        ``short``; each also printed with its suffix)
+   * - S0
+     - split branches carry the output stage's DC current, so each plate is a switch divider and the gain
+       spreads under mismatch (1.9875-2.0144 over 20 samples)
+     - serious
+     - one output node OUT a side; per-branch lvt transmission gates that carry only their plates' charge
+       (doc/ota.rst)
+     - locked row ``stage1_gain`` (20 fixed-seed samples at tt/1.62 V, -20 C and 85 C); bench ``stage1``
+       prints gain_settled
+   * - S1
+     - a source switch on the output PMOS refills its channel from VC: output CM ~0.3 V low, stage
+       comparators trip beyond the redundancy
+     - serious
+     - the output PMOS and NMOS reach OUT through one drain-side switch each; the PMOS source stays on VDD
+     - bench ``cmp_trip`` drives the comparators at the switched output CM of the opamps that feed them,
+       from a transient at the same corner (cmp_cm_v; rows ``review_r4_hi/lo``); bench ``ota_tran``
+   * - S2
+     - the feedback gate's budget left out the plate node's own load
+     - minor
+     - gate units sized for Ron x (Cf in series with the summing node, plus the plate node) <= 0.17 ns at
+       ss/1.62 V/-20 C (2.5 kohm a unit, 4 units)
+     - bench ``stb`` at every corner and both temperature ends
+   * - S3
+     - VC refreshed by an NMOS from VBP stops a threshold below VDD in power-down, so the output PMOS leaks
+     - minor
+     - VC refreshed through a transmission gate: in power-down VBP = VDD and VC follows it fully
+     - bench ``wake`` (pd_ua at ff/1.98 V/85 C; stretch row ``pd_current_stretch``)
+   * - S4
+     - the drawn stage 1 loses its route estimates to stage 2, so ~18 fF a side of its load is in no netlist
+     - minor
+     - the estimates from stage 1's split outputs to stage 2's plates stay in ``weipa_core`` and in the
+       benches, on the drawn cell's outputs
+     - bench ``stb`` (opamp 1 drawn) and ``stb_stage1`` of ``signoff/weipa_stage1.toml``
+

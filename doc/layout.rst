@@ -8,13 +8,14 @@ generators, with every device size read from the cell's LVS schematic (``spice/w
 netlists of its children). Only the script is kept; the GDS is built in ``build/layout``.
 
 =================================  ==============================================================
-result                             value (sign-off run of signoff/weipa_stage1.toml, extracted)
+result                             value (``signoff run -j 2 signoff/weipa_stage1.toml``, extracted)
 =================================  ==============================================================
 DRC, KLayout deck and Magic rules  0 errors
 LVS (netgen)                       match, 275 devices of the schematic
-area (``weipa_stage1.area_um2``)   42 084 um2 (87.8 x 439.9 um)
-wiring capacitance                 2399 fF in all (``weipa_stage1.wiring_fF``)
-stage-1 phase margin, worst        51.0 deg at ff, -20 C (row: at least 50)
+area (``weipa_stage1.area_um2``)   45 472 um2 (87.8 x 468.2 um drawn)
+wiring capacitance                 2400 fF in all (``weipa_stage1.wiring_fF``)
+stage-1 phase margin, worst        56.4 deg at ff, 85 C (row: at least 50)
+output CM error, worst             6.1 mV at ff, 85 C (review R6: within 10 mV)
 planted layout fault               ``layout_wells_on_vdd``, caught by LVS
 =================================  ==============================================================
 
@@ -25,12 +26,35 @@ guard-ring stubs rise on metal2 to metal3 tracks in the channel above, gate stub
 and MIM top plates rise through a metal4 strip while bottom plates fall through a metal3 tab. A net that
 reaches more than one channel is joined by one vertical metal4 line. From the bottom, the rows hold the two
 comparators (NMOS, NMOS, PMOS), the samplers with the reference switches and their decoders (NMOS, PMOS),
-the two 1.2 pF boost capacitors, the 6 x 6 capacitor array, the opamp's first stage (two PMOS rows, then the
-NMOS row with the summing-node reset switches), the transmission-gate units (NMOS row, PMOS row), the four
-resistors and the opamp's capacitors (Cc, CM sense, CMFB, cascode hold).
+the two 1.2 pF boost capacitors and the 6 x 6 capacitor array. The opamp follows in eight rows, laid out
+so that the first stage's outputs G1P and G1N, the nodes whose wiring costs the most phase margin, stay
+within four rows:
 
-Every device has its own guard ring from the generator. PMOS whose wells share a net abut, so their wells
-merge (the transmission-gate PMOS of one side share one well on their output node).
+=====  ==============================================================================================
+row    devices
+=====  ==============================================================================================
+1      PMOS: cascode-bias source, input quad (M1a, M2a), tail source
+2      PMOS: fold sources with their switches (drains on G1P and G1N), input quad (M2b, M1b)
+3      NMOS: summing-node reset switches, CM sinks, cascodes, output NMOS with their drain switches,
+       cascode-bias diode
+4      CM sense capacitors (top plates on G1), cascode hold capacitor
+5      the two 720 um CM sense resistors and the two nulling resistors, all with their G1 end down
+6      Cc and the CMFB capacitors
+7      transmission-gate NMOS units, CMFB refresh switches (NMOS)
+8      output PMOS with their drain switches, transmission-gate PMOS units, CMFB refresh switches (PMOS)
+=====  ==============================================================================================
+
+The input quad sits in the middle of rows 1 and 2 with each side's fold devices on its own side. The sense
+resistors snake in ten segments of 72 um, an even count, so that both ends face row 4; on the first
+floorplan they sat in nine segments above the gate units with the capacitors above them, and G1, VC, CMS
+and each output ran a metal4 line of 130 to 175 um across the resistors.
+
+Every device has its own guard ring from the generator, except the transmission-gate NMOS units. They sit
+0.34 um apart with the substrate as their body, tied by the rings of the devices beside them, so that
+each side's 13 units take 13.6 um of row instead of 30 um. Each side's 13 PMOS units are drawn as the 13
+identical fingers of one device in one n-well on the output node, the branch plates on its drain strips
+(two fingers to a strip, the CMFB unit alone on the last). As 13 devices with their own wells they put
+about 40 fF of n-well on each output. PMOS whose wells share a net abut, so their wells merge.
 
 Matching
 --------
@@ -49,37 +73,102 @@ dummies (both plates on VSS) form the outer ring. The map lists the bottom row f
 
 The input pair is a cross-coupled quad: each device is split into two identical units of two fingers, placed
 diagonally in the two first-stage PMOS rows (M1a M2a in the lower row, M2b M1b above them, aligned in x).
-The transmission gates are the cell's own identical units, placed side by side per side and branch. The
-comparators' signal and reference units are interleaved (P N N P P N N P, then the reference pair).
+The transmission gates are identical units: the NMOS units side by side per side and branch, the PMOS
+units as the equal fingers of one device per side. The comparators' signal and reference units are
+interleaved (P N N P P N N P, then the reference pair).
 
-The summing nodes and the opamp's high-impedance nodes (G1P, G1N, VC) get a track of their own with an
-empty track beside it, and no other vertical line within 3 um; the two summing-node verticals pass the array
-on opposite sides. On the first floorplan, where the comparator rows lay between the array and the input
+The summing nodes, the opamp's high-impedance and held nodes (G1P, G1N, VC, CMS, VCN), its bias line VBP
+and its outputs get a track of their own with an empty track beside it, and no other vertical line within
+3 um; the two summing-node verticals pass the array on opposite sides. On the first floorplan, where the comparator rows lay between the array and the input
 pair and the two summing nodes shared neighbouring tracks, XP carried 155 fF with 53 fF of it to XN; with the
 rules above it carries 67 fF and 4.5 fF to XN.
 
 Extracted results
 -----------------
 The extracted netlist (Magic, capacitance only) replaces the schematic of stage 1 in every bench of
-signoff/weipa.toml that instantiates ``weipa_stage1`` (stage1, adc, wake); stage 2 keeps its schematic and
-the route estimates from stage 1's outputs to it stay in weipa_core. The table compares the stb_stage1
-bench on the extracted cell with the same bench on the schematic (``--schematic``), opamp as of the
-commit "Opamps: larger CMFB sense capacitors".
+signoff/weipa.toml that instantiates ``weipa_stage1`` (stage1, stb, adc, wake); stage 2 keeps its schematic
+and the route estimates from stage 1's outputs to it stay in weipa_core. The table gives the stb_stage1
+bench three times with the opamp of the commit "ota_a: cascode bias at 20 uA": on the extracted cell of
+this floorplan (``signoff run -j 2 signoff/weipa_stage1.toml``), on the extracted cell of the first
+floorplan (the layout script of that commit, ``signoff sim -j 2 signoff/weipa_stage1.toml stb_stage1``) and
+on the schematic (the same with ``--schematic``). The supply is 1.8 V at tt, 1.62 V at ss and 1.98 V at ff.
 
-======  ======  ====================  ====================  ===================
-corner  temp    PM extracted (deg)    PM schematic (deg)    crossover ext./sch.
-======  ======  ====================  ====================  ===================
-tt      -20 C   53.2                  62.9                  86 / 109 MHz
-tt      85 C    52.3                  61.0                  64 / 79 MHz
-ss      -20 C   57.7                  68.9                  77 / 96 MHz
-ss      85 C    55.9                  65.8                  59 / 74 MHz
-ff      -20 C   51.0                  59.4                  92 / 118 MHz
-ff      85 C    53.6                  61.9                  58 / 68 MHz
-======  ======  ====================  ====================  ===================
+======  ======  ====================  ====================  ====================
+corner  temp    PM (deg)              crossover (MHz)       output CM error (mV)
+                this / first / sch.   this / first / sch.   this / first / sch.
+======  ======  ====================  ====================  ====================
+tt      -20 C   59.2 / 55.0 / 65.5    102 / 95 / 123        -0.6 / 5.3 / -2.5
+tt      85 C    58.2 / 54.5 / 64.2    75 / 70 / 90          3.1 / 9.0 / 0.3
+ss      -20 C   63.6 / 59.6 / 71.9    92 / 86 / 111         -0.5 / 4.7 / -4.2
+ss      85 C    62.5 / 58.8 / 69.9    69 / 65 / 82          2.3 / 7.5 / -1.4
+ff      -20 C   57.4 / 53.4 / 62.7    107 / 99 / 129        0.7 / 5.5 / -2.2
+ff      85 C    56.4 / 52.6 / 61.2    75 / 72 / 92          6.1 / 12.3 / 3.3
+======  ======  ====================  ====================  ====================
 
-The CMFB loop keeps 81-87 deg extracted. In the stage1 bench at tt (``signoff sim signoff/weipa.toml
-stage1 --corner tt --samples 0``, then with ``--schematic``; opamp of the commit before, "Opamps: nulling
-resistors for Cc on the output node"):
+The CMFB loop keeps 90.6-96.2 deg on this floorplan (82.4-88.2 deg on the first). The output CM error is
+``op_err_mv``, the output common mode at the end of amplification against the bench's DC point (review R6).
+In the main stability bench (``signoff sim -j 2 signoff/weipa.toml stb --corner ff``), whose opamp 1 is this
+extracted cell, opamp 1 reads 57.4 deg and an output CM error of -1.4 mV at ff, -20 C and 56.1 deg and 3.4 mV at ff, 85 C.
+
+Wiring capacitance per net, from ``signoff extract signoff/weipa_stage1.toml weipa_stage1`` on both
+floorplans (same opamp), in fF. "To VSS" is the part to the substrate and ground; the rest couples to other
+nets, the branch plates mostly to their own output across their closed gates.
+
+==============================  =================  =================
+net                             first floorplan    this floorplan
+                                (to VSS)           (to VSS)
+==============================  =================  =================
+OUTP, OUTN                      121, 120 (46, 51)  88, 102 (26, 29)
+G1P, G1N                        41, 47 (21, 25)    19, 22 (8, 9)
+VC                              54 (16)            44 (8)
+CMS                             37 (9)             29 (12)
+VCN (cascode bias, held)        50 (27)            27 (14)
+XP, XN (summing nodes)          67, 86 (24, 32)    69, 82 (25, 30)
+Cc nodes zP, zN                 24, 27 (8, 9)      20, 26 (9, 14)
+fold nodes, P and N side        21, 27 (5, 5)      22, 27 (5, 7)
+feedback plates OFBP, OFBN      16, 16 (2, 2)      20, 26 (3, 3)
+Cf plates OCFP, OCFN            17, 17 (2, 2)      20, 27 (2, 3)
+stage-2 plates OCAP to OCBN     8 to 9 (1)         13 to 17 (1 to 3)
+CMFB plates OCMP, OCMN          32, 27 (8, 13)     34, 28 (7, 10)
+whole cell                      2401               2400
+==============================  =================  =================
+
+About 5 fF of each G1 node, 8 fF between each output and its Cc node and 6 fF between VC and each CMFB plate
+are the fringe of the MIM capacitors' own plates, which no placement removes. The branch plates carry more
+than before because the NMOS gate units now sit closer together. Their added part couples them to their
+own output or to each other across gates that are closed while the opamp amplifies.
+
+With the extracted capacitors of one group of nets removed from the stb_stage1 deck of this floorplan at
+ff, 85 C (56.35 deg when run alone), the margin moves as below. With every extracted capacitor removed it
+reads 61.1 deg against 61.2 deg on the schematic, so the wiring is the whole of the loss.
+
+==========================================  ===========
+capacitors removed                          PM change
+==========================================  ===========
+G1P, G1N                                    +2.4 deg
+fold, tail and fold-source nodes            +1.7 deg
+VC, VCN, CMS and the hold switch nodes      +1.4 deg
+branch and CMFB plates                      +0.5 deg
+outputs and output drain-switch nodes       -0.9 deg
+summing nodes                               -1.0 deg
+Cc nodes zP, zN                             -2.7 deg
+==========================================  ===========
+
+G1 is the costliest net per fF, so the floorplan shortens G1 first. The output node is not: its
+capacitance lowers the crossover about as much as it lowers the second pole.
+
+The output CM error follows the held and slowly driven bias lines more than any signal node; see
+"Clocks beside bias lines" below. On this floorplan VBP couples 1.6 fF to clock lines and VCN 1.0 fF.
+
+The stb_stage1 bench's ``a0beta_db`` reads 45-50 dB extracted against 65-87 dB on the schematic. With every
+extracted capacitor removed the same deck reads 66.0 dB at ff, 85 C, so the drop is the bench and not the
+opamp: at 1 kHz the DC network's resistors (R*C = 1e-4 s) are no longer small against the capacitive paths
+from the output side to the summing nodes that the probe does not break. Those paths hold a few fF against
+Cf's 250 fF, so at the crossover they move the phase by about a degree.
+
+On the first floorplan, in the stage1 bench at tt (``signoff sim signoff/weipa.toml stage1 --corner tt
+--samples 0``, then with ``--schematic``; opamp of the commit "Opamps: nulling resistors for Cc on the
+output node"), the extracted stage read:
 
 =======  ==================  ==================  ======================  ======================
 temp     gain extracted      gain schematic      settled gain ext./sch.  branches ext./sch. (mV)
@@ -88,26 +177,14 @@ temp     gain extracted      gain schematic      settled gain ext./sch.  branche
 -20 C    2.0052              2.0043              2.0069 / 2.0015         0.67 / 0.58
 =======  ==================  ==================  ======================  ======================
 
-The extracted stage has an output offset of about 23 mV differential (residues -0.097 and +0.144 V for
-+/-60 mV in), which the schematic does not have. The two summing nodes' wiring is unequal (XP 67 fF, XN 86
-fF), the likely cause; the offset is well inside the 125 mV redundancy.
-
-The stb_stage1 bench's ``a0beta_db`` reads about 38 dB extracted against 60-87 dB on the schematic. With every
-extracted capacitor removed the same deck reads 69.8 dB at tt, 85 C, so the drop is the bench and not the
-opamp: at 1 kHz the DC network's resistors (R*C = 1e-4 s) are no longer small against the capacitive paths
-from the output side to the summing nodes that the probe does not break. Those paths hold a few fF against
-Cf's 250 fF, so at the crossover they move the phase by about a degree.
-
-The margin falls 8-11 deg from the schematic, and the wiring capacitance is the whole of it: with every
-extracted capacitor removed the deck read 61.9 deg at tt, 85 C against 62.1 deg on the schematic (opamp of
-the commit before). On an earlier extraction (the opamp before the nulling resistors moved), removing
-capacitor groups at tt, 85 C gave +1.7 deg for G1 and the Rz node, +1.9 deg for the fold, tail and CMFB
-nodes and +2.3 deg for the branch plates, so no single net dominates. Each output node carries about 120 fF
-of extracted capacitance, the n-wells of the transmission-gate PMOS (which sit on the output node) among it.
+That stage had an output offset of about 23 mV differential (residues -0.097 and +0.144 V for +/-60 mV in),
+which the schematic does not have. The two summing nodes' wiring is unequal (XP 67 fF, XN 86 fF on the
+first floorplan, 69 and 82 fF on this one), the likely cause; the offset is well inside the 125 mV
+redundancy. The stage1 bench was not run on this floorplan.
 
 Run times: ``signoff extract`` (LVS and the netlist) 5 s; the whole ``signoff run
 signoff/weipa_stage1.toml`` (DRC in KLayout and Magic, LVS, extraction, stb_stage1 at 3 corners and 2
-temperatures, the planted fault) 68 s wall and 117 s CPU with two cores (``-j 2``).
+temperatures, the planted fault) 47 s wall and 77 s CPU with two cores (``-j 2``).
 
 Failures on the way
 -------------------
@@ -133,3 +210,20 @@ Resistor contacts
 Phase wrap in the bench
     The continuous phase of the extracted loop starts a turn away at 1 kHz, so the first margins read about
     414 deg and hid the real figure; the bench now folds every margin into (-180, 180] deg.
+
+Multi-finger NMOS gate units
+    The NMOS gate units were first drawn like the PMOS, as one 13-finger device per side. At L = 0.15 um the
+    generator's finger pitch is 0.48 um, not L + 0.29 um, and it contacts every other gate at the top,
+    which ``topc 0`` leaves without a contact. Six gates floated and misplaced drain stubs shorted plates to
+    the output; LVS caught both. The NMOS units stay separate devices, without rings of their own.
+
+Clocks beside bias lines
+    On intermediate floorplans the output CM error at ff, 85 C ranged from 4.5 to 16 mV with nearly the same
+    signal-net wiring (opamp of the commit before, with a 5 uA cascode bias; 11.4 mV on the schematic). The
+    summing-node reset line RST ran 30 um beside the cascode-bias line VCN (2.3 fF) on one, and VBP ran
+    beside AMP on one (16 fF) and beside AMPB on another (9 fF). Each edge kicked a held or slowly driven
+    bias line, in a direction set by the clock beside it. Swapping only VCN's capacitors between two
+    floorplans moved the error by 6.8 mV, and only those of VBP and the reference lines by 5.0 mV. The
+    reset switches now sit together at the row's end, and VCN and VBP keep a track of their own with an
+    empty track beside it. With that opamp the error then read 11.3 mV, the schematic's figure; with the
+    20 uA cascode bias of the commit "ota_a: cascode bias at 20 uA" it reads 6.1 mV.

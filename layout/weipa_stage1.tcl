@@ -129,8 +129,9 @@ set devices [expand_cell $cells $top "" $netmap]
 foreach device $devices { dict set device_of [lindex $device 0] $device }
 puts "weipa_stage1.tcl: [llength $devices] devices"
 
-# floorplan: rows from the bottom; an entry is a device path (glob), or {path units index} for one of a
-# device's identical units of nf/units fingers
+# floorplan: rows from the bottom; an entry is a device path (glob), {path units index} for one of a
+# device's identical units of nf/units fingers, or {pattern merge} for identical devices drawn as the fingers
+# of one device; {at x} goes on at x um from the row's left edge
 set o xs/xota
 set m xs/xmdac
 set quad_top [list [list $o/XM1 2 0] [list $o/XM2 2 0]]
@@ -158,19 +159,72 @@ foreach line $array {
     foreach unit $line { lappend entries $m/$unit }
     lappend rows [list cap $entries]
 }
-lappend rows [list pfet [concat $quad_top $o/XMT $o/XMST $o/XMUP $o/XMSUP $o/XMPB $o/XMSB $o/XSR*]]
-lappend rows [list pfet [concat $quad_bottom $o/XMUN $o/XMSUN $o/XMPP $o/XSPP $o/XMPN $o/XSPN $o/XM* $o/XS*]]
-lappend rows [list nfet [concat $m/XMRP $m/XMRN $o/XMKP $o/XMSKP $o/XMCP $o/XMKN $o/XMSKN $o/XMCN $o/XMDB \
-    $o/XMSBN $o/XMNP $o/XSNP $o/XMNN $o/XSNN $o/XM* $o/XS*]]
-lappend rows [list nfet [list $o/XT*P?N $o/XT*N?N]]
-lappend rows [list pfet [list $o/XT*P?P $o/XT*N?P]]
-lappend rows [list res [list $o/XRCP $o/XRCN $o/XRZP $o/XRZN]]
-lappend rows [list cap [list $o/XCCP $o/XCCN $o/XCKP $o/XCKN $o/XCMP $o/XCMN $o/XCB]]
+# The opamp's rows keep G1P and G1N within four rows, as their wiring costs the most phase margin: the fold
+# sources in the row next to the NMOS row, the output NMOS and its drain switch in the NMOS row, the CM sense
+# capacitors above it, then the sense resistors (both ends down) and the nulling resistors (G1 end down).
+# The quad sits in the middle, each side's fold devices on its own side of it. The output stage follows;
+# each side's PMOS gate units are the fingers of one device in one n-well on the output node, as thirteen
+# wells of their own put about 40 fF on each output.
+lappend rows [list pfet [concat $o/XMPB $o/XMSB {{at 13}} $quad_top $o/XMT $o/XMST]]
+lappend rows [list pfet [concat $o/XMUP $o/XMSUP {{at 13}} $quad_bottom $o/XMSUN $o/XMUN]]
+lappend rows [list nfet [list $m/XMRP $m/XMRN $o/XMKP $o/XMSKP $o/XMCP $o/XSNP $o/XMNP $o/XMDB $o/XMSBN $o/XMNN \
+    $o/XSNN $o/XMCN $o/XMSKN $o/XMKN]]
+lappend rows [list cap [list $o/XCKP $o/XCB $o/XCKN]]
+lappend rows [list res [list $o/XRCP $o/XRZP $o/XRZN $o/XRCN]]
+lappend rows [list cap [list $o/XCCP $o/XCMP $o/XCMN $o/XCCN]]
+lappend rows [list nfet [list $o/XT*P?N $o/XSRCN $o/XT*N?N $o/XSRN]]
+lappend rows [list pfet [list $o/XMPP $o/XSPP [list $o/XT*P?P merge] $o/XSRP $o/XSRCP $o/XMPN $o/XSPN \
+    [list $o/XT*N?P merge]]]
 
-# the summing nodes and the opamp's high-impedance nodes get an empty track beside theirs and keep other
-# jumpers 3 um away; the summing nodes' jumpers pass the capacitor array on opposite sides
-set quiet [list XP XN $o/VC $o/G1P $o/G1N]
+# the transmission-gate NMOS units go without rings of their own, so that each side's row of them stays short;
+# their bodies are the substrate, tied by the rings beside them
+set unguarded [list $o/XT*N]
+proc guarded {path} {
+    foreach pattern $::unguarded { if {[string match $pattern $path]} { return 0 } }
+    return 1
+}
+
+# The summing nodes, the opamp's high-impedance and held nodes, its bias line and its outputs get an empty
+# track beside theirs and keep other jumpers 3 um away; the summing nodes' jumpers pass the capacitor array
+# on opposite sides. A clock beside VCN or VBP kicks the held bias and moves the output CM at the end of
+# the phase by several mV.
+set quiet [list XP XN $o/VC $o/G1P $o/G1N $o/CMS $o/VCN VBP $o/OUTP $o/OUTN]
 set jumper_start [dict create XP -1.5 XN 55.5]
+
+# Identical devices that share gate, source and bulk become the fingers of one device. Fingers pair about a
+# shared drain strip, so a drain net with an odd count of fingers can only be the last one.
+proc merge_devices {pattern kind} {
+    set groups [dict create]
+    set first ""
+    foreach device $::devices {
+        lassign $device path device_kind model w l nf nets
+        if {$device_kind ne $kind || ![string match $pattern $path] || [dict exists $::placed $path]} continue
+        lassign $nets drain gate source bulk
+        set shape [list $model $w $l $nf $gate $source $bulk]
+        if {$first eq ""} { set first $shape } elseif {$shape ne $first} { stop_with "$path differs from the others of $pattern" }
+        dict lappend groups $drain $path
+        dict set ::placed $path 1
+    }
+    if {$first eq ""} { stop_with "no device $pattern" }
+    lassign $first model w l nf gate source bulk
+    set even {}
+    set odd {}
+    dict for {drain paths} $groups {
+        if {[llength $paths] % 2} { lappend odd $drain } else { lappend even $drain }
+    }
+    if {[llength $odd] > 1} { stop_with "$pattern has more than one drain net of an odd finger count" }
+    set strips {}
+    set fingers 0
+    foreach drain [concat $even $odd] {
+        set count [llength [dict get $groups $drain]]
+        incr fingers $count
+        for {set k 0} {$k < $count} {incr k 2} { lappend strips $drain }
+    }
+    set device [list $pattern $kind $model [expr {$w * $fingers}] $l [expr {$nf * $fingers}] \
+        [list $strips $gate $source $bulk]]
+    dict set ::device_of $pattern $device
+    return $pattern
+}
 
 # assign devices to rows, in row order; what no row names goes to a row of its kind at the top
 set placed [dict create]
@@ -180,6 +234,14 @@ foreach row $rows {
     set members {}
     foreach entry $entries {
         lassign $entry pattern units index
+        if {$pattern eq "at"} {
+            lappend members [list "" $units 0]
+            continue
+        }
+        if {$units eq "merge"} {
+            lappend members [list [merge_devices $pattern $kind] 1 0]
+            continue
+        }
         if {$units ne ""} {
             if {![dict exists $device_of $pattern]} { stop_with "no device $pattern" }
             lappend members [list $pattern $units $index]
@@ -217,6 +279,11 @@ file delete -force $top.mag $top.gds
 load $top -silent
 
 # kit devices, sizes from the netlist
+# a long resistor snakes in an even count of segments of up to 80 um, so both its ends face the rows below
+proc snake_segments {l} {
+    set segments [expr {int(ceil($l / 80.0))}]
+    return [expr {$segments + $segments % 2}]
+}
 set count 0
 proc make_device {device units} {
     lassign $device path kind model w l nf nets
@@ -228,12 +295,12 @@ proc make_device {device units} {
             set fingers [expr {$nf / $units}]
             set finger_width [expr {double($w) / $nf}]
             magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $l nf $fingers \
-                guard 1 topc 0 botc 1 full_metal 0
+                guard [guarded $path] topc 0 botc 1 full_metal 0
         }
         cap { magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l }
         res {
             if {$l > 20} {
-                set segments [expr {int(ceil($l / 80.0)) | 1}]
+                set segments [snake_segments $l]
                 magic::gencell sky130::sky130_fd_pr__$model $name l [expr {$l / $segments}] nx $segments snake 1
             } else {
                 magic::gencell sky130::sky130_fd_pr__$model $name l $l
@@ -265,14 +332,15 @@ proc local_pins {device units half_width half_height} {
             set strip_top [expr {$shift + $finger_width / 2}]
             for {set k 0} {$k <= $fingers} {incr k} {
                 set x [expr {($k - $fingers / 2.0) * $pitch}]
-                lappend pins [list [expr {$k % 2 ? $drain : $source}] $x [expr {$strip_top - 0.16}] up m1]
+                set net [expr {$k % 2 ? [lindex $drain [expr {[llength $drain] > 1 ? $k / 2 : 0}]] : $source}]
+                lappend pins [list $net $x [expr {$strip_top - 0.16}] up m1]
             }
             set gate_y [expr {$shift - $finger_width / 2 - $gate_gap}]
             for {set k 0} {$k < $fingers} {incr k} {
                 set x [expr {($k - ($fingers - 1) / 2.0) * $pitch}]
                 lappend pins [list $gate $x $gate_y down gate]
             }
-            lappend pins [list $bulk [expr {-$ring}] $bulk_y up ring]
+            if {[guarded $path]} { lappend pins [list $bulk [expr {-$ring}] $bulk_y up ring] }
         }
         cap {
             lassign $nets plate bottom
@@ -284,12 +352,14 @@ proc local_pins {device units half_width half_height} {
             lassign $nets first second bulk
             # a straight resistor comes with metal1 on its ends, a snake with local interconnect only
             if {$l > 20} {
-                set segments [expr {int(ceil($l / 80.0)) | 1}]
+                set segments [snake_segments $l]
                 set length [expr {$l / $segments}]
                 set x [expr {($segments - 1) / 2.0 * 0.83}]
                 lappend pins [list $first [expr {-$x}] [expr {-$length / 2 + 0.3}] down li]
-                lappend pins [list $second $x [expr {$length / 2 - 0.3}] up li]
+                lappend pins [list $second $x [expr {-$length / 2 + 0.3}] down li]
             } else {
+                # a straight resistor is symmetric: the nulling resistors turn their G1 end down
+                if {[string match */XRZ? $path]} { lassign [list $second $first] first second }
                 lappend pins [list $first 0 [expr {-$l / 2 - 1.78}] down m1]
                 lappend pins [list $second 0 [expr {$l / 2 + 1.78}] up m1]
             }
@@ -344,6 +414,7 @@ proc pin_stack {pin} {
 
 # devices of each row side by side; pins relative to the row's bottom edge
 set gap_of [dict create nfet 0.2 pfet 1.3 cap 1.6 res 0.6]
+set bare_gap 0.34
 set rows_placed {}
 set width 0
 foreach row $layout_rows {
@@ -352,6 +423,10 @@ foreach row $layout_rows {
     set height 0
     foreach member $members {
         lassign $member path units index
+        if {$path eq ""} {
+            lappend items [list "" $units]
+            continue
+        }
         lassign [make_device [dict get $device_of $path] $units] name half_width half_height
         lappend items [list $path $units $name $half_width $half_height]
         set height [expr {max($height, 2 * $half_height)}]
@@ -364,6 +439,11 @@ foreach row $layout_rows {
     set placed_items {}
     foreach item $items {
         lassign $item path units name half_width half_height
+        if {$path eq ""} {
+            if {$x > $units} { stop_with "a row runs past x = $units um" }
+            set x $units
+            continue
+        }
         set cx [expr {$x + $half_width}]
         foreach pin [local_pins [dict get $device_of $path] $units $half_width $half_height] {
             lassign $pin net px py direction from reach
@@ -378,9 +458,11 @@ foreach row $layout_rows {
         }
         lappend placed_items [list $name [expr {$cx - $half_width}] $half_height]
         if {$kind eq "cap"} { lappend blocked [list [expr {$x - 0.6}] [expr {$x + 2 * $half_width + 0.6}]] }
-        set x [expr {$x + 2 * $half_width + [dict get $gap_of $kind]}]
-        # PMOS whose wells share a net abut, so their n-wells merge
         set next [lindex $items [expr {[lsearch -exact $items $item] + 1}] 0]
+        set gap [dict get $gap_of $kind]
+        if {$next ne "" && ![guarded $path] && ![guarded $next]} { set gap $bare_gap }
+        set x [expr {$x + 2 * $half_width + $gap}]
+        # PMOS whose wells share a net abut, so their n-wells merge
         if {$kind eq "pfet" && $next ne "" && [lindex [dict get $device_of $path] 6 3] eq [lindex [dict get $device_of $next] 6 3]} {
             set x [expr {$x - [dict get $gap_of $kind]}]
         }
