@@ -18,7 +18,11 @@ NOR SR latch; PD=1 forces Q=0, QB=VDD whatever CLK does. Trip point: INP-INN = -
 -(RP-RN)/2 (cmp_h), per WEIPA architecture, Blocks, and WEIPA design review, R4.
 
 Trip points, ``benches/cmp_trip.sp`` (ramp 1.2 mV a clock through 200 ohm, latch clock 20 MHz, 1 ns
-edges, outputs loaded with 15 fF). Nominal thresholds +125, -125, +250, 0, -250 mV.
+edges, outputs loaded with 15 fF). Nominal thresholds +125, -125, +250, 0, -250 mV. The table below is
+of the first deck, with the inputs at a common mode of 0.9 V. The bench now runs as a command
+(``benches/cmp_trip.py``): a switched transient of opamp 1 and of opamp 3 in their stages
+(``benches/cmp_trip_cm.sp``) gives each comparator pair the common mode its opamp really puts out, and
+the ramps run there (WEIPA design review, S1); its figures at every corner are in the README's results.
 
 ==================  ======  =======  ======  =======  =======  =========
 corner              hi_mv   lo_mv    fhi_mv  fmid_mv  flo_mv   static_ua

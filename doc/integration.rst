@@ -26,8 +26,8 @@ Stage-1 residue measure found no vector
 
 Stage-1 bench took about 9 min a run
   Cause: the deck ran the 20 MS/s and the 5 MS/s (4x phase) transients one after the other, and the gain
-  row runs 20 times (10 mismatch samples at two temperatures). Fix: the 4x run is its own deck
-  (benches/stage1_4x.sp, ``make stage1-4x``), out of the CI row.
+  row runs 20 times (10 mismatch samples at two temperatures). Fix: a mismatch sample runs at 20 MS/s
+  alone, and only the nominal runs add the 4x clock (now in the same deck, benches/stage1.sp).
 
 The staircase's worst step and the endpoint fit
   Seen: in a 64-step run at tt (scratch, with a stand-in clock source before the clock generator existed)
