@@ -7,6 +7,7 @@ the netlist its figures come from (schematic, extracted, or configured for the l
 """
 import argparse
 import csv
+import json
 import datetime
 import sys
 import tomllib
@@ -15,10 +16,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def stage1_lines(folder):
+    """The drawn first stage's table, area and wiring from its own configuration's run."""
+    table, report = folder / "spec" / "table.md", folder / "report.json"
+    if not table.exists() or not report.exists():
+        sys.exit(f"results_table: {table} or {report} is missing: run signoff on signoff/weipa_stage1.toml first")
+    figures = json.loads(report.read_text()).get("figures", {})
+    area, wiring = figures.get("weipa_stage1.area_um2"), figures.get("weipa_stage1.wiring_fF")
+    if area is None or wiring is None:
+        sys.exit(f"results_table: {report} has no area or wiring figure of weipa_stage1")
+    verdict = json.loads(report.read_text()).get("verdict", "?")
+    return [f"Drawn first stage (`signoff run signoff/weipa_stage1.toml`, same run, verdict {verdict}): DRC and LVS as",
+            f"judged there, area {area:,.0f} um2, extracted wiring capacitance {wiring:,.0f} fF.", "",
+            *table.read_text().strip().split("\n")]
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("folder", nargs="?", default=str(ROOT / "build/signoff/weipa"))
     ap.add_argument("--run", default=None)
+    ap.add_argument("--stage1", default=None, help="run folder of signoff/weipa_stage1.toml")
     args = ap.parse_args()
     spec = Path(args.folder) / "spec"
     table, values = spec / "table.md", spec / "values.csv"
@@ -38,13 +55,17 @@ def main():
     about = {row["about"]: row["name"] for row in rows if "about" in row}
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
     out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics, no",
-           "extraction; `configured` = the logic and flow benches' own netlists; `not measured` rows are pending.",
+           "extraction; `layout` = the drawn first stage (weipa_stage1) from its extracted layout (C only), the rest",
+           "of the converter as schematics; `configured` = the logic and flow benches' own netlists; `not measured`",
+           "rows are pending.",
            "", lines[0].rstrip("|") + "| Row name | Netlist |", lines[1].rstrip("|") + "|---|---|"]
     for line in lines[2:]:
         cells = [c.strip() for c in line.strip("|").split("|")]
         name = about.get(cells[0], "?")
         netlist = ", ".join(sorted(kinds.get(name, []))) or "-"
         out.append(line.rstrip("|") + f"| {name} | {netlist} |")
+    if args.stage1:
+        out += ["", *stage1_lines(Path(args.stage1))]
     readme = ROOT / "README.md"
     text = readme.read_text()
     begin, end = "<!-- results:begin -->", "<!-- results:end -->"
