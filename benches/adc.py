@@ -1,9 +1,11 @@
 """adc bench (command): the whole converter on a 64-step staircase, one conversion a step, each step at the
 centre of a code (WEIPA specification, "Limits"). Prints stair_err_lsb (the worst step after an endpoint
-fit) and power_mw (the macro's VDD power plus the bias input's, averaged over the staircase's conversions).
+fit), stair_worst_step and power_mw (the macro's VDD power plus the bias input's, averaged over the
+staircase's conversions).
 
-The staircase is cut into SEGMENTS runs in parallel (review R9): each starts in power-down, is released,
-holds its first step until VALID has risen, then converts its steps, then flushes the pipeline.
+The staircase is cut into SEGMENTS runs side by side (review R9). Each is released from power-down at
+once and samples its first step as soon as the bias has settled; DOUT runs from the release on, so the
+codes are read before VALID rises. Only the pipeline's latency is flushed at the end.
 """
 import os
 from pathlib import Path
@@ -13,9 +15,9 @@ from meas.codes import codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
 
-SEGMENTS = 4
-RELEASE = 2 * T + 1e-9       # power-down released 1 ns after a rising clock edge
-FIRST = 12                   # first step's sample period: VALID rises at edge 16, which registers period 11
+SEGMENTS = 2
+RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
+FIRST = 6                    # first step's sample period: 300 ns after release, past the bias's settling
 
 
 def segment(steps):
@@ -44,12 +46,10 @@ def body():
     measured, powers = [], []
     for folder, (steps, reads) in zip(folders, plans):
         t, cols = outputs(folder)
-        measured += codes_at(t, cols, reads, vdd)
-        ts, cs = supply(folder)
-        # power over this segment's conversions: from its first step's sample to its last read
-        t0, t1 = FIRST * T, reads[-1]
-        total = [a + b for a, b in zip(cs["ivdd"], cs["ibias"])]
-        powers.append(supply_power_mw(ts, total, vdd, t0, t1))
+        measured += codes_at(t, cols, reads, vdd, need_valid=False)
+        ts, current = supply(folder)
+        # power over this segment's conversion periods, whole clocks from its first step's sample on
+        powers.append(supply_power_mw(ts, current, vdd, FIRST * T, (FIRST + len(steps)) * T))
     errors = endpoint_errors(codes, measured)
     err, k = worst(errors)
     with open(os.path.join(work, "staircase.txt"), "w") as f:

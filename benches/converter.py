@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from meas.power import SOURCES, macro_current  # noqa: E402
 from meas.wave import MeasureError, read_wrdata  # noqa: E402
 
 T = 50e-9                 # 20 MS/s
@@ -23,8 +24,8 @@ LATENCY = 6               # a sample of period n is read before CLK rises at (n 
 READ_BEFORE = 2e-9        # read that far ahead of the rising edge
 VCM = 0.9
 COSIM = ROOT / "build/cosim/weipa_ctrl_cosim.so"
-PIPELINE = ["spice/weipa_stage_a.spice", "spice/weipa_stage_b.spice", "spice/weipa_flash.spice",
-            "spice/weipa_core.spice"]
+PIPELINE = ["spice/weipa_stage_a.spice", "spice/weipa_stage_b.spice", "spice/weipa_stage1.spice",
+            "spice/weipa_flash.spice", "spice/weipa_core.spice"]
 OUTPUTS = [f"d{k}" for k in range(8)] + ["valid"]
 
 
@@ -102,19 +103,20 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False
         f"abrout [o0 o1 o2 o3 o4 o5 o6 o7 ov] [{' '.join(OUTPUTS)}] d2a",
         "* the comparators' outputs see the bridges' input load only: give them the controller's estimated pin load",
         *[f"cpin{n} {n} 0 5f" for n in DIGITS],
+        "* KLU and a 1 ns step limit read the same codes as the default solver at 0.2 ns, in half the CPU",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else "")
         + (" " + " ".join(DIGITS) if save_digits else ""),
-        f"tran 0.1n {stop:.4e} 0 0.2n",
+        f"tran 1n {stop:.4e} 0 1n",
         "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
         "rusage totaltime",
     ]
     if save_digits:
         lines.append("wrdata digits.txt " + " ".join(f"v({n})" for n in DIGITS))
     if save_supply:
-        # currents into the macro: ngspice's i(V) flows into the source's positive node
-        lines += ["let ivdd = -i(vvdd)", "let ibias = -i(vibias)", "wrdata supply.txt ivdd ibias"]
+        lines.append("wrdata supply.txt " + " ".join(f"i({name})" for name in SOURCES))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,7 +153,9 @@ def digits(folder):
 
 
 def supply(folder):
-    return read_wrdata(folder / "supply.txt", ["ivdd", "ibias"])
+    """(times, current into the macro from VDD and the bias input)."""
+    times, cols = read_wrdata(folder / "supply.txt", list(SOURCES))
+    return times, macro_current(cols)
 
 
 def main(body):

@@ -1,20 +1,20 @@
 """wake bench (command): power-down and wake-up of the whole converter, at a fixed input that uses stage 1's
-DAC (WEIPA architecture, "Benches and configurations"), in two runs side by side:
+DAC (WEIPA architecture, "Benches and configurations"), in one run that wakes up twice:
 
   long   the run starts in power-down from the operating point computed with PD high: every node that
          floats in power-down sits where its leakage holds it after an arbitrarily long frame gap
-         (review case C4). The current is averaged over the last 200 ns before the release, then PD is
-         released 1 ns after a rising clock edge (the edge just missed: review R10).
-  short  the converter is released from power-down, runs a few clocks, enters power-down again
-         asynchronously for more than 1 us (capacitors still hold their running charge), and is
-         released the same way.
+         (review case C4). PD is released 1 ns after a rising clock edge (the edge just missed: review
+         R10), and the converter runs to VALID and its settled reads.
+  short  PD is then asserted asynchronously, 13 ns into a period, for more than 1 us (capacitors still
+         hold their running charge), and released the same way.
 
-Prints, each the worse of the two wake-ups:
-  pd_ua            supply current in power-down, the macro's VDD plus the bias input, averaged over the
-                   last 200 ns of power-down (review R5: from the transient, not an operating point)
+The supply current of each power-down is averaged over its last 200 ns (review R5: from the transient, not
+an operating point). Prints, each the worse of the two wake-ups:
+  pd_ua            supply current in power-down, the macro's VDD plus the bias input
   valid_clocks     rising clock edges after the release up to and including the one that raises VALID
   first_err_lsb    the first VALID code against the settled code for the same input, in LSB
 and the figures of each wake-up under names ending in _long and _short, and
+  settled_code     the settled code after the short power-down
   pd_rail_mv       the farthest that any comparator latch output (the 15 digits) sits from its nearest
                    rail over the last 200 ns of either power-down (review R5: within 100 mV)
 """
@@ -26,13 +26,13 @@ from meas.codes import codes_at
 from meas.wave import average
 
 VIN = 0.30                        # differential volts: stage 1's digit is +1 (threshold +125 mV)
-SETTLED_READS = 4                 # codes read after the first valid one, to find the settled code
-RELEASE_LONG = 6 * T + 1e-9       # long run: 300 ns in power-down from the start
-STOP_LONG = 26 * T
-START = 2 * T + 1e-9              # short run: the first release, from the operating point
-PD_AT = 8 * T + 13e-9             # the short power-down, asserted 13 ns into a period
-RELEASE_SHORT = 30 * T + 1e-9     # 1.09 us later, 1 ns after a rising edge
-STOP_SHORT = 50 * T
+SETTLED_READS = 3                 # codes read after the first valid one, for a median
+VALID_LIMIT = 16                  # clocks allowed for VALID: the wake_clocks row's limit
+WINDOW = 4 * T                    # the last 200 ns of a power-down, up to the edge that its release follows
+RELEASE_LONG = 6 * T + 1e-9       # 300 ns in power-down from the operating point
+PD_AT = (6 + VALID_LIMIT + 1 + SETTLED_READS) * T + 13e-9   # after the long wake-up's last possible read
+RELEASE_SHORT = 47 * T + 1e-9     # 1.04 us after PD_AT, 1 ns after a rising edge
+STOP = (47 + VALID_LIMIT + 1 + SETTLED_READS) * T
 
 
 def wake_up(t, cols, vdd, release, end):
@@ -47,7 +47,7 @@ def wake_up(t, cols, vdd, release, end):
     first = edges[-1] + 1
     reads = [(first + k) * T - READ_BEFORE for k in range(SETTLED_READS + 1)]
     if reads[-1] > end:
-        raise BenchError("the run ends before the settled codes are read")
+        raise BenchError(f"the wake-up released at {release:g} s ends before its settled codes are read")
     found = codes_at(t, cols, reads, vdd)
     later = sorted(found[1:])
     settled = later[len(later) // 2]
@@ -57,27 +57,28 @@ def wake_up(t, cols, vdd, release, end):
 def body():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(env("SIGNOFF_VDD"))
-    long_run = deck("wake from a long power-down", [(0.0, VIN)], [(0.0, 1), (RELEASE_LONG, 0)], STOP_LONG,
-                    save_digits=True)
-    short_run = deck("wake from a 1 us power-down", [(0.0, VIN)],
-                     [(0.0, 1), (START, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP_SHORT, save_digits=True)
-    folders = run_all([(work / "long", long_run), (work / "short", short_run)], 2)
+    if RELEASE_SHORT - PD_AT < 1e-6:
+        raise BenchError("the short power-down is under 1 us")
+    text = deck("wake from a long and from a 1 us power-down", [(0.0, VIN)],
+                [(0.0, 1), (RELEASE_LONG, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP, save_digits=True)
+    folder = run_all([(work / "run", text)], 1)[0]
+    t, cols = outputs(folder)
+    ts, current = supply(folder)
+    td, cd = digits(folder)
     found, rail = {}, 0.0
-    for name, folder, pd_from, release, stop in (("long", folders[0], 0.0, RELEASE_LONG, STOP_LONG),
-                                                 ("short", folders[1], PD_AT, RELEASE_SHORT, STOP_SHORT)):
-        t, cols = outputs(folder)
-        ts, cs = supply(folder)
-        total = [a + b for a, b in zip(cs["ivdd"], cs["ibias"])]
+    for name, pd_from, release, end in (("long", 0.0, RELEASE_LONG, PD_AT), ("short", PD_AT, RELEASE_SHORT, STOP)):
         if any(v > vdd / 2 for tk, v in zip(t, cols["valid"]) if pd_from + 5e-9 < tk < release):
             raise BenchError(f"VALID was high during the {name} power-down")
-        pd_ua = average(ts, total, release - 200e-9, release - 1e-9) * 1e6
-        td, cd = digits(folder)
+        # whole clocks only: each clock edge moves charge through the pin capacitances into VDD and back,
+        # so a window holding one edge more of one kind than of the other reads that charge as current
+        edge = release - 1e-9
+        pd_ua = average(ts, current, edge - WINDOW, edge) * 1e6
         for node in DIGITS:
-            levels = [v for tk, v in zip(td, cd[node]) if release - 200e-9 <= tk <= release - 1e-9]
+            levels = [v for tk, v in zip(td, cd[node]) if edge - WINDOW <= tk <= edge]
             if not levels:
                 raise BenchError(f"no points of {node} in the last 200 ns of the {name} power-down")
             rail = max(rail, max(min(abs(v), abs(vdd - v)) for v in levels))
-        found[name] = (pd_ua, *wake_up(t, cols, vdd, release, stop))
+        found[name] = (pd_ua, *wake_up(t, cols, vdd, release, end))
     (pd_l, clk_l, err_l, code_l), (pd_s, clk_s, err_s, code_s) = found["long"], found["short"]
     yield "pd_ua", max(pd_l, pd_s)
     yield "valid_clocks", max(clk_l, clk_s)

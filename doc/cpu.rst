@@ -1,38 +1,171 @@
 CPU budget of the whole-converter benches (review R9)
 =====================================================
 
-The whole converter is about 1,100 transistors and 200 MIM capacitors as schematics, with the controller
-in d_cosim. ngspice runs one thread a run (``set num_threads=1``).
+The adc and wake benches simulate the whole converter: about 1,100 transistors and 200 MIM capacitors as
+schematics, with the controller in d_cosim. A run holds about 1 GB and is bound by memory bandwidth, so its
+CPU time a converter clock grows with the number of such runs beside it. ngspice runs one thread a run.
+Both benches run at tt, ss and ff.
+
+The decks use KLU (``.options klu``) and a 1 ns maximum step (``tran 1n stop 0 1n``). Without a maximum
+step ngspice takes the print step as the limit, so a deck that prints at 0.1 ns gains nothing by
+dropping it.
+
+Clocks a corner
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - now
+   * - adc
+     - 4 segments run at once, each 33 clocks: released after 2, the first step sampled in clock 12
+       (VALID's first code), 16 steps, 5 more clocks to the last read; 132 clocks
+     - 2 segments side by side, each 43 clocks: released at 1 ns, the first step sampled in clock 6
+       (300 ns, past the bias's settling), 32 steps, 5 more clocks to the last read; 86 clocks
+   * - wake
+     - 2 runs side by side: 26 clocks (long power-down) and 50 clocks (short power-down); 76 clocks
+     - 1 run of 67 clocks: 6 in the long power-down, 20 running, 21 in the short power-down, 20 running
+
+The adc reads its codes before VALID rises: DOUT is registered from the release on, and only VALID waits
+for the synchroniser and its count of 12. In runs A0 to A2 the code of a sample taken two clocks after
+the release was already exact, so the 300 ns wait is set by the bias tree alone. The wake bench allows VALID
+up to the wake_clocks limit of 16 clocks before each last read, 2 clocks more than it takes now.
 
 Measured
 --------
-- ``adc`` at ff/1.98 V/85 C (``signoff sim signoff/weipa.toml adc --corner ff``, schematic): each of its
-  four segments simulates 33 converter clocks (1.65 us: 12 clocks from power-down release to VALID, 16
-  steps, 5 clocks of latency) and took 11.1 min wall while seven ngspice runs shared the machine's eight
-  cores: about 20 s wall a converter clock a run.
-- An earlier whole-converter run of 24 clocks at tt, alone on the machine, took 285 s: about 12 CPU-s a
-  converter clock. The architecture's estimate was 12-20 CPU-s.
 
-So a single run of the 64-step staircase (81 clocks) would take 16-27 min wall, past the 10 min a corner
-that the plan allows: the adc bench therefore cuts the staircase into four segments of 16 steps run in
-parallel (``SEGMENTS`` in benches/adc.py), each with its own power-down release, settling to VALID and
-flush clocks. The wake bench runs its two wake-ups (from a long and from a 1 us power-down) side by side.
+Every run below is on the schematic. To keep the netlists fixed while the opamps were being redesigned, runs
+A1 to A5 and W0 to W2 used one copy of the leaf-cell netlist and SKY130 header that ``signoff sim
+signoff/weipa.toml adc --corner tt`` wrote for run A0, with the pipeline SPICE of that time, and ran the
+bench decks from benches/converter.py directly in ngspice under ``/usr/bin/time``. The ff runs used a header
+written the same way for ff (ff models, low resistor and capacitor corners, 1.98 V, 85 C). The machine's
+load average was 6 to 8 on its 8 cores in runs A0 to A5 and W0 to W2, from other benches of the project, so
+no figure here is for a run alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what
+     - solver, maximum step
+     - clocks
+     - CPU-s
+     - CPU-s a clock
+   * - A0
+     - adc as it was (tt), segments 0 and 1 of 4, two at a time
+     - default, 0.2 ns
+     - 2 x 33
+     - 1661
+     - 25.2
+   * - A1
+     - adc segment 0 (tt), beside A2
+     - default, 0.2 ns
+     - 43
+     - 1231
+     - 28.6
+   * - A2
+     - adc segment 0 (tt), beside A1
+     - KLU, 0.2 ns
+     - 43
+     - 785
+     - 18.3
+   * - A3
+     - adc, both segments side by side (tt)
+     - KLU, 1 ns
+     - 2 x 43
+     - 590 + 621
+     - 14.1
+   * - A4
+     - adc segment 1 (ff), beside A5
+     - KLU, 0.2 ns
+     - 43
+     - 760
+     - 17.7
+   * - A5
+     - adc segment 1 (ff), beside A4
+     - KLU, 1 ns
+     - 43
+     - 606
+     - 14.1
+   * - A6
+     - adc through ``signoff sim`` (tt), later netlists, load 2 to 5
+     - KLU, 1 ns
+     - 2 x 43
+     - 1383
+     - 16.1
+   * - W0
+     - wake as it was (tt), its long and short runs side by side
+     - default, 0.2 ns
+     - 26 + 50
+     - 665 + 967
+     - 21.5
+   * - W1
+     - wake, one run (tt), beside W2
+     - KLU, 0.2 ns
+     - 67
+     - 916
+     - 13.7
+   * - W2
+     - wake, one run (tt), beside W1
+     - KLU, 1 ns
+     - 67
+     - 639
+     - 9.5
+   * - W3
+     - wake through ``signoff sim`` (tt), later netlists, load 0 to 3
+     - KLU, 1 ns
+     - 67
+     - 717
+     - 10.7
+
+A0 to A3 read the same codes on steps 0 to 31, and A3 read every one of the 64 steps at its ideal code;
+power_mw was 2.09110 mW in A1 and A2 and 2.09103 mW in A3. A4 and A5 read the same 32 codes (all ideal)
+and 2.1743 and 2.1746 mW. W1 and W2 agree on valid_clocks (14 and 14), first_err_lsb (0 and 0) and
+settled_code (204) with W0; their power-down currents differ by 3 to 4 nA (long 11.0 and 7.3 nA, short
+111.7 and 108.2 nA), the charge of the clock edges integrated with longer steps, against a 10 uA limit.
+Read over W0's window, W1's long power-down drew 64.9 nA as W0's did, and its short one 165.6 nA against
+161.3 nA after W0's shorter run before it.
+
+A6 and W3 ran the benches as CI does, on the leaf cells and pipeline SPICE of the working tree at their
+time, with the redesigned opamps and the first stage as its own cell; those netlists cost 12 to 15 % more
+a clock, and read about 6 codes low at tt in both benches, so their codes are not compared here.
+
+The 0.2 ns limit costs most in power-down, where nothing but the clock pin moves: W1 took 263 time points
+a clock there against 69 in W2, and 495 against 334 a clock while converting. A clock in power-down
+thus costs about a fifth of a converting clock with the 1 ns limit.
+
+At tt a corner of the two benches now takes 1211 CPU-s (A3) and 639 CPU-s (W2), 1850 CPU-s in all,
+against about 3300 CPU-s for the adc's 132 clocks at A0's rate and 1632 CPU-s for the wake bench (W0)
+before.
+
+Measurement faults found on the way
+-----------------------------------
+
+Bias input counted with the wrong sign
+  Cause: the bench's 0 V source between the bias mirror and the IBIAS pin reads the current into the
+  macro as positive, and the bench negated it, so the bias input's 20 uA was subtracted and power_mw
+  read 0.07 mW low (2.019 mW in the CI run of commit 2f2727f). Fix: the two source currents go to the
+  measurement code as ngspice gives them, and one function turns them into the current into the macro,
+  with a known-answer test that a turned sign fails.
+
+Power-down current read from a window with one clock edge too many
+  Cause: pd_ua averaged the 199 ns from 200 ns before the release to 1 ns before it. That window holds four
+  falling clock edges and three rising ones, and each edge moves a peak of about 14 uA for a nanosecond
+  through the clock pin's capacitance into VDD and back, so the odd edge read as 50 nA of supply current (65
+  nA at tt where the whole clocks give 11 nA, run W1). Fix: the window is the four whole clocks before the
+  edge that the release follows.
 
 CI
 --
-The wall time of the whole CI in a clean clone is printed on the last line of ``.ci/run``.
 
-- ``.ci/run`` in a clean clone of commit 2f2727f (empty HOME, a copy of the shared folder beside it), on
-  this machine's 8 cores, 2026-12-19: **3521 s (59 min)**, exit 0, verdict SIGNOFF OPEN. Of that, the
-  sign-off's spec rows took 2957 s and its planted faults 553 s (the capacitor-ratio fault reruns the
-  20 mismatch runs of stage1_gain); set-up, netlists, the controller's library and the tests took under a
-  minute. One other whole-converter run (two ngspice processes) shared the machine for the first 45 min.
-- The same in a clean clone of commit 89d5cf1, nothing else running: **3410 s (57 min)**, exit 0,
-  SIGNOFF OPEN; spec rows 2996 s, faults 398 s.
-- The sign-off runs eight benches at a time and each adc run starts four segments, so up to about 20
-  ngspice processes shared the eight cores: the four adc segments of one corner then took about 45 min
+These figures are from before the changes above.
+
+- ``.ci/run`` in a clean clone of commit 2f2727f, one other whole-converter run beside it for the first
+  45 min: 3521 s (59 min), exit 0, SIGNOFF OPEN. The sign-off's spec rows took 2957 s and its planted
+  faults 553 s.
+- The same for commit 89d5cf1, nothing else running: 3410 s (57 min), spec rows 2996 s, faults 398 s.
+- The sign-off runs eight benches at a time and each adc run then started four segments, so up to about
+  20 ngspice processes shared the eight cores, and the four adc segments of one corner took about 45 min
   wall each.
-
-This misses the plan's 30 min aim for CI (review R9), though it stays inside the 120 min that a CI run
-may take. What would cut it most: fewer whole-converter clocks (the wake bench's two runs are 76 clocks
-a corner, the adc's four segments 132), and a fault aimed at a shorter bench than the 20-run gain row.

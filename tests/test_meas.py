@@ -59,6 +59,42 @@ def test_power_known_answer_and_sign():
         power.supply_power_mw(t, [-x for x in i], 1.8, 0.0, 1e-6)
 
 
+def test_macro_current_signs():
+    # ngspice's i(vvdd) is -1 mA and i(vibias) +20 uA when both feed the macro: 1.836 mW at 1.8 V
+    t = [0.0, 1e-6]
+    cols = {"vvdd": [-1e-3, -1e-3], "vibias": [20e-6, 20e-6]}
+    total = power.macro_current(cols)
+    assert total == pytest.approx([1.02e-3, 1.02e-3], rel=1e-12)
+    assert power.supply_power_mw(t, total, 1.8, 0.0, 1e-6) == pytest.approx(1.836, rel=1e-9)
+    # the bias input's sign turned would give 1.764 mW
+    swapped = power.macro_current({"vvdd": [-1e-3, -1e-3], "vibias": [-20e-6, -20e-6]})
+    assert power.supply_power_mw(t, swapped, 1.8, 0.0, 1e-6) == pytest.approx(1.764, rel=1e-9)
+    # the VDD sign turned flows out of the macro and fails
+    with pytest.raises(MeasureError):
+        power.supply_power_mw(t, power.macro_current({"vvdd": [1e-3, 1e-3], "vibias": [20e-6, 20e-6]}),
+                              1.8, 0.0, 1e-6)
+
+
+def test_macro_current_keeps_points_apart():
+    cols = {"vvdd": [-1e-3, -2e-3], "vibias": [10e-6, 30e-6]}
+    assert power.macro_current(cols) == pytest.approx([1.01e-3, 2.03e-3], rel=1e-12)
+
+
+@pytest.mark.parametrize("cols", [{"vvdd": [-1e-3]}, {"vibias": [2e-5]}, {"ivdd": [-1e-3], "ibias": [2e-5]},
+                                  {"vvdd": [-1e-3, -1e-3], "vibias": [2e-5]}, {"vvdd": [], "vibias": []},
+                                  {"vvdd": [-1e-3], "vibias": ["x"]}, {"vvdd": [float("nan")], "vibias": [2e-5]}])
+def test_macro_current_missing_or_garbled_fails(cols):
+    with pytest.raises(MeasureError):
+        power.macro_current(cols)
+
+
+def test_macro_current_from_a_garbled_file_fails(tmp_path):
+    f = tmp_path / "supply.txt"
+    f.write_text("0 -1e-3 0\n1e-6 -1e-3 1e-6 2e-5\n")
+    with pytest.raises(MeasureError):
+        power.macro_current(wave.read_wrdata(f, list(power.SOURCES))[1])
+
+
 # --- codes ---
 
 def bits_of(code, vdd):
