@@ -1,6 +1,6 @@
 * WEIPA cmp_trip bench, second deck: comparator trip points at the opamps' switched output common mode
 * cma and cmb come from the first deck (benches/cmp_trip.py sets them)
-.param tr0=1u tr1=6u hs=0.06 hf=0.12
+.param tr0=1u tr1=4u hs=0.06 hf=0.12
 vdd vdd 0 {vdd}
 vrefp refp_s 0 1.15
 vrefn refn_s 0 0.65
@@ -13,8 +13,9 @@ rclk clk_s clk 50
 vpd pd 0 0
 
 * ramps through 200 ohm a side, each side at its common mode +/- vd/2: the stage pairs from thr - 60 mV to
-* thr + 60 mV over 100 clocks from 1 us (1.2 mV a clock), at opamp 1's and opamp 3's common mode; the
-* flash at opamp 3's, over thr +/- 120 mV, because its thresholds move further with the common mode
+* thr + 60 mV over 60 clocks from 1 us (2 mV a clock), at opamp 1's and opamp 3's common mode; the flash at
+* opamp 3's, over thr +/- 120 mV (4 mV a clock), because its thresholds move further with the common mode.
+* Against 1.2 mV a clock the trip points moved by at most 1.2 mV (stage) and 3 mV (flash) at tt.
 vcma cma 0 {cma}
 vcmb cmb 0 {cmb}
 vap a_p_s cma pwl(0 {(0.125-hs)/2} {tr0} {(0.125-hs)/2} {tr1} {(0.125+hs)/2})
@@ -73,8 +74,9 @@ clqbe qbe 0 15f
 
 .control
 set num_threads=1
+option klu
 save a_p a_n b_p b_n g_p g_n h_p h_n c_p c_n d_p d_n e_p e_n qa qb qg qh qc qd qe i(vdd)
-tran 50p 6.05u 0 50p
+tran 50p 4.05u 0 50p
 
 * trip = differential input at the first decision Q = 1 (Q through 0.8 V, which serves every supply)
 let da = v(a_p) - v(a_n)

@@ -78,6 +78,8 @@ vmm mm 0 {MC_MM_SWITCH}
 
 .control
 set num_threads=1
+* KLU: a quarter less CPU, the same residues to 0.1 uV
+option klu
 save s2fp s2fn s2ap s2an s2bp s2bn p2e half
 
 * a mismatch sample runs at 20 MS/s alone: only the nominal runs' settled gain has rows, and the 4x run
