@@ -109,10 +109,6 @@ Design failures met
    turn-on, G1's common mode then settles through the CM sense resistors with a slow tail. The bypass
    MIMs and the sense resistors were sized so that the output CM is within 10 mV of its final value at
    the end of the phase. Moving Cc behind its own gate was tried and made it worse.
-5. *The cascode bias set the output CM's slow tail.* VCN, held on its MIM while off, is kicked at turn-on
-   and was restored by a 5 uA diode in ~20 ns; the fold nodes follow VCN, the sinks' DIBL moves G1's CM,
-   and the output CM crept by ~2 mV in the last 5 ns of the phase. A stiffer VCN (20 uA) removed it; a
-   larger hold MIM (200 fF) did not.
 2. *Output CM offset from VC's step.* At turn-on the output PMOS's drain falls from VDD by ~0.6 V and
    its Cgd pulls VC down by ~45 mV; with the CMFB gain of ~0.35 that lifted the output CM to 0.97 V.
    The output PMOS was narrowed (22 um) so that its current at VC = VBP - 45 mV meets the NMOS's.
@@ -120,6 +116,10 @@ Design failures met
    1/(Cc (Rz - 1/gm2)) must meet the output pole gm2/CL; the first cut's 3 kohm left 46-54 deg.
 4. *Drain switch drop.* The P drain switch at W=8 dropped 0.25 V at tt and would leave the output PMOS
    in triode at the top of the swing at ss/1.62 V; W=16.
+5. *The cascode bias set the output CM's slow tail.* VCN, held on its MIM while off, is kicked at turn-on
+   and was restored by a 5 uA diode in ~20 ns; the fold nodes follow VCN, the sinks' DIBL moves G1's CM,
+   and the output CM crept by ~2 mV in the last 5 ns of the phase. A stiffer VCN (20 uA) removed it; a
+   larger hold MIM (200 fF) did not.
 
 The earlier output stage, where every branch carried the stage's DC current through a PMOS and an NMOS
 switch, and its three attempts on the stage-1 gain under mismatch, are recorded in the note "Switching
