@@ -2,8 +2,9 @@
 
 WEIPA converts a multiplexed image-sensor column at 20 MS/s to 8 bits. It is six 1.5-bit stages and a 2-bit
 flash, with one defining technique: the **switching opamp**. Each stage's two-stage Miller opamp draws current
-only while it amplifies, and its output stage is split into branches whose power switches are the next
-stage's sampling switches (after "A 10-Bit 300-MS/s Pipelined ADC With Digital Calibration and Digital Bias
+only while it amplifies, and its output, split after one output node a side by transmission gates that carry
+only their plates' charge, drives the next stage's capacitors directly: the gates are that stage's sampling
+switches (after "A 10-Bit 300-MS/s Pipelined ADC With Digital Calibration and Digital Bias
 Generation", Fang and Wu, Sections III and VI). The macro powers down between frames (pin PD) and flags valid
 codes a fixed count of clocks after wake-up (VALID).
 
@@ -26,17 +27,19 @@ code is in `meas/`, notes and the design-review table in `doc/`.
 
 | cell | what it is | notes |
 |---|---|---|
-| weipa_ota_a / weipa_ota_b | switching two-stage Miller opamp: folded-cascode PMOS-lvt first stage, NMOS common-source output joined through per-branch lvt power switches (six branches a side), Cc + Rz on its own branch, switched-capacitor CMFB refreshed from VREFP/VREFN | doc/ota.rst, doc/stb.rst |
+| weipa_ota_a / weipa_ota_b | switching two-stage Miller opamp: folded-cascode PMOS-lvt first stage; NMOS common-source and PMOS source each reaching one output node a side through a drain power switch; outputs split by identical lvt transmission-gate units per branch (FB, CF, CA, CB, CM); Cc + Rz to the output node; switched-capacitor CMFB refreshed from VREFP/VREFN | doc/ota.rst, doc/stb.rst, doc/ota_switching.png |
 | weipa_mdac_a / weipa_mdac_b | Cf = 4 / 2 units, Cs_a = Cs_b = Cf/2 of 62.5 fF MIM units with dummies; summing-node reset to VCMI; lvt reference switches by the digit | doc/bias_sampler_mdac.rst |
 | weipa_sampler | bootstrapped NMOS switches, one boost circuit and three switches a side | doc/bias_sampler_mdac.rst |
 | weipa_cmp_q / weipa_cmp_h | StrongARM latch with a quarter- / half-width reference pair, SR latch cleared by PD | doc/cmp_clkgen.rst |
 | weipa_clkgen | non-overlapping phases, early phases, latch clocks, logic clock; PD holds every clock low | doc/cmp_clkgen.rst |
 | weipa_bias | cascoded mirror tree from IBIAS, one branch an opamp, VCMI; PD opens the input | doc/bias_sampler_mdac.rst |
-| weipa_stage_a/b, weipa_flash, weipa_core | the pipeline, hand-written SPICE | spice/ |
+| weipa_stage1 | the first stage as drawn: two samplers, ota_a, mdac_a, two cmp_q, one Magic Tcl script (layout/weipa_stage1.tcl); DRC and LVS clean, extracted (C) in every bench that uses stage 1 | doc/layout.rst, doc/layout_stage1.png |
+| weipa_stage_a/b, weipa_flash, weipa_core | the pipeline, hand-written SPICE; the estimated wire loads live in weipa_core | spice/ |
 | weipa_ctrl | digit alignment, redundancy correction, clamp, PD synchroniser, VALID after 12 clocks | rtl/, doc/logic_flow.rst |
 
 The design review's findings and where each is tested: doc/design_review.rst. Failures met on the way and
-their fixes: the notes named above and doc/integration.rst. CPU budget: doc/cpu.rst.
+their fixes: the notes named above and doc/integration.rst. CPU budget: doc/cpu.rst. Crossed corners (outside
+CI, `make crossed`): doc/corners.rst.
 
 ## Results
 
