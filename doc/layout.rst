@@ -12,11 +12,13 @@ result                             value (``signoff run -j 2 signoff/weipa_stage
 =================================  ==============================================================
 DRC, KLayout deck and Magic rules  0 errors
 LVS (netgen)                       match, 275 devices of the schematic
-area (``weipa_stage1.area_um2``)   45 472 um2 (87.8 x 468.2 um drawn)
-wiring capacitance                 2400 fF in all (``weipa_stage1.wiring_fF``)
-stage-1 phase margin, worst        56.4 deg at ff, 85 C (row: at least 50)
-output CM error, worst             6.1 mV at ff, 85 C (review R6: within 10 mV)
+area (``weipa_stage1.area_um2``)   48 614 um2 (87.8 x 498.3 um of rows)
+wiring capacitance                 2519 fF in all (``weipa_stage1.wiring_fF``)
+stage-1 phase margin, worst        57.0 deg at ff, 85 C (row: at least 50)
+output CM error, worst             5.9 mV at ff, 85 C (review R6: within 10 mV)
 planted layout fault               ``layout_wells_on_vdd``, caught by LVS
+stage-1 output offset              +0.7 mV at tt, 27 C (stage1 bench, see below; -47.5 mV before
+                                   the summing-node rework)
 =================================  ==============================================================
 
 Floorplan
@@ -79,58 +81,92 @@ interleaved (P N N P P N N P, then the reference pair).
 
 The summing nodes, the opamp's high-impedance and held nodes (G1P, G1N, VC, CMS, VCN), its bias line VBP
 and its outputs get a track of their own with an empty track beside it, and no other vertical line within
-3 um; the two summing-node verticals pass the array on opposite sides. On the first floorplan, where the comparator rows lay between the array and the input
-pair and the two summing nodes shared neighbouring tracks, XP carried 155 fF with 53 fF of it to XN; with the
-rules above it carries 67 fF and 4.5 fF to XN.
+3 um; the two summing-node verticals pass the array on opposite sides. On the first floorplan, where the
+comparator rows lay between the array and the input pair and the two summing nodes shared neighbouring
+tracks, XP carried 155 fF with 53 fF of it to XN; with the rules above it carried 67 fF and 4.5 fF to XN.
+
+The summing nodes are routed as a mirrored pair. In each of the seven channels that carry them, XP and XN
+lie between three VSS shield tracks, one empty track from each, on the side of the channel away from the
+row whose stubs feed it, so that no other net's stub crosses them. Each runs over its own span and over the
+mirror image of the other's about the middle of the two verticals, so both see the same shields and the
+same crossings. A metal4 VSS line runs 1.5 um outside each vertical. The plates' verticals are mirrored
+too, with CFP, CAP and CBP to the left of XP's and CFN, CAN and CBN to the right of XN's, and AMP and AMPB
+pass beyond the supplies on the right. In a channel with the summing nodes, the clocks take the far side
+behind one more VSS shield, and a clock track that passes under one summing-node vertical runs on under the
+other. Coupling to the clocks, in fF, from ``signoff extract signoff/weipa_stage1.toml weipa_stage1`` before
+and after this rework (the plates' remaining couplings are to the sampler's boosted gates and the reference
+switches' decoder gates, in the rows below the array):
+
+==========  ======================================  ======================================
+net         before: AMP / AMPB / RST, all digital   after: AMP / AMPB / RST, all digital
+==========  ======================================  ======================================
+XP          1.31 / 1.20 / 0.06, 2.6                 0.08 / 0.44 / 0.05, 0.6
+XN          0.01 / 6.90 / 0.04, 7.0                 0.08 / 0.42 / 0.04, 0.5
+CFP         5.89 / 0 / 0, 6.2                       0 / 0 / 0, 0.3
+CFN         0.16 / 0 / 0, 0.8                       0.07 / 0.07 / 0, 4.5
+CAP         0.07 / 0 / 0, 4.4                       0 / 0 / 0, 4.4
+CAN         0 / 7.31 / 0, 11.3                      0.07 / 0.07 / 0, 7.5
+CBP         0.24 / 0.32 / 0, 10.1                   0 / 0 / 0, 1.9
+CBN         0.50 / 0.98 / 0, 6.5                    0.07 / 0.07 / 0, 6.7
+==========  ======================================  ======================================
+
+XP and XN now carry 101 and 100 fF, against 69 and 82 fF before. Their couplings to every other net agree
+within 1 fF (to VSS 65 and 64 fF, to their own Cf plates 14.0 and 13.8 fF, to their own Cs plates 13.9
+and 13.7 fF).
 
 Extracted results
 -----------------
 The extracted netlist (Magic, capacitance only) replaces the schematic of stage 1 in every bench of
 signoff/weipa.toml that instantiates ``weipa_stage1`` (stage1, stb, adc, wake); stage 2 keeps its schematic
-and the route estimates from stage 1's outputs to it stay in weipa_core. The table gives the stb_stage1
-bench three times with the opamp of the commit "ota_a: cascode bias at 20 uA": on the extracted cell of
-this floorplan (``signoff run -j 2 signoff/weipa_stage1.toml``), on the extracted cell of the first
-floorplan (the layout script of that commit, ``signoff sim -j 2 signoff/weipa_stage1.toml stb_stage1``) and
-on the schematic (the same with ``--schematic``). The supply is 1.8 V at tt, 1.62 V at ss and 1.98 V at ff.
+and the route estimates from stage 1's outputs to it stay in weipa_core. The table gives the stb_stage1 bench
+three times with the opamp of the commit "ota_a: cascode bias at 20 uA": on the extracted cell of this
+floorplan with the mirrored summing nodes (``signoff run -j 2 signoff/weipa_stage1.toml``), on the extracted
+cell of the first floorplan (the layout script of that commit, ``signoff sim -j 2 signoff/weipa_stage1.toml
+stb_stage1``) and on the schematic (the same with ``--schematic``). The supply is 1.8 V at tt, 1.62 V at ss
+and 1.98 V at ff.
 
 ======  ======  ====================  ====================  ====================
 corner  temp    PM (deg)              crossover (MHz)       output CM error (mV)
                 this / first / sch.   this / first / sch.   this / first / sch.
 ======  ======  ====================  ====================  ====================
-tt      -20 C   59.2 / 55.0 / 65.5    102 / 95 / 123        -0.6 / 5.3 / -2.5
-tt      85 C    58.2 / 54.5 / 64.2    75 / 70 / 90          3.1 / 9.0 / 0.3
-ss      -20 C   63.6 / 59.6 / 71.9    92 / 86 / 111         -0.5 / 4.7 / -4.2
-ss      85 C    62.5 / 58.8 / 69.9    69 / 65 / 82          2.3 / 7.5 / -1.4
-ff      -20 C   57.4 / 53.4 / 62.7    107 / 99 / 129        0.7 / 5.5 / -2.2
-ff      85 C    56.4 / 52.6 / 61.2    75 / 72 / 92          6.1 / 12.3 / 3.3
+tt      -20 C   60.0 / 55.0 / 65.5    100 / 95 / 123        -1.0 / 5.3 / -2.5
+tt      85 C    58.9 / 54.5 / 64.2    74 / 70 / 90          2.7 / 9.0 / 0.3
+ss      -20 C   64.7 / 59.6 / 71.9    90 / 86 / 111         -1.6 / 4.7 / -4.2
+ss      85 C    63.3 / 58.8 / 69.9    67 / 65 / 82          1.8 / 7.5 / -1.4
+ff      -20 C   58.3 / 53.4 / 62.7    105 / 99 / 129        -0.3 / 5.5 / -2.2
+ff      85 C    57.0 / 52.6 / 61.2    75 / 72 / 92          5.9 / 12.3 / 3.3
 ======  ======  ====================  ====================  ====================
 
-The CMFB loop keeps 90.6-96.2 deg on this floorplan (82.4-88.2 deg on the first). The output CM error is
+Before the summing-node rework this floorplan read 56.4 to 63.6 deg and at most 6.1 mV; the added
+summing-node capacitance lowers the feedback factor and the crossover slightly and adds 0.6 to 1.1 deg.
+The CMFB loop keeps 90.7-96.3 deg on this floorplan (82.4-88.2 deg on the first). The output CM error is
 ``op_err_mv``, the output common mode at the end of amplification against the bench's DC point (review R6).
 In the main stability bench (``signoff sim -j 2 signoff/weipa.toml stb --corner ff``), whose opamp 1 is this
-extracted cell, opamp 1 reads 57.4 deg and an output CM error of -1.4 mV at ff, -20 C and 56.1 deg and 3.4 mV at ff, 85 C.
+extracted cell, opamp 1 reads 58.2 deg and an output CM error of -2.8 mV at ff, -20 C and 56.7 deg and
+3.0 mV at ff, 85 C (57.4 deg, -1.4 mV and 56.1 deg, 3.4 mV before the summing-node rework).
 
 Wiring capacitance per net, from ``signoff extract signoff/weipa_stage1.toml weipa_stage1`` on both
-floorplans (same opamp), in fF. "To VSS" is the part to the substrate and ground; the rest couples to other
-nets, the branch plates mostly to their own output across their closed gates.
+floorplans (same opamp; this floorplan with the mirrored summing nodes), in fF. "To VSS" is the part to
+the substrate and ground; the rest couples to other nets, the branch plates mostly to their own output
+across their closed gates.
 
 ==============================  =================  =================
 net                             first floorplan    this floorplan
                                 (to VSS)           (to VSS)
 ==============================  =================  =================
-OUTP, OUTN                      121, 120 (46, 51)  88, 102 (26, 29)
-G1P, G1N                        41, 47 (21, 25)    19, 22 (8, 9)
-VC                              54 (16)            44 (8)
-CMS                             37 (9)             29 (12)
-VCN (cascode bias, held)        50 (27)            27 (14)
-XP, XN (summing nodes)          67, 86 (24, 32)    69, 82 (25, 30)
+OUTP, OUTN                      121, 120 (46, 51)  89, 102 (27, 30)
+G1P, G1N                        41, 47 (21, 25)    19, 22 (9, 9)
+VC                              54 (16)            43 (8)
+CMS                             37 (9)             30 (14)
+VCN (cascode bias, held)        50 (27)            28 (14)
+XP, XN (summing nodes)          67, 86 (24, 32)    101, 100 (65, 64)
 Cc nodes zP, zN                 24, 27 (8, 9)      20, 26 (9, 14)
-fold nodes, P and N side        21, 27 (5, 5)      22, 27 (5, 7)
+fold nodes, P and N side        21, 27 (5, 5)      21, 27 (6, 9)
 feedback plates OFBP, OFBN      16, 16 (2, 2)      20, 26 (3, 3)
 Cf plates OCFP, OCFN            17, 17 (2, 2)      20, 27 (2, 3)
 stage-2 plates OCAP to OCBN     8 to 9 (1)         13 to 17 (1 to 3)
 CMFB plates OCMP, OCMN          32, 27 (8, 13)     34, 28 (7, 10)
-whole cell                      2401               2400
+whole cell                      2401               2519
 ==============================  =================  =================
 
 About 5 fF of each G1 node, 8 fF between each output and its Cc node and 6 fF between VC and each CMFB plate
@@ -138,9 +174,10 @@ are the fringe of the MIM capacitors' own plates, which no placement removes. Th
 than before because the NMOS gate units now sit closer together. Their added part couples them to their
 own output or to each other across gates that are closed while the opamp amplifies.
 
-With the extracted capacitors of one group of nets removed from the stb_stage1 deck of this floorplan at
-ff, 85 C (56.35 deg when run alone), the margin moves as below. With every extracted capacitor removed it
-reads 61.1 deg against 61.2 deg on the schematic, so the wiring is the whole of the loss.
+With the extracted capacitors of one group of nets removed from the stb_stage1 deck of this floorplan
+before the summing-node rework at ff, 85 C (56.35 deg when run alone), the margin moves as below. With
+every extracted capacitor removed it reads 61.1 deg against 61.2 deg on the schematic, so the wiring is
+the whole of the loss.
 
 ==========================================  ===========
 capacitors removed                          PM change
@@ -158,7 +195,7 @@ G1 is the costliest net per fF, so the floorplan shortens G1 first. The output n
 capacitance lowers the crossover about as much as it lowers the second pole.
 
 The output CM error follows the held and slowly driven bias lines more than any signal node; see
-"Clocks beside bias lines" below. On this floorplan VBP couples 1.6 fF to clock lines and VCN 1.0 fF.
+"Clocks beside bias lines" below. On this floorplan VBP couples 2.0 fF to clock lines and VCN 1.0 fF.
 
 The stb_stage1 bench's ``a0beta_db`` reads 45-50 dB extracted against 65-87 dB on the schematic. With every
 extracted capacitor removed the same deck reads 66.0 dB at ff, 85 C, so the drop is the bench and not the
@@ -178,9 +215,30 @@ temp     gain extracted      gain schematic      settled gain ext./sch.  branche
 =======  ==================  ==================  ======================  ======================
 
 That stage had an output offset of about 23 mV differential (residues -0.097 and +0.144 V for +/-60 mV in),
-which the schematic does not have. The two summing nodes' wiring is unequal (XP 67 fF, XN 86 fF on the
-first floorplan, 69 and 82 fF on this one), the likely cause; the offset is well inside the 125 mV
-redundancy. The stage1 bench was not run on this floorplan.
+which the schematic does not have.
+
+On this floorplan the stage1 bench (``signoff sim -j 2 signoff/weipa.toml stage1 --corner tt --samples 0``,
+and the same with ``--corner ss``, which runs at 1.62 V and -20 C) reads the residues for -60 and +60 mV in,
+both at digit 0, so ideally -0.120 and +0.120 V. "Before" is the layout script of the commit "First-stage
+layout: G1, VC, CMS and bias lines short and on quiet tracks", run from a clean export of the current commit,
+"after" the mirrored summing nodes. The offset is the mean of the two residues; the settling error is the
+review R2 figure, the gain at 20 MS/s against the gain at a four times slower clock.
+
+================  ========================  =============  ============  ================
+case              residues (V)              offset (mV)    gain          settling (%)
+================  ========================  =============  ============  ================
+tt 27 C before    -0.16769 / +0.07263       -47.5          2.0011        0.028
+tt 27 C after     -0.11923 / +0.12068       +0.7           1.9984        0.040
+tt -20 C before   -0.16754 / +0.07252       -47.5          2.0000        0.002
+tt -20 C after    -0.11920 / +0.12089       +0.8           1.9963        0.111
+ss -20 C before   -0.15763 / +0.08287       -37.4          2.0002        0.145
+ss -20 C after    -0.11938 / +0.12020       +0.4           1.9950        0.076
+================  ========================  =============  ============  ================
+
+Review R2 is judged at ss, -20 C, where the rework brings the settling error inside its 0.1 % limit; at tt,
+-20 C it now reads 0.111 %. The gain is 0.2 to 0.3 % lower than before. Before, CFN's vertical coupled
+1.7 fF to XP and CFP 0.8 fF to XN; each such capacitor is a small positive feedback, and by the charge
+balance their drop to 0.4 and 0.2 fF accounts for about 0.2 % of the gain.
 
 Run times: ``signoff extract`` (LVS and the netlist) 5 s; the whole ``signoff run
 signoff/weipa_stage1.toml`` (DRC in KLayout and Magic, LVS, extraction, stb_stage1 at 3 corners and 2
@@ -227,3 +285,15 @@ Clocks beside bias lines
     reset switches now sit together at the row's end, and VCN and VBP keep a track of their own with an
     empty track beside it. With that opamp the error then read 11.3 mV, the schematic's figure; with the
     20 uA cascode bias of the commit "ota_a: cascode bias at 20 uA" it reads 6.1 mV.
+
+Clock beside a summing node
+    The extracted stage read an output offset of -47.5 mV at tt (about 24 mV, 6 LSB, at the input), which the
+    schematic does not have. XN's vertical ran 3.1 um from AMPB's over the whole opamp and array, and in the
+    two gate channels of the input pair XN's track lay 1.4 um from AMPB's. XN coupled 6.9 fF to AMPB and XP
+    1.2 fF. AMPB falls as amplification starts, while the summing nodes float, so XN took about 12 fC. The
+    summing nodes are now a mirrored pair between VSS shields with the clocks kept away, as described under
+    "Matching". AMPB couples 0.44 and 0.42 fF to XP and XN and the offset reads +0.7 mV. The first shields lay
+    on the tracks next to the summing nodes and doubled their capacitance to 141 fF, and the gain read 1.992
+    at tt. With an empty track on each side they carry 100 fF. The summing nodes had also lain between VBP and
+    AMPB in the gate channels. Once they moved into their shields, AMPB ran 1.4 um from VBP and coupled 5.1 fF
+    to it, so the clocks in those channels now sit behind one more shield (1.7 fF, 1.4 fF before the rework).

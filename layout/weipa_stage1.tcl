@@ -189,7 +189,17 @@ proc guarded {path} {
 # on opposite sides. A clock beside VCN or VBP kicks the held bias and moves the output CM at the end of
 # the phase by several mV.
 set quiet [list XP XN $o/VC $o/G1P $o/G1N $o/CMS $o/VCN VBP $o/OUTP $o/OUTN]
-set jumper_start [dict create XP -1.5 XN 55.5]
+# The summing nodes float while the stage amplifies, so a clock edge beside them is a charge error at the
+# output: 6.9 fF from AMPB to XN gave 47 mV of output offset. Their jumpers pass the array on opposite sides
+# with each side's plates beside them, mirrored about the array's centre, and the amplification clocks keep
+# their jumpers beyond the supplies on the right.
+set jumper_start [dict create XP -1.5 XN 55.5 CFP -4.5 CAP -6 CBP -7.5 CFN 58.5 CAN 60 CBN 61.5 \
+    AMP 70 AMPB 71.5]
+# In a channel the summing nodes lie between VSS shields, on the side away from the row that feeds it, and
+# each runs over its own span and the mirror image of the other's about the middle of their jumpers, so that
+# both see the same shields and the same crossings. A VSS line beside each jumper, on its outer side, keeps
+# the plates' jumpers off it.
+set summing [list XP XN]
 
 # Identical devices that share gate, source and bulk become the fingers of one device. Fingers pair about a
 # shared drain strip, so a drain net with an odd count of fingers can only be the last one.
@@ -498,6 +508,7 @@ foreach row $rows_placed {
 # jumpers that share its channels and of the capacitors of the rows it crosses
 set jumpers [dict create]
 set taken {}
+set shield_lines {}
 set order $quiet
 foreach net [lsort [dict keys $net_channels]] { if {$net ni $quiet} { lappend order $net } }
 foreach net $order {
@@ -518,7 +529,7 @@ foreach net $order {
     set choice ""
     for {set step 0} {$step < 4000 && $choice eq ""} {incr step} {
         set candidate [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.45}]
-        if {$candidate < -10} continue
+        if {$candidate < -20} continue
         set clear 1
         foreach used $taken {
             lassign $used ux ufirst ulast unet
@@ -534,17 +545,54 @@ foreach net $order {
     if {$choice eq ""} { stop_with "no place for the jumper of $net" }
     dict set jumpers $net [list $choice $first $last]
     lappend taken [list $choice $first $last $net]
+    if {$net in $summing} {
+        set side [expr {$net eq [lindex $summing 0] ? -1.5 : 1.5}]
+        lappend shield_lines [expr {$choice + $side}]
+        lappend taken [list [expr {$choice + $side}] $first $last VSS]
+    }
     foreach c $list {
         lassign [dict get $span($c) $net] x1 x2
         dict set span($c) $net [list [expr {min($x1, $choice)}] [expr {max($x2, $choice)}]]
     }
 }
 
+# A clock track that passes under one summing-node jumper runs on under the other, so that their kicks match.
+# In a channel with the summing nodes the clocks take the far side, behind a VSS shield: with the summing
+# nodes no longer between them, AMPB ran 1.4 um from the opamp's bias line VBP and coupled 5 fF to it.
+set clocks {AMP AMPB RST P1 P1B LAT}
+lassign [dict get $jumpers [lindex $summing 0]] left first last
+lassign [dict get $jumpers [lindex $summing 1]] right
+for {set c $first} {$c <= $last} {incr c} {
+    foreach net $clocks {
+        if {![dict exists $span($c) $net]} continue
+        lassign [dict get $span($c) $net] x1 x2
+        set under_left [expr {$x1 < $left && $x2 > $left}]
+        set under_right [expr {$x1 < $right && $x2 > $right}]
+        if {$under_left && !$under_right} { set x2 [expr {[lindex $shield_lines 1] + 0.6}] }
+        if {$under_right && !$under_left} { set x1 [expr {[lindex $shield_lines 0] - 0.6}] }
+        dict set span($c) $net [list $x1 $x2]
+    }
+}
+
 # tracks by the left-edge rule
+set mirror [expr {$left + $right}]
+set shield_x [lindex [dict get $jumpers VSS] 0]
 for {set c 0} {$c < $channel_count} {incr c} {
     set segments {}
+    set stack {}
+    set clocked {}
+    set has_stack 0
+    foreach net $summing { if {[dict exists $span($c) $net]} { set has_stack 1 } }
     dict for {net range} $span($c) {
         lassign $range x1 x2
+        if {$net in $summing} {
+            lappend stack [list $net [expr {$x1 - 0.4}] [expr {$x2 + 0.4}]]
+            continue
+        }
+        if {$has_stack && $net in $clocks} {
+            lappend clocked [list $net [expr {$x1 - 0.4}] [expr {$x2 + 0.4}]]
+            continue
+        }
         lappend segments [list $net [expr {$x1 - 0.4}] [expr {$x2 + 0.4}]]
     }
     set track_ends {}
@@ -573,6 +621,60 @@ for {set c 0} {$c < $channel_count} {incr c} {
         dict set track($c) $net [list $chosen $x1 $x2]
     }
     set tracks($c) [llength $track_ends]
+    set shields($c) {}
+    if {![llength $stack]} continue
+    set x1 [tcl::mathfunc::min {*}[lmap segment $stack {lindex $segment 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap segment $stack {lindex $segment 2}]]
+    set x1 [expr {min($x1, [lindex $shield_lines 0]) - 0.6}]
+    set x1 [expr {min($x1, $shield_x - 0.2)}]
+    set x2 [expr {max($x2, [lindex $shield_lines 1]) + 0.6}]
+    set x2 [expr {max($x2, $shield_x + 0.2)}]
+    set stacked [list [list "" $x1 $x2] {}]
+    set own [dict create]
+    foreach segment $stack { dict set own [lindex $segment 0] [lrange $segment 1 2] }
+    foreach net [lsort $summing] other [lsort -decreasing $summing] {
+        set sx1 1e9
+        set sx2 -1e9
+        if {[dict exists $own $net]} { lassign [dict get $own $net] sx1 sx2 }
+        if {[dict exists $own $other]} {
+            lassign [dict get $own $other] ox1 ox2
+            set sx1 [expr {min($sx1, $mirror - $ox2)}]
+            set sx2 [expr {max($sx2, $mirror - $ox1)}]
+        }
+        lappend stacked [list $net $sx1 $sx2] {} [list "" $x1 $x2] {}
+    }
+    set stacked [lrange $stacked 0 end-1]
+    set outer {}
+    if {[llength $clocked]} {
+        set cx1 [expr {min([tcl::mathfunc::min {*}[lmap segment $clocked {lindex $segment 1}]], $shield_x - 0.2)}]
+        set cx2 [expr {max([tcl::mathfunc::max {*}[lmap segment $clocked {lindex $segment 2}]], $shield_x + 0.2)}]
+        set outer [concat [list {} [list "" $cx1 $cx2] {}] $clocked]
+    }
+    if {$c % 2} {
+        set shift [llength $outer]
+        set base [expr {$tracks($c) + $shift}]
+        set outer [lreverse $outer]
+    } else {
+        set shift [llength $stacked]
+        set base 0
+    }
+    dict for {net entry} $track($c) { dict set track($c) $net [lreplace $entry 0 0 [expr {[lindex $entry 0] + $shift}]] }
+    set t [expr {$c % 2 ? 0 : $tracks($c) + $shift}]
+    foreach segment $outer {
+        lassign $segment net sx1 sx2
+        if {$net ne ""} { dict set track($c) $net [list $t $sx1 $sx2] } elseif {[llength $segment]} { lappend shields($c) [list $t $sx1 $sx2] }
+        incr t
+    }
+    incr tracks($c) [llength $outer]
+    set size [llength $stacked]
+    set t $base
+    foreach segment $stacked {
+        if {![llength $segment]} { incr t; continue }
+        lassign $segment net sx1 sx2
+        if {$net eq ""} { lappend shields($c) [list $t $sx1 $sx2] } else { dict set track($c) $net [list $t $sx1 $sx2] }
+        incr t
+    }
+    incr tracks($c) $size
 }
 
 # vertical positions
@@ -627,6 +729,20 @@ for {set c 0} {$c < $channel_count} {incr c} {
         set ty [track_y $c $t]
         draw metal3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
     }
+}
+for {set c 0} {$c < $channel_count} {incr c} {
+    foreach shield $shields($c) {
+        lassign $shield t x1 x2
+        set ty [track_y $c $t]
+        draw metal3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
+        via34 $shield_x $ty
+        foreach x $shield_lines { via34 $x $ty }
+    }
+}
+lassign [dict get $jumpers [lindex $summing 0]] x first last
+foreach x $shield_lines {
+    draw metal4 [expr {$x - 0.2}] [expr {[track_y $first [lindex $shields($first) 0 0]] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[track_y $last [lindex $shields($last) end 0]] + 0.2}]
 }
 dict for {net jumper} $jumpers {
     lassign $jumper x first last
