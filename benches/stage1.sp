@@ -17,11 +17,10 @@ vrn rn 0 0.65
 rrn rn vrefn 50
 xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
 xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-* clock (period tclk, 1 ns edges, through 50 ohm) and power-down, released at 101 ns (1 ns after the
-* third clock edge at 20 MS/s)
+* clock (period tclk, 1 ns edges, through 50 ohm) and power-down, released 1 ns after the first clock edge
 vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
-vpd pds 0 pwl(0 {vdd} 101n {vdd} 102n 0)
+vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rpd pds pd 50
 * input: sample n (taken as phi1 of period n ends) sees vina for odd n and vinb for even n; the level
 * moves 5 ns into phi2, after the sampling edge, with 1 ns edges
@@ -92,7 +91,7 @@ end
 
 * 20 MS/s, then the same circuit with a 4x longer clock, whose residue has settled fully; conversions
 * k0 .. k0+n-1 are read as P2E falls at the end of their phi2, once the bias has settled after the
-* power-down release (the bias settles within 170 ns, conversion 7 is sampled 270 ns after it; conversions
+* power-down release (the bias settles within 170 ns, conversion 5 is sampled 270 ns after it; conversions
 * 8 to 11 gave the same residues to 10 uV). The residue is read 0.5 ns before P2E's crossing: read at the crossing it took the
 * reset switch's kick, and the settled gain moved by 0.25 % between step limits of 0.1 and 0.4 ns (0.005 %
 * read before the edge).
@@ -100,7 +99,7 @@ foreach run $runs
   if $run = 1
     let tclk = 50n
     let tmax = 0.2n
-    let k0 = 7
+    let k0 = 5
     let n = 2
   else
     alterparam tclk=200n

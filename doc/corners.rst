@@ -46,9 +46,10 @@ settling error of stage 1's gain (at most 0.065 %, sf_cold) and the branch agree
 
 Findings
 --------
-*Review R6 at ss, 1.98 V, -20 C.* The stability bench's DC point of opamp 1 lies 12.8 mV from the switched
-run's output CM (limit 10 mV), where the locked ss corner at 1.62 V gives -5 mV. It is kept as the project
-row ``crossed_r6_op_hiv`` (ss corner at 1.98 V) and stands in the pending list while unmet.
+*Review R6 at ss, 1.98 V, -20 C.* On the schematic the stability bench's DC point of opamp 1 lies 12.8 mV
+from the switched run's output CM (limit 10 mV), where the locked ss corner at 1.62 V gives -5 mV. The case
+is kept as the project row ``crossed_r6_op_hiv`` (ss corner at 1.98 V). In the sign-off, where opamp 1 is
+the drawn stage, it reads -9.3 mV (met, thin); the README's results name the run.
 
 *Sampler Cs switches at ss, 85 C.* The bootstrapped Cs switches reach 149.7 ohm against 150 at slow and
 hot, the worst of every corner. The case is kept as the project row ``crossed_r1_sampler_cs_hot`` (ss
