@@ -17,7 +17,7 @@ from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
 
 SEGMENTS = 2
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
-FIRST = 4                    # first step's sample period: 225 ns after release, past the bias's 170 ns
+FIRST = 6                    # first step's sample period: 300 ns after release, past the bias's settling
 
 
 def segment(steps):
