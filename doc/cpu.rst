@@ -160,12 +160,33 @@ Power-down current read from a window with one clock edge too many
 CI
 --
 
-These figures are from before the changes above.
+``.ci/run`` prints its wall time and, from the shell's ``times``, the CPU time of every process it waited
+for. Runs in a clean clone with an empty HOME on this machine's 8 cores, nothing else running, under
+``/usr/bin/time -v``:
 
-- ``.ci/run`` in a clean clone of commit 2f2727f, one other whole-converter run beside it for the first
-  45 min: 3521 s (59 min), exit 0, SIGNOFF OPEN. The sign-off's spec rows took 2957 s and its planted
-  faults 553 s.
-- The same for commit 89d5cf1, nothing else running: 3410 s (57 min), spec rows 2996 s, faults 398 s.
-- The sign-off runs eight benches at a time and each adc run then started four segments, so up to about
-  20 ngspice processes shared the eight cores, and the four adc segments of one corner took about 45 min
-  wall each.
+=======  ================================================  ==========  =============  ======================
+commit   what changed before it                            wall        CPU (u + s)    result
+=======  ================================================  ==========  =============  ======================
+7fd637f  the benches above, the drawn first stage          29:07       195.4 min      exit 1: SIGNOFF FAIL,
+                                                           (weipa                     a pending row under
+                                                           only)                      which nothing failed;
+                                                                                      weipa_stage1 not run
+05db069  Cc fault moved to the drawn stage's own bench,    28:07       190.4 min      exit 0: SIGNOFF OPEN
+         review R6 at the margin runs' temperatures,                                  (weipa), SIGNOFF PASS
+         stage 1 released at the first edge, that row                                 (weipa_stage1)
+         out of the pending list
+=======  ================================================  ==========  =============  ======================
+
+In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
+stage's configuration (DRC, LVS, extraction, its bench and two faults) about 75 s; set-up, netlists, layout,
+the controller's library and the tests about 1.5 min. The whole-converter runs set the wall time: the sign-off
+starts the three wake runs about 3.5 min after the adc runs, and with the six adc segments, three wake runs
+and the block benches there were 10 to 12 ngspice processes on the 8 cores for the first 20 min, so a
+converter clock cost 20 to 25 CPU-s (against 14 alone, run A3). The two figures stand 2 min and 10 CPU-min
+inside CI's 30 min and 200 CPU-min, which is little: the next whole-converter bench must come with a cut.
+
+Before these changes (commits 2f2727f and 89d5cf1, 2026-12-19) CI took 3521 s and 3410 s, exit 0: the
+adc bench's four segments a corner and the wake bench's two runs put about 20 ngspice processes on the
+8 cores. The codes that runs A6 and W3 read low came from the drawn first stage's summing node beside a
+clock line (the note "First-stage layout"); the CI run of 05db069 reads every staircase step at its ideal
+code at tt, ss and ff.

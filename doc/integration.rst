@@ -35,3 +35,12 @@ The staircase's worst step and the endpoint fit
   then put every middle step near -1 LSB (worst -0.96 LSB). With the clock generator the tt run read
   0 LSB. It shows how little margin the +/-1 LSB row leaves once one end step moves: an input-referred
   error of about 2 mV at one end is enough.
+
+The staircase's first step at ff
+  Seen: in the clean-clone CI runs of the first output stage, at ff (1.98 V, 85 C) the first step (ideal code
+  2, -0.490 V) read 3 while every other step was exact, and the endpoint fit spread that code over the line
+  (stair_err_lsb 0.988). That input puts stage 1's residue at -0.48 V, each side 0.24 V from the common
+  mode, where one of the first output stage's branch switches carried the stage's current near saturation
+  and moved the plates off the feedback branch (WEIPA design review, S0). Fix: the re-planned output stage,
+  whose split gates carry no DC current. The CI run of commit 05db069 reads every step at its ideal code at
+  ff as at tt and ss. The old netlist was not rerun to isolate the step's error further.

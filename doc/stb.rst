@@ -26,7 +26,7 @@ CAP CAN CBP CBN        the Cs halves' plates
 XP XN                  the summing nodes
 OCFP ... OCBN          the next stage's plates (route estimate ``cwo`` on each)
 VC OCMP OCMN           the opamp's CMFB gate node and CMFB capacitor plates (inner nodes)
-cf, ccm                Cf and the CMFB capacitor per side (250 fF / 60 fF for ota_a, 125 / 30 for ota_b)
+cf, ccm                Cf and the CMFB capacitor per side (250 fF / 120 fF for ota_a, 125 / 100 for ota_b)
 cwx, cwo               wire estimates on the summing nodes (2 fF) and on each branch route (6 fF)
 =====================  ==========================================================================
 

@@ -52,17 +52,27 @@ def main():
     rows = []
     for name in ("signoff/weipa.limits.toml", "signoff/weipa.toml"):
         rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    about = {row["about"]: row["name"] for row in rows if "about" in row}
+    about = {}
+    for row in rows:
+        if "about" in row:
+            about.setdefault(row["about"], []).append(row["name"])
+    bench = {row["name"]: row.get("figure", "").split(".")[0] for row in rows}
+    drawn = {name for name, b in bench.items()
+             if any("extracted by Magic" in f.read_text(errors="replace")[:400] for f in spec.glob(f"{b}/*/cells.spice"))}
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
-    out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics, no",
-           "extraction; `layout` = the drawn first stage (weipa_stage1) from its extracted layout (C only), the rest",
-           "of the converter as schematics; `configured` = the logic and flow benches' own netlists; `not measured`",
-           "rows are pending.",
+    out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;",
+           "`stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),",
+           "the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow",
+           "benches' own netlists; `not measured` rows are pending.",
            "", lines[0].rstrip("|") + "| Row name | Netlist |", lines[1].rstrip("|") + "|---|---|"]
     for line in lines[2:]:
         cells = [c.strip() for c in line.strip("|").split("|")]
-        name = about.get(cells[0], "?")
+        # rows that share an 'about' follow in the order of the configuration
+        names = about.get(cells[0], [])
+        name = names.pop(0) if names else "?"
         netlist = ", ".join(sorted(kinds.get(name, []))) or "-"
+        if name in drawn and netlist != "-":
+            netlist += ", stage 1 extracted"
         out.append(line.rstrip("|") + f"| {name} | {netlist} |")
     if args.stage1:
         out += ["", *stage1_lines(Path(args.stage1))]

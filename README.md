@@ -45,21 +45,23 @@ CI, `make crossed`): doc/corners.rst.
 
 <!-- results:begin -->
 <!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->
-Run: `.ci/run` in a clean clone of commit 2f2727f (`signoff run signoff/weipa.toml`), 2026-12-19. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics, no
-extraction; `configured` = the logic and flow benches' own netlists; `not measured` rows are pending.
+Run: `.ci/run` in a clean clone of commit 05db069 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-20. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+`stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),
+the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow
+benches' own netlists; `not measured` rows are pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Row name | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors, first stage extracted) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase_typ | schematic |
-| worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors) | at most 1.5 | 0.98805 | LSB | ff | 0 | 0.98805 | met on the schematic | staircase | schematic |
-| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 2.0144 |  | tt temp=85 vdd=1.62 sample 6 | 1.9875 | 2.0144 | missed on the schematic | stage1_gain | schematic |
-| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 2.0192 | mW | tt | 2.0192 | 2.0192 | met on the schematic | power | schematic |
-| power-down supply current including the bias input (transistors) | at most 10 | 1.3919 | uA | ff | 0.076013 | 1.3919 | met on the schematic | pd_current | schematic |
-| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.3919 | uA | ff | 1.3919 | 1.3919 | met on the schematic (stretch) | pd_current_stretch | schematic |
-| clocks from power-down release to the first valid-flagged code (transistors) | at most 16 | 14 | clocks | tt | 14 | 14 | met on the schematic | wake_clocks | schematic |
-| first valid-flagged code against the settled code for the same input (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | wake_error | schematic |
+| worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors, first stage extracted) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase_typ | schematic, stage 1 extracted |
+| worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors) | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase | schematic, stage 1 extracted |
+| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 1.9953 |  | tt temp=-20 vdd=1.62 sample 4 | 1.9953 | 1.9998 | met on the schematic | stage1_gain | schematic, stage 1 extracted |
+| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 1.7745 | mW | tt | 1.7745 | 1.7745 | met on the schematic | power | schematic, stage 1 extracted |
+| power-down supply current including the bias input (transistors) | at most 10 | 1.0593 | uA | ff | 0.011986 | 1.0593 | met on the schematic | pd_current | schematic, stage 1 extracted |
+| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.0593 | uA | ff | 1.0593 | 1.0593 | met on the schematic (stretch) | pd_current_stretch | schematic, stage 1 extracted |
+| clocks from power-down release to the first valid-flagged code (transistors) | at most 16 | 14 | clocks | tt | 14 | 14 | met on the schematic | wake_clocks | schematic, stage 1 extracted |
+| first valid-flagged code against the settled code for the same input (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | wake_error | schematic, stage 1 extracted |
 | bias tree settles within 1 % after power-down release, inside 10 clocks (transistors) | at most 500 | 168.13 | ns | ss temp=-20 | 117.14 | 168.13 | met on the schematic | bias_startup | schematic |
-| each opamp's phase margin in its amplification-phase feedback, with its real load (transistors; first stage extracted once drawn) | at least 50 | 56.932 | deg | ff temp=85 | 56.932 | 71.801 | met on the schematic | phase_margin | schematic |
+| each opamp's phase margin in its amplification-phase feedback, with its real load (transistors; first stage extracted once drawn) | at least 50 | 56.314 | deg | ff temp=-20 | 56.314 | 69.669 | met on the schematic | phase_margin | schematic, stage 1 extracted |
 | SNDR with a near-Nyquist tone (model, parameters from block benches at the same corner) | at least 44 |  | dB |  |  |  | not measured | sndr | - |
 | stretch: SNDR with a near-Nyquist tone (model) | at least 47 |  | dB |  |  |  | not measured (stretch) | sndr_stretch | - |
 | model code against transistor code on every staircase step | at most 1 |  | LSB |  |  |  | not measured | model_agreement | - |
@@ -68,23 +70,35 @@ extraction; `configured` = the logic and flow benches' own netlists; `not measur
 | routing DRC and antenna violations of the controller after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow_violations | configured |
 | worst setup or hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.6055 | ns | tt | 0.6055 | 0.6055 | met | flow_slack_slow | configured |
 | worst setup or hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.1046 | ns | tt | 0.1046 | 0.1046 | met | flow_slack_fast | configured |
-| review R4: the stage's upper comparator trips at +Vref/4 = 125 mV within 20 mV (transistors) | at least 105, at most 145 | 117.86 | mV | ff | 117.86 | 129.84 | met on the schematic | review_r4_hi | schematic |
-| review R4: the stage's lower comparator trips at -Vref/4 = -125 mV within 20 mV (transistors) | at least -145, at most -105 | -119.79 | mV | ff | -128.61 | -119.79 | met on the schematic | review_r4_lo | schematic |
+| review R4: the stage's upper comparator trips at +Vref/4 = 125 mV within 20 mV (transistors) | at least 105, at most 145 | 111.87 | mV | ff | 111.87 | 127.24 | met on the schematic | review_r4_hi | schematic |
+| review R4: the stage's lower comparator trips at -Vref/4 = -125 mV within 20 mV (transistors) | at least -145, at most -105 | -113.66 | mV | ff | -124.68 | -113.66 | met on the schematic | review_r4_lo | schematic |
 | WEIPA architecture, Timing: phases do not overlap by less than 0.5 ns (transistors) | at least 0.5 | 0.7081 | ns | ff | 0.7081 | 1.2282 | met on the schematic | review_nonoverlap | schematic |
 | WEIPA architecture, Timing: the non-overlap gap is at most 1.5 ns (transistors) | at most 1.5 | 1.3015 | ns | ss | 0.7246 | 1.3015 | met on the schematic | review_nonoverlap_max | schematic |
 | review R1: the bootstrapped switch onto stage 1's Cf stays under 150 ohm over the input range (transistors) | at most 150 | 58.03 | ohm | ss | 52.388 | 58.03 | met on the schematic | review_r1_sampler_cf | schematic |
 | review R1: the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm (transistors) | at most 150 | 116.84 | ohm | ss | 105.22 | 116.84 | met on the schematic | review_r1_sampler_cs | schematic |
-| review R6: the stability bench's DC point of opamp 1 lies within 10 mV of the transient's end of amplification (transistors) | at least -10, at most 10 | 30.339 | mV | ss | 7.2454 | 30.339 | missed on the schematic | review_r6_op | schematic |
-| review C1: stage 1's split output branches agree within 1 mV when stage 2 samples them (transistors) | at most 1 | 0.34345 | mV | ss temp=-20 | 0.34345 | 0.34345 | met on the schematic | review_c1_branches | schematic |
+| review R6: the stability bench's DC point of opamp 1 lies within 10 mV of the transient's end of amplification (transistors) | at least -10, at most 10 | -3.1393 | mV | tt temp=-20 | -3.1393 | 3.0396 | met on the schematic | review_r6_op | schematic, stage 1 extracted |
+| crossed corner: the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm at slow, 1.62 V, 85 C (transistors) | at most 150 | 149.75 | ohm | ss temp=85 | 149.75 | 149.75 | met on the schematic | crossed_r1_sampler_cs_hot | schematic |
+| crossed corner: the stability bench's DC point of opamp 1 within 10 mV of the switched run at slow, 1.98 V, -20 C (transistors) | at least -10, at most 10 | -9.2804 | mV | ss vdd=1.98 | -9.2804 | -9.2804 | met on the schematic | crossed_r6_op_hiv | schematic, stage 1 extracted |
+| review C1: stage 1's split output branches agree within 1 mV when stage 2 samples them (transistors) | at most 1 | 0.011089 | mV | ss temp=-20 | 0.011089 | 0.011089 | met on the schematic | review_c1_branches | schematic, stage 1 extracted |
+| review R2: stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.040307 | % | tt | 0.040307 | 0.040307 | met on the schematic | review_r2_settle_tt | schematic, stage 1 extracted |
+| review R2: stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.076008 | % | ss temp=-20 | 0.076008 | 0.076008 | met on the schematic | review_r2_settle_ss | schematic, stage 1 extracted |
+
+Drawn first stage (`signoff run signoff/weipa_stage1.toml`, same run, verdict PASS): DRC and LVS as
+judged there, area 48,614 um2, extracted wiring capacitance 2,519 fF.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| stage 1's opamp phase margin in its amplification-phase feedback, differential and common-mode loops, with its extracted load | at least 50 | 56.966 | deg | ff temp=85 | 56.966 | 64.684 | met |
 <!-- results:end -->
 
-Verdict of that run: **SIGNOFF OPEN** (not signed off): every row and fault that failed stands in
-`signoff/pending`. Unmet on the schematic: the first stage's gain under mismatch (stage1_gain: 1.9875-2.0144
-over the 20 fixed-seed samples against 2 +/- 0.5 %; doc/stage1.rst, doc/attempts_branches.rst), with the
-capacitor-ratio fault that aims at it, and the stability bench's operating-point check (review R6).
-Not built yet: the real-number model and its rows (SNDR, model agreement), the logic bench around it, the
-first-stage layout with its extraction and layout fault, and the datasheet. No figure here comes from an
-extracted layout. CI took 59 min in a clean clone (doc/cpu.rst).
+Verdict of that run: **SIGNOFF OPEN** for signoff/weipa.toml (not signed off: every row that failed stands
+in `signoff/pending`) and **SIGNOFF PASS** for the drawn first stage (signoff/weipa_stage1.toml). Every
+transistor row is met at tt, ss and ff, with the first stage drawn and extracted in every bench that uses it
+(stage1, stb, adc, wake); the two planted circuit faults, the logic fault and the layout fault are caught. Open:
+the real-number model and its rows (SNDR, model agreement), the logic bench around it, and the datasheet.
+The drawn first stage is 48,614 um2; the rest of the macro is not drawn. CI took 1687 s (28 min) of wall
+time and 190 CPU-minutes in a clean clone on 8 cores (doc/cpu.rst). Crossed corners, run outside CI:
+doc/corners.rst.
 
 ## Set-up and use
 
