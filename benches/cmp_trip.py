@@ -1,26 +1,13 @@
 """cmp_trip bench (command): comparator trip points with the comparators' inputs at the switched output
 common mode of the opamps that drive them, measured in the same corner first."""
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from converter import BenchError, env, simulate
+
 BENCHES = Path(__file__).resolve().parent
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|could not find a valid modelname|too (few|many) parameters")
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
 
 
 def run(folder, deck, params=""):
@@ -29,14 +16,7 @@ def run(folder, deck, params=""):
     body = re.sub(r"(?m)^\.include (\S+)", lambda m: f'.include "{BENCHES / m[1]}"', body)
     text = "\n".join([title, f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
                       params, body])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp", "-o", "ngspice.log"], cwd=folder,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
-    bad = FATAL.search(log)
-    if done.returncode or bad:
-        raise BenchError(f"{folder}: ngspice failed (exit {done.returncode}): {bad[0] if bad else ''}")
+    log = simulate(folder, text)
     figures = {}
     for name, value in FIGURE.findall(log):
         try:

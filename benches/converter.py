@@ -125,16 +125,24 @@ FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
                    r"unable to open|could not find a valid modelname|too (few|many) parameters")
 
 
-def run(folder, text):
-    """Run one deck in its own folder; fail on any ngspice error."""
+def simulate(folder, text):
+    """Run one deck in its own folder; its ngspice log, or BenchError on any ngspice error."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "bench.sp", "-o", "ngspice.log"], cwd=folder,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
     bad = FATAL.search(log)
-    if done.returncode or bad or not (folder / "outputs.txt").exists():
-        raise BenchError(f"{folder}: ngspice failed (exit {done.returncode}): {bad[0] if bad else 'no outputs'}")
+    if done.returncode or bad:
+        raise BenchError(f"{folder}: ngspice failed (exit {done.returncode}): {bad[0] if bad else 'no log'}")
+    return log
+
+
+def run(folder, text):
+    """Run one converter deck; it must write its outputs."""
+    simulate(folder, text)
+    if not (folder / "outputs.txt").exists():
+        raise BenchError(f"{folder}: ngspice wrote no outputs")
     return folder
 
 
