@@ -175,6 +175,8 @@ commit   what changed before it                            wall        CPU (u + 
          review R6 at the margin runs' temperatures,                                  (weipa), SIGNOFF PASS
          stage 1 released at the first edge, that row                                 (weipa_stage1)
          out of the pending list
+0d61ff6  cmp_trip through the converter benches' ngspice   29:39       199.6 min      exit 0: the same
+         check (no change in what is simulated)                                       verdicts and figures
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
@@ -182,8 +184,10 @@ stage's configuration (DRC, LVS, extraction, its bench and two faults) about 75 
 the controller's library and the tests about 1.5 min. The whole-converter runs set the wall time: the sign-off
 starts the three wake runs about 3.5 min after the adc runs, and with the six adc segments, three wake runs
 and the block benches there were 10 to 12 ngspice processes on the 8 cores for the first 20 min, so a
-converter clock cost 20 to 25 CPU-s (against 14 alone, run A3). The two figures stand 2 min and 10 CPU-min
-inside CI's 30 min and 200 CPU-min, which is little: the next whole-converter bench must come with a cut.
+converter clock cost 20 to 25 CPU-s (against 14 alone, run A3). The run of 0d61ff6, which simulates the
+same decks, took 77 s more for its spec rows (1446 s) and 9 CPU-min more: the spread between two runs of one
+commit is about that large, and the last run stands 21 s and 0.4 CPU-min inside CI's 30 min and 200
+CPU-min. The next whole-converter bench must come with a cut.
 
 Before these changes (commits 2f2727f and 89d5cf1, 2026-12-19) CI took 3521 s and 3410 s, exit 0: the
 adc bench's four segments a corner and the wake bench's two runs put about 20 ngspice processes on the

@@ -5,12 +5,13 @@ The bench ``stage1`` (``benches/stage1.sp``) runs the bias, the clock generator 
 (weipa_stage1: both bootstrapped samplers and stage 1), loaded by stage 2 and by stage 3's capacitors,
 with the core's wire estimates on stage 1's branches and on stage 2. The input alternates between +60 mV
 and -60 mV differential (digit 0 both ways), from PWL sources with 1 ns edges through 200 ohm a side. The
-residue is read on stage 2's Cf plates as P2E falls, the instant stage 2 samples it, and gain = residue
-step / input step.
+residue is read on stage 2's Cf plates 0.5 ns before P2E falls, the instant stage 2 samples it, and
+gain = residue step / input step. In signoff/weipa.toml the drawn stage is its extracted layout.
 
-The deck runs its circuit twice: at 20 MS/s, reading four conversions after the bias has settled, and
-then (``alterparam tclk``, ``reset``) with a 4x longer clock, reading two conversions, whose residue has
-settled fully. Power-down is released at 101 ns in both runs, and both use a 0.2 ns step limit. A
+The deck runs its circuit twice: at 20 MS/s, reading conversions 5 and 6, and then (``alterparam tclk``,
+``reset``) with a 4x longer clock, reading two conversions, whose residue has settled fully. Power-down is
+released 1 ns after the first clock edge; the step limit is 0.2 ns at 20 MS/s and 0.4 ns with the 4x clock,
+and the deck uses KLU. A
 mismatch sample (the kit's MC_MM_SWITCH set) runs at 20 MS/s alone and prints gain and branch_mv: only
 the nominal runs' settled gain has rows, and the 4x run would almost double the CPU time of the
 20-sample gain row and of the fault that reruns it.
@@ -47,6 +48,10 @@ runs and what it prints. Run time on that netlist: 131 CPU-s a nominal run (75 C
 75 CPU-s a mismatch sample; the former 20 MS/s deck took 34 CPU-s on the netlist of commit cf7edcf.
 Not run here: ss, and the stage1_gain row's mismatch samples.
 
+With the residue read 0.5 ns before the edge and the committed cells, the clean-clone CI run of the drawn
+stage (extracted) gives gain 1.9953-1.9998 over the row's 20 samples, settle_err_pct 0.040 % at tt and
+0.076 % at ss/1.62 V/-20 C, and branch_mv 0.011 mV (README, results).
+
 Failures met
 ------------
 1. *Settled gain below 2 at tt.* With the first cut's branches the fully settled gain was 0.56 % low at
@@ -57,9 +62,10 @@ Failures met
    S0).
 2. *Settled gain moves with the time step.* On the reworked opamp at tt, 1.8 V, 27 C the 4x run's gain
    read 1.9901, 1.9918, 2.0013 and 1.9994 with step limits of 1, 0.4, 0.2 and 0.1 ns. The scatter (0.5 %)
-   is five times the R2 limit. The deck now uses the 20 MS/s run's 0.2 ns limit in both runs, so that the
-   two gains are read with the same numerics. The scatter itself is not explained yet; until it is,
-   settle_err_pct resolves about 0.5 %, and the R2 rows cannot be judged below that. The first cut's
-   0.56 % (failure 1) was read with 0.2 and 0.4 ns limits and may be partly this effect.
+   is five times the R2 limit. Cause: the residue was read at P2E's crossing, where stage 2's reset switch
+   kicks the plates; how much of the kick the interpolated point caught depended on the step. Fix: read
+   0.5 ns before the crossing. Scratch copies of the tt deck then gave 0.119983, 0.119979 and 0.119977 V
+   at 0.4, 0.2 and 0.1 ns (0.005 %), against 0.11969 to 0.11999 V at the crossing. The first cut's 0.56 %
+   (failure 1) was read at the crossing and may be partly this effect.
 3. *Separate decks for the two clocks.* The 4x run was its own bench, run by hand, so review R2 had no
    row. Both runs are now in one deck and the difference is a figure with two rows.

@@ -119,10 +119,18 @@ they stood during this work, the same command gave a lowest margin of 56.4 deg (
 op_err_mv_1 of -1.9 mV at 27 C, a CMFB ratio of 0.41-0.54 and a0beta_lo_db_1 of 74.6 and 66.5 dB at
 -20 C and 85 C, in 104 CPU-s a run.
 
-The phase_margin row is met at tt (lowest 58.6 deg, opamp 6 at 85 C). Review R6 is not met: the
-operating point lies 19-25 mV above the switched common mode. The CMFB loop crosses over at 0.24-0.36 of
-the differential loop's frequency, below the plan's 1/3 for ota_b at both temperatures and for ota_a at
--20 C.
+On those first-cut netlists the phase_margin row is met at tt (lowest 58.6 deg, opamp 6 at 85 C) and
+review R6 is not: the operating point lies 19-25 mV above the switched common mode.
+
+Opamp 1 is now the drawn first stage weipa_stage1 (extracted where the layout exists), its inner plates
+and CMFB nodes reaching the harness through 0 V sources; the continuous phase is folded into (-180, 180],
+because on the extracted stage it started a turn away. With the committed cells, the clean-clone CI run
+gives a lowest margin of 56.3 deg (ff, -20 C) over the six opamps, corners and both temperature ends, and
+op_err_mv_1 within -3.1 to +3.0 mV (README, results). On the extracted stage a0beta_db_1 and the R3
+figures read about 40 dB: at 1 kHz capacitive paths of the extraction that the probe does not break
+compete with the bench's DC-setting resistors, so they are no DC gain there (with the extracted
+capacitors removed the same run read 69.8 dB); the schematic's figures are those above and in the opamp
+note.
 
 Not run here: ss and ff (the CI run gives them), mismatch, supplies other than each corner's own, and
 output levels other than the common mode for opamps 2-6.

@@ -45,7 +45,7 @@ CI, `make crossed`): doc/corners.rst.
 
 <!-- results:begin -->
 <!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->
-Run: `.ci/run` in a clean clone of commit 05db069 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-20. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+Run: `.ci/run` in a clean clone of commit 0d61ff6 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-20. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
 `stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),
 the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow
 benches' own netlists; `not measured` rows are pending.
@@ -96,9 +96,10 @@ in `signoff/pending`) and **SIGNOFF PASS** for the drawn first stage (signoff/we
 transistor row is met at tt, ss and ff, with the first stage drawn and extracted in every bench that uses it
 (stage1, stb, adc, wake); the two planted circuit faults, the logic fault and the layout fault are caught. Open:
 the real-number model and its rows (SNDR, model agreement), the logic bench around it, and the datasheet.
-The drawn first stage is 48,614 um2; the rest of the macro is not drawn. CI took 1687 s (28 min) of wall
-time and 190 CPU-minutes in a clean clone on 8 cores (doc/cpu.rst). Crossed corners, run outside CI:
-doc/corners.rst.
+The drawn first stage is 48,614 um2; the rest of the macro is not drawn. CI took 1780 s (29:39) of wall
+time and 199.6 CPU-minutes in this clean clone on 8 cores, and 28:07 and 190.4 CPU-minutes in the run of
+commit 05db069 with the same figures: both limits are all but used (doc/cpu.rst). Crossed corners, run
+outside CI: doc/corners.rst.
 
 ## Set-up and use
 
