@@ -21,7 +21,7 @@ and the figures of each wake-up under names ending in _long and _short, and
 import os
 from pathlib import Path
 
-from converter import DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run_all, supply
+from converter import DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run, supply
 from meas.codes import codes_at
 from meas.wave import average
 
@@ -61,7 +61,7 @@ def body():
         raise BenchError("the short power-down is under 1 us")
     text = deck("wake from a long and from a 1 us power-down", [(0.0, VIN)],
                 [(0.0, 1), (RELEASE_LONG, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP, save_digits=True)
-    folder = run_all([(work / "run", text)], 1)[0]
+    folder = run(work / "run", text)
     t, cols = outputs(folder)
     ts, current = supply(folder)
     td, cd = digits(folder)

@@ -21,11 +21,12 @@ def stage1_lines(folder):
     table, report = folder / "spec" / "table.md", folder / "report.json"
     if not table.exists() or not report.exists():
         sys.exit(f"results_table: {table} or {report} is missing: run signoff on signoff/weipa_stage1.toml first")
-    figures = json.loads(report.read_text()).get("figures", {})
+    result = json.loads(report.read_text())
+    figures = result.get("figures", {})
     area, wiring = figures.get("weipa_stage1.area_um2"), figures.get("weipa_stage1.wiring_fF")
     if area is None or wiring is None:
         sys.exit(f"results_table: {report} has no area or wiring figure of weipa_stage1")
-    verdict = json.loads(report.read_text()).get("verdict", "?")
+    verdict = result.get("verdict", "?")
     return [f"Drawn first stage (`signoff run signoff/weipa_stage1.toml`, same run, verdict {verdict}): DRC and LVS as",
             f"judged there, area {area:,.0f} um2, extracted wiring capacitance {wiring:,.0f} fF.", "",
             *table.read_text().strip().split("\n")]
