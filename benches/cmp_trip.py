@@ -1,43 +1,16 @@
 """cmp_trip bench (command): comparator trip points with the comparators' inputs at the switched output
 common mode of the opamps that drive them, measured in the same corner first."""
-import re
 import sys
 from pathlib import Path
 
-from converter import BenchError, env, simulate
-
-BENCHES = Path(__file__).resolve().parent
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-
-
-def run(folder, deck, params=""):
-    """Run one of the bench's decks in its own folder; its figures as a dict, every one a number."""
-    title, body = (BENCHES / deck).read_text().split("\n", 1)
-    body = re.sub(r"(?m)^\.include (\S+)", lambda m: f'.include "{BENCHES / m[1]}"', body)
-    text = "\n".join([title, f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
-                      params, body])
-    log = simulate(folder, text)
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"{folder}: {name} printed as {value!r}")
-    return figures
-
-
-def need(figures, names, folder):
-    missing = [n for n in names if n not in figures]
-    if missing:
-        raise BenchError(f"{folder}: no value for {', '.join(missing)}")
-    return [figures[n] for n in names]
+from converter import BenchError, env, need, run_deck
 
 
 def main():
     work = Path(env("SIGNOFF_DIR"))
-    cm_a, cm_b, drift_a, drift_b = need(run(work / "cm", "cmp_trip_cm.sp"),
+    cm_a, cm_b, drift_a, drift_b = need(run_deck(work / "cm", "cmp_trip_cm.sp"),
                                         ["cm_a", "cm_b", "drift_a", "drift_b"], work / "cm")
-    trips = run(work / "trip", "cmp_trip.sp", f".param cma={cm_a:.6f} cmb={cm_b:.6f}")
+    trips = run_deck(work / "trip", "cmp_trip.sp", f".param cma={cm_a:.6f} cmb={cm_b:.6f} tr0=0.2u tr1=3.2u")
     hi_a, lo_a, hi_b, lo_b, fhi, fmid, flo, static = need(
         trips, ["hi_a", "lo_a", "hi_b", "lo_b", "fhi_mv", "fmid_mv", "flo_mv", "static_ua"], work / "trip")
 

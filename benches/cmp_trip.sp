@@ -1,6 +1,9 @@
 * WEIPA cmp_trip bench, second deck: comparator trip points at the opamps' switched output common mode
-* cma and cmb come from the first deck (benches/cmp_trip.py sets them)
-.param tr0=1u tr1=4u hs=0.06 hf=0.12
+* cma and cmb come from the first deck; the ramps run from tr0 to tr1 (a multiple of the 50 ns clock), set
+* by the command with them
+.param hs=0.06 hf=0.12
+.csparam tr0={tr0}
+.csparam tr1={tr1}
 vdd vdd 0 {vdd}
 vrefp refp_s 0 1.15
 vrefn refn_s 0 0.65
@@ -13,8 +16,9 @@ rclk clk_s clk 50
 vpd pd 0 0
 
 * ramps through 200 ohm a side, each side at its common mode +/- vd/2: the stage pairs from thr - 60 mV to
-* thr + 60 mV over 60 clocks from 1 us (2 mV a clock), at opamp 1's and opamp 3's common mode; the flash at
-* opamp 3's, over thr +/- 120 mV (4 mV a clock), because its thresholds move further with the common mode.
+* thr + 60 mV from tr0 to tr1 (the cmp_trip bench: 60 clocks from 0.2 us, 2 mV a clock), at opamp 1's and
+* opamp 3's common mode; the flash at opamp 3's, over thr +/- 120 mV (4 mV a clock in the cmp_trip bench),
+* because its thresholds move further with the common mode.
 * Against 1.2 mV a clock the trip points moved by at most 1.2 mV (stage) and 3 mV (flash) at tt.
 vcma cma 0 {cma}
 vcmb cmb 0 {cmb}
@@ -76,7 +80,8 @@ clqbe qbe 0 15f
 set num_threads=1
 option klu
 save a_p a_n b_p b_n g_p g_n h_p h_n c_p c_n d_p d_n e_p e_n qa qb qg qh qc qd qe i(vdd)
-tran 50p 4.05u 0 50p
+let tstop = tr1 + 50n
+tran 50p $&tstop 0 50p
 
 * trip = differential input at the first decision Q = 1 (Q through 0.8 V, which serves every supply)
 let da = v(a_p) - v(a_n)
@@ -87,12 +92,14 @@ let dc = v(c_p) - v(c_n)
 let dd = v(d_p) - v(d_n)
 let de = v(e_p) - v(e_n)
 foreach q a b g h c d e
-  meas tran t$q when v(q$q)=0.8 rise=1 from=1u
+  meas tran t$q when v(q$q)=0.8 rise=1 from=$&tr0
   meas tran v$q find d$q at=t$q
 end
 
-* precharge half period before the ramps: clock low from 0.985 us to 1.010 us
-meas tran istat avg i(vdd) from=0.994u to=1.009u
+* precharge half period before the ramps: clock low from tr0 - 15 ns to tr0 + 10 ns
+let is0 = tr0 - 6n
+let is1 = tr0 + 9n
+meas tran istat avg i(vdd) from=$&is0 to=$&is1
 let hi_a = 1000*va
 let lo_a = 1000*vb
 let hi_b = 1000*vg

@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +22,7 @@ T = 50e-9                 # 20 MS/s
 LATENCY = 6               # a sample of period n is read before CLK rises at (n + LATENCY) * T
 READ_BEFORE = 2e-9        # read that far ahead of the rising edge
 VCM = 0.9
+BENCHES = ROOT / "benches"
 COSIM = ROOT / "build/cosim/weipa_ctrl_cosim.so"
 PIPELINE = ["spice/weipa_stage_a.spice", "spice/weipa_stage_b.spice", "spice/weipa_stage1.spice",
             "spice/weipa_flash.spice", "spice/weipa_core.spice"]
@@ -138,18 +138,38 @@ def simulate(folder, text):
     return log
 
 
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+
+
+def run_deck(folder, deck, params=""):
+    """Run a deck of benches/ under the sign-off's header and cells in its own folder; its figures as a dict."""
+    title, body = (BENCHES / deck).read_text().split("\n", 1)
+    body = re.sub(r"(?m)^\.include (\S+)", lambda m: f'.include "{BENCHES / m[1]}"', body)
+    text = "\n".join([title, f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
+                      params, body])
+    log = simulate(folder, text)
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{folder}: {name} printed as {value!r}")
+    return figures
+
+
+def need(figures, names, folder):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise BenchError(f"{folder}: no value for {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
 def run(folder, text):
     """Run one converter deck; it must write its outputs."""
     simulate(folder, text)
     if not (folder / "outputs.txt").exists():
         raise BenchError(f"{folder}: ngspice wrote no outputs")
     return folder
-
-
-def run_all(jobs, workers):
-    """Run (folder, deck text) pairs, `workers` at a time; every one must succeed."""
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
 
 
 def outputs(folder):

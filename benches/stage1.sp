@@ -81,12 +81,14 @@ set num_threads=1
 option klu
 save s2fp s2fn s2ap s2an s2bp s2bn p2e half
 
-* a mismatch sample runs at 20 MS/s alone: only the nominal runs' settled gain has rows, and the 4x run
-* would almost double the CPU time of the 20-sample gain row
+* a mismatch sample runs at 20 MS/s alone, with a 0.4 ns step limit: only the nominal runs' settled gain
+* has rows, and the 4x run and the finer step would more than double the CPU time of the 20-sample gain row
 let mm = @vmm[dc]
 set runs = ( 1 2 )
+let tmax20 = 0.2n
 if mm > 0.5
   set runs = ( 1 )
+  let tmax20 = 0.4n
 end
 
 * 20 MS/s, then the same circuit with a 4x longer clock, whose residue has settled fully; conversions
@@ -98,7 +100,7 @@ end
 foreach run $runs
   if $run = 1
     let tclk = 50n
-    let tmax = 0.2n
+    let tmax = tmax20
     let k0 = 5
     let n = 2
   else

@@ -2,7 +2,7 @@ Bias tree, input sampler and stage capacitor arrays
 ===================================================
 
 Cells: ``weipa_bias``, ``weipa_sampler``, ``weipa_mdac_a`` (stages 1-2), ``weipa_mdac_b`` (stages 3-6).
-Sources are the device tables in ``xschem/src/``; each device's size has its reason beside it.
+Sources are the xschem sheets in ``xschem/``; each device's size has its reason beside it.
 All figures below are from schematic simulations in ngspice (junction areas from the kit's symbols, no
 extraction). The corners are named as in the WEIPA limits: tt = tt/1.8 V/27 C; ss = ss, res and cap high,
 1.62 V; ff = ff, res and cap low, 1.98 V; with the temperature given.

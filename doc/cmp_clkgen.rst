@@ -2,7 +2,7 @@ Comparators and clock generator
 ===============================
 
 Cells: ``weipa_cmp_q`` and ``weipa_cmp_h`` (StrongARM comparators) and ``weipa_clkgen`` (two-phase
-clock generator), each a device table in ``xschem/src/`` with the reason for each size beside it.
+clock generator), each an xschem sheet in ``xschem/`` with the reason for each size beside the device.
 Benches: ``benches/cmp_trip.sp`` and ``benches/clkgen.sp``. Every figure below is from the schematic
 (transistors, no extraction). Each corner was run as a scratch copy of the committed deck with the
 kit's ``.lib`` corner, ``.temp`` and ``.param vdd`` added; nothing else was changed.

@@ -4,9 +4,9 @@ Switching opamps: weipa_ota_a (stages 1-2) and weipa_ota_b (stages 3-6)
 Each opamp is a two-stage Miller amplifier that draws current only while it amplifies, and whose
 outputs, split after one output node per side, are the next stage's sampling switches (WEIPA
 architecture, "Switching opamp"; "A 10-Bit 300-MS/s Pipelined ADC With Digital Calibration and Digital
-Bias Generation", Fang and Wu, Sections III and VI). Sources: ``xschem/src/weipa_ota_a.cell`` and
-``xschem/src/weipa_ota_b.cell`` (device tables with the reason for each size) and the sheets made from
-them. Every figure here is a schematic simulation (ngspice 45, SKY130 models).
+Bias Generation", Fang and Wu, Sections III and VI). Sources: the xschem sheets ``xschem/weipa_ota_a.sch``
+and ``xschem/weipa_ota_b.sch``, with the reason for each size beside the device. Every figure here is a
+schematic simulation (ngspice 45, SKY130 models).
 
 Ports: ``VDD VSS INP INN ON ONB VBP VBN VREFP VREFN OFBP OFBN OCFP OCFN OCAP OCAN OCBP OCBN``. INP is
 the P side's summing node: a rise of INP lowers every P output. VBN is not used.

@@ -62,6 +62,9 @@ proc read_netlists {files} {
             } elseif {$head eq ".ends"} {
                 set cell ""
             } elseif {$cell ne "" && [string match {[xX]*} $head]} {
+                # a bus-expanded instance (XMIP[4], XTFBP[1]N) is read as XMIP4, XTFBP1N: the floorplan names
+                # devices that way, and a bracket in a glob pattern is a character class
+                regsub {^([^\s\[]*)\[([0-9]+)\]} $line {\1\2} line
                 dict with cells $cell { lappend elements $line }
             }
         }

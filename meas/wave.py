@@ -69,3 +69,15 @@ def average(times, values, t0, t1):
     pts.append((t1, value_at(times, values, t1)))
     area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
     return area / (t1 - t0)
+
+
+def crossing(times, values, level, rising, after):
+    """First time after `after` that the waveform crosses `level` upwards (rising) or downwards."""
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            return times[k - 1] + (times[k] - times[k - 1]) * a / (a - b)
+    edge = "rising" if rising else "falling"
+    raise MeasureError(f"no {edge} crossing of {level:g} after {after:g} s")

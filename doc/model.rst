@@ -1,0 +1,248 @@
+WEIPA real-number model
+=======================
+
+The model
+---------
+
+``weipa_model`` is a real-number SystemVerilog model of the converter for the sensor chip's
+simulations: the sampler, six 1.5-bit stages, the 2-bit flash, and the controller RTL
+(``rtl/weipa_ctrl.sv``, unchanged) as its back end. Each block is one module in ``model/``, and the
+stage module is instantiated six times. Verilator 5.046 (``--binary --timing``) and Icarus 13
+(``iverilog -g2012``) both compile it, and they give the same codes for the same parameters and seed.
+
+=============================  ==================================================================
+file                           contents
+=============================  ==================================================================
+model/weipa_model.sv           top: parameter file, clock period, the blocks, weipa_ctrl
+model/weipa_model_sampler.sv   input sampler with its kT/C noise
+model/weipa_model_stage.sv     one stage: comparators, target, slewing and settling, noise
+model/weipa_model_flash.sv     the flash's three comparators
+model/weipa_model_noise.sv     seeded Gaussian numbers (xorshift64* and Box-Muller)
+model/weipa_model_text.sv      word splitting and strict number syntax for the input files
+model/weipa_model.f            source list, in compile order
+benches/model_run.sv           run top: stimulus file in, code file out
+=============================  ==================================================================
+
+Ports
+~~~~~
+
+=====  =====  ==========  ============================================
+port   dir    type        meaning
+=====  =====  ==========  ============================================
+vin    in     real        differential input, V
+clk    in     logic       conversion clock
+pd     in     logic       power-down, 1 = down, asynchronous
+dout   out    logic [7:0] output code from the controller
+valid  out    logic       the controller's VALID
+=====  =====  ==========  ============================================
+
+Parameters
+~~~~~~~~~~
+
+The model reads its parameters at time 0 from the file named by the plusarg ``+weipa_params=FILE``:
+one ``name value`` pair a line, and ``#`` starts a comment. A missing file, an unknown name, a name
+given twice or not at all, a line with other than two words, or a value that is not a whole decimal
+number (``1.5x``, ``abc``) stops the simulation with ``$fatal``. So does a gain, slew rate,
+natural frequency or damping factor that is not positive, or a negative noise. The stage index j
+runs from 1 to 6. Voltages are differential.
+
+===========================  =======  ==============================================================
+name                         unit     meaning
+===========================  =======  ==============================================================
+vref                         V        reference (0.5: full scale is +-vref, 1 V peak-to-peak)
+t_sample                     s        delay from a CLK edge to the sampling instant that ends the
+                                      half period's amplification
+vn_s                         V rms    sampler noise, input-referred (kT/C estimate)
+seed                         integer  seed of the noise generator (up to 9 digits)
+gain<j>                      1        closed-loop gain G
+vos<j>                       V        input-referred offset
+rho<j>, kappa<j>             1        charge-shared start: the output starts at
+                                      rho * target + kappa * previous, where previous is the next
+                                      stage's plate (that stage's last output; stage 6: its own)
+ton<j>                       s        turn-on, from the CLK edge that starts the amplification to
+                                      the start of slewing
+sr<j>                        V/s      slew rate of the differential output
+wn<j>                        rad/s    natural frequency of the closed loop
+zeta<j>                      1        damping factor (below, at or above 1)
+vn<j>                        V rms    the stage's noise, input-referred
+os_hi<j>, os_lo<j>           V        comparator offsets: the upper comparator trips at
+                                      +vref/4 + os_hi<j>, the lower at -vref/4 + os_lo<j>
+os_f0, os_f1, os_f2          V        flash offsets: thresholds -vref/2 + os_f0, 0 + os_f1 and
+                                      +vref/2 + os_f2
+===========================  =======  ==============================================================
+
+Timing
+~~~~~~
+
+CLK rises at n*T. The model measures T between rising edges, and the new value takes effect after
+the edge, so every stage that decides at an edge sees the same T.
+
+* At each falling edge the sampler holds vin + vn_s * N(0,1). At the same edge stage 1's comparators
+  decide on the held value and stage 1 starts amplifying, stages 3 and 5 decide on the residues of
+  stages 2 and 4 and start amplifying, and the flash decides on stage 6's residue.
+* At each rising edge stages 2, 4 and 6 decide on the residues of stages 1, 3 and 5 and start
+  amplifying.
+* A stage's two digit bits go to weipa_ctrl's ``dhi[j]`` and ``dlo[j]`` (the flash's to
+  ``flash[2:0]``) at the deciding edge and hold until the stage's next decision, as the comparators'
+  SR latches do. The controller captures odd stages and the flash on the rising edge and even
+  stages on the falling edge.
+* The code of the sample held at the falling edge of period k is on DOUT after rising edge k+5.
+  The logic bench measures this latency on its ramp (below).
+* While PD is high every comparator output is 0 and no stage decides. The sampler draws no noise
+  then, because the clock generator stops every clock in power-down. From the release the
+  pipeline runs again at the next edge. The bias start-up is not modelled.
+
+No block reads a value at the edge where another block writes it. The sampler draws each sample's
+noise at the rising edge before it, so the held value is steady at the falling edge. A stage's
+residue is written at its deciding edge and read half a period later.
+
+Stage equation
+~~~~~~~~~~~~~~
+
+x is the stage's input at its deciding edge. The block benches' parameter fit uses the same
+equations. ::
+
+    d      = (x > vref/4 + os_hi) + (x > -vref/4 + os_lo) - 1          d in -1, 0, 1
+    target = G * (x - d*vref/2 - vos)
+    v0     = rho * target + kappa * previous
+    e0     = target - v0
+    t      = T/2 + t_sample - ton          from the start of slewing to the read
+
+    if t <= 0:  v = v0
+
+    slewing:
+      elin = 2*zeta*sr/wn
+      if |e0| > elin:
+        ts = (|e0| - elin)/sr
+        if t <= ts:  v = v0 + sign(e0)*sr*t                              (done)
+        else:        t = t - ts;  e = sign(e0)*elin;  de = -sign(e0)*sr
+      else:          e = e0;  de = 0
+
+    linear settling from (e, de) over t:
+      zeta < 1:          wd = wn*sqrt(1 - zeta^2)
+                         e(t) = exp(-zeta*wn*t) * (e*cos(wd*t) + (de + zeta*wn*e)/wd * sin(wd*t))
+      |zeta - 1| < 1e-6: e(t) = exp(-wn*t) * (e + (de + wn*e)*t)
+      zeta > 1:          s1,2 = -wn*(zeta -+ sqrt(zeta^2 - 1))
+                         A = (de - s2*e)/(s1 - s2);  B = e - A
+                         e(t) = A*exp(s1*t) + B*exp(s2*t)
+
+    v = target - e(t) + G*vn*N(0,1)
+
+v is the residue that the next stage (or the flash) reads at its deciding edge. The flash gives
+``flash[0] = x > -vref/2 + os_f0``, ``flash[1] = x > os_f1`` and ``flash[2] = x > vref/2 + os_f2``.
+
+Noise
+~~~~~
+
+Each block draws from its own stream: the sampler's is stream 0 and stage j's is stream j. A
+stream's state starts at splitmix64 of (seed, stream). A draw takes two xorshift64* words w1 and w2
+and returns ``sqrt(-2 ln u1) * cos(2 pi u2)`` with ``u1 = ((w1 >> 11) + 1)/2^53`` and
+``u2 = (w2 >> 11)/2^53``. A stage draws at every decision, even with vn = 0, so one block's
+parameters never shift another block's numbers.
+
+Run top and its binary
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model`` builds ``build/model/weipa_model_run`` from ``benches/model_run.sv`` with Verilator
+(``-O2``, two jobs), and ``make all`` includes it. The build fails with Verilator's log when
+Verilator fails. A run of 4200 periods takes about 0.03 s.
+
+=====================  ================================================================================
+plusarg                meaning
+=====================  ================================================================================
++weipa_params=FILE     parameter file, read by the model
++stimulus=FILE         one line a clock period: the differential input in V held for that period, and the
+                       PD level 0 or 1 for it; ``#`` starts a comment, blank lines are skipped
++codes=FILE            written, one line a period: ``n dout valid``
++period_ns=T           clock period in ns (default 50)
+=====================  ================================================================================
+
+Period n runs from rising edge n to rising edge n+1. Line n's input and PD apply 1 ns after rising
+edge n, as in the transistor benches, and line 0's input is there from rising edge 0. PD is high from
+before rising edge 0 (it rises 5 ns before it, with CLK low, so that every simulator sees its edge)
+until line 0 applies. Each code line is read 2 ns before the rising edge that ends its period. A
+garbled stimulus line, an empty stimulus or a file that cannot be opened stops the run with a non-zero
+exit status. With the stimulus of the transistor benches (PD released 1 ns after rising edge 0), the
+code of line k's input is on line k+5 of the code file.
+
+Self-checking logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/logic/weipa_logic_tb.sv`` checks the controller around the model with the parameters of an
+ideal converter (``tests/cases/ideal.params``: gains of exactly 2, no offsets, no noise, settling with
+no residual error). ``benches/logic_bench.sh`` builds it with Verilator and runs it. The ``logic`` bench
+of the sign-off (``benches/logic.sh``) runs the Icarus reset test and then this bench, each in its own
+folder, and fails if either fails. Every code that VALID flags is checked against the ideal
+quantiser's code of its own sample, ``floor(256*(vin + 0.5))`` clamped to 0 to 255, taken five periods
+earlier. The bench runs these parts in turn:
+
+* a ramp through the 256 code centres ``(c + 0.5)/256 - 0.5`` V, one period each;
+* a coherent tone of 127 cycles in 256 samples, 0.498 V peak, phase 0.3 rad (0 V lies on a code edge,
+  and this phase keeps every sample at least 0.004 LSB from one);
+* over-range inputs of +0.55, -0.55, +0.9 and -0.9 V, two periods each (codes 255 and 0);
+* PD asserted mid-frame and released 16 times, at 0.05, 0.5, 1.5, 7, 12.5, 18, 24.5, 24.95, 25.05,
+  25.5, 31, 37.5, 43, 47.5, 49.5 and 49.95 ns after a rising edge, with a new pseudo-random code centre
+  every period. The power-up release, 1 ns after a rising edge, makes 17 releases.
+
+On the PD side it checks that VALID is low 10 ps after PD rises and at every clock edge while PD is
+high, that VALID rises exactly 14 rising edges after each release (two synchroniser flops, then
+VALID_AFTER = 12), that it has risen before the next PD and at the end, and that no code flagged
+valid comes from a sample taken before the release. It also checks that all 256 ramp, 256 tone and 8
+over-range codes were flagged and checked. Each failed check adds one to ``failures``. For the
+latency, the ramp's codes are compared with the samples 3 to 8 periods earlier: only a lag of 5
+matches, all 256 codes.
+
+Results (model, ideal parameters; ``signoff sim signoff/weipa.toml logic --corner tt --out
+build/signoff/model_logic``, 13 s, most of it the Verilator build)::
+
+    ramp codes matching the sample 5 periods earlier: 256 of 256    (0 of 256 at 3, 4, 6, 7 and 8)
+    latency: the sample held at the falling edge of period k is on DOUT after rising edge k+5
+    checked: 256 ramp, 256 tone, 8 over-range and 208 wake-up codes; 17 releases
+    checks = 1679
+    failures = 0
+    x_outputs = 0
+
+The Icarus build of the same bench gives the same counts.
+
+Deliberate fault: ``tests/faults/ctrl_valid_early.patch`` makes the controller's VALID counter compare
+with VALID_AFTER - 2 in place of VALID_AFTER - 1, so VALID rises one edge early. ``benches/logic.sh``
+on a patched copy gives ``failures = 17``, one for each release ("VALID rose 13 rising edges after the
+release"). The reset test still gives ``x_outputs = 0``. The fault's sign-off entry was not run here,
+because a run of the faults group would also run the circuit faults.
+
+Tests
+~~~~~
+
+``tests/test_model.py`` (pytest, part of ``make test``) runs the stage module alone in Icarus
+(``tests/model/weipa_model_stage_tb.sv``) against values worked out by hand. It covers slewing to the
+read, slewing into underdamped, critically damped and overdamped settling (both signs where the branch
+has a sign), the three linear branches alone, a read before turn-on, the use of T/2 and t_sample, the
+digit with comparator offsets, vos, gain, rho and kappa, PD, and the noise's rms (G*vn) and mean. Changing
+the stage in any of these ways makes a test fail: elin without its factor of 2, the slewing-end
+slope's sign, T in place of T/2, noise without G, (de + wn*e) in the underdamped term, a sign in the
+critically damped term, s1 in place of s2 in A, half of rho, twice the slew and a swapped comparator
+offset. The tests also compare the Verilator binary with Icarus on a rough parameter set
+(``tests/cases/rough.params``: code for code, equal), check the ideal ramp's latency and VALID line in
+the code file, and check that every kind of garbled parameter or stimulus file fails.
+
+Failures met
+~~~~~~~~~~~~
+
+Stage 1 read the previous sample in Verilator. The first form let the sampler raise a hold strobe after
+writing the held value, and stage 1 decided on that strobe. Verilator ran stage 1 before the value
+reached it through the port, so its codes were one period late against Icarus. Now no block reads a
+value at the edge where another writes it (Timing, above).
+
+The noise stuck after two draws in Verilator. A package task with an inout state, called from an
+always block, left the module's state at zero after the second call, so every later draw was the same.
+The generator is now made of pure functions (``gauss(state)``, then ``state = advance(state)``).
+
+A ``continue`` in a loop with delays reset the enclosing block's variables in Verilator (the run top's
+period count read 0 after its loop). The loops have no ``continue``.
+
+``"\r"`` is not an escape of the language, and Icarus read it as ``r``, so words were split at every
+``r``. Blanks are compared by their codes.
+
+Verilator's ``$sscanf`` returns -1 and not the count of items read when a line ends before the format
+does, so its count cannot tell ``1.5`` from ``1.5x``. Numbers are checked by their syntax
+(``weipa_model_text``) and then converted with ``atoreal``.

@@ -1,0 +1,151 @@
+`timescale 1ns / 1ps
+// WEIPA real-number model: sampler, six 1.5-bit stages, the 2-bit flash and the controller RTL
+// (weipa_ctrl, unchanged) as back end. Parameters are read at time 0 from the file named by
+// +weipa_params=FILE. The bias start-up after a PD release is not modelled: the pipeline runs normally
+// from the first clock edge after the release.
+module weipa_model (
+    input  real        vin,
+    input  logic       clk,
+    input  logic       pd,
+    output logic [7:0] dout,
+    output logic       valid
+);
+    import weipa_model_text::*;
+
+    // parameters
+    real vref, t_sample, vn_s, os_f0, os_f1, os_f2;
+    int  seed;
+    real gain [1:6];
+    real vos [1:6];
+    real rho [1:6];
+    real kappa [1:6];
+    real ton [1:6];
+    real sr [1:6];
+    real wn [1:6];
+    real zeta [1:6];
+    real vn [1:6];
+    real os_hi [1:6];
+    real os_lo [1:6];
+
+    // the parameter file: one name and value a line, every name exactly once
+    localparam int COMMON = 7;
+    localparam int PER_STAGE = 11;
+    localparam int NAMES = COMMON + 6 * PER_STAGE;
+    string name [NAMES];
+    real   value [NAMES];
+    bit    given [NAMES];
+
+    function automatic int index_of(input string key);
+        for (int i = 0; i < NAMES; i++)
+            if (name[i] == key) return i;
+        return -1;
+    endfunction
+
+    function automatic real take(input string key);
+        return value[index_of(key)];
+    endfunction
+
+    initial begin : read_parameters
+        string stage_names [PER_STAGE];
+        string file, line, key, text;
+        int fd, words, k, line_number;
+
+        name[0] = "vref";
+        name[1] = "t_sample";
+        name[2] = "vn_s";
+        name[3] = "os_f0";
+        name[4] = "os_f1";
+        name[5] = "os_f2";
+        name[6] = "seed";
+        stage_names = '{"gain", "vos", "rho", "kappa", "ton", "sr", "wn", "zeta", "vn", "os_hi", "os_lo"};
+        for (int j = 1; j <= 6; j++)
+            for (int p = 0; p < PER_STAGE; p++)
+                name[COMMON + (j - 1) * PER_STAGE + p] = $sformatf("%s%0d", stage_names[p], j);
+        foreach (given[i]) given[i] = 1'b0;
+
+        if (!$value$plusargs("weipa_params=%s", file))
+            $fatal(1, "weipa_model: no parameter file (+weipa_params=FILE)");
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "weipa_model: cannot open the parameter file %s", file);
+        line_number = 0;
+        while ($fgets(line, fd) > 0) begin
+            line_number++;
+            split(line, words, key, text);
+            if (words != 0) begin
+                if (words != 2)
+                    $fatal(1, "weipa_model: %s line %0d: expected a name and one value", file, line_number);
+                k = index_of(key);
+                if (k < 0)
+                    $fatal(1, "weipa_model: %s line %0d: unknown parameter %s", file, line_number, key);
+                if (given[k])
+                    $fatal(1, "weipa_model: %s line %0d: %s given twice", file, line_number, key);
+                if (key == "seed" ? !is_count(text) : !is_real(text))
+                    $fatal(1, "weipa_model: %s line %0d: %s has no valid value (%s)", file, line_number, key,
+                           text);
+                value[k] = (key == "seed") ? real'(text.atoi()) : text.atoreal();
+                given[k] = 1'b1;
+            end
+        end
+        $fclose(fd);
+        for (int i = 0; i < NAMES; i++)
+            if (!given[i]) $fatal(1, "weipa_model: %s has no value for %s", file, name[i]);
+
+        vref = take("vref");
+        t_sample = take("t_sample");
+        vn_s = take("vn_s");
+        os_f0 = take("os_f0");
+        os_f1 = take("os_f1");
+        os_f2 = take("os_f2");
+        seed = int'(take("seed"));
+        for (int j = 1; j <= 6; j++) begin
+            gain[j] = take($sformatf("gain%0d", j));
+            vos[j] = take($sformatf("vos%0d", j));
+            rho[j] = take($sformatf("rho%0d", j));
+            kappa[j] = take($sformatf("kappa%0d", j));
+            ton[j] = take($sformatf("ton%0d", j));
+            sr[j] = take($sformatf("sr%0d", j));
+            wn[j] = take($sformatf("wn%0d", j));
+            zeta[j] = take($sformatf("zeta%0d", j));
+            vn[j] = take($sformatf("vn%0d", j));
+            os_hi[j] = take($sformatf("os_hi%0d", j));
+            os_lo[j] = take($sformatf("os_lo%0d", j));
+            if (!(gain[j] > 0.0 && sr[j] > 0.0 && wn[j] > 0.0 && zeta[j] > 0.0 && vn[j] >= 0.0))
+                $fatal(1, "weipa_model: stage %0d needs gain, sr, wn and zeta above 0 and vn not below 0", j);
+        end
+        if (!(vref > 0.0 && vn_s >= 0.0))
+            $fatal(1, "weipa_model: vref must be above 0 and vn_s not below 0");
+    end
+
+    // clock period, measured between rising edges (updated after the edge, so every stage deciding at
+    // that edge sees the same value)
+    localparam real SECONDS_PER_UNIT = 1e-9;
+    realtime last_rise = -1.0;
+    real period = 0.0;
+    always @(posedge clk) begin
+        if (last_rise >= 0.0) period <= SECONDS_PER_UNIT * ($realtime - last_rise);
+        last_rise = $realtime;
+    end
+
+    // sampler and stages: residue[0] is the held input, residue[j] stage j's output. Stage j's output node
+    // meets the next stage's plate, which holds that stage's last output (stage 6: the flash's plate, which
+    // holds stage 6's own)
+    real residue [0:6];
+    wire [6:1] dhi, dlo;
+    wire [2:0] flash;
+
+    weipa_model_sampler sampler (.clk, .pd, .vin, .vn_s, .seed, .held(residue[0]));
+
+    for (genvar j = 1; j <= 6; j++) begin : stage
+        weipa_model_stage #(.DECIDE_ON_RISE(j % 2 == 0), .STREAM(j)) stage (
+            .clk, .pd, .x(residue[j - 1]), .period, .vref, .t_sample,
+            .gain(gain[j]), .vos(vos[j]), .rho(rho[j]), .kappa(kappa[j]),
+            .previous(residue[j < 6 ? j + 1 : 6]), .ton(ton[j]), .sr(sr[j]), .wn(wn[j]),
+            .zeta(zeta[j]), .vn(vn[j]), .os_hi(os_hi[j]), .os_lo(os_lo[j]), .seed,
+            .hi(dhi[j]), .lo(dlo[j]), .v(residue[j])
+        );
+    end
+
+    weipa_model_flash flash_adc (.clk, .pd, .x(residue[6]), .vref, .os_f0, .os_f1, .os_f2, .flash);
+
+    weipa_ctrl ctrl (.clk, .pd, .dhi, .dlo, .flash, .dout, .valid);
+endmodule

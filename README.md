@@ -17,8 +17,8 @@ codes a fixed count of clocks after wake-up (VALID).
  IBIAS ─► weipa_bias (cascoded mirror tree, VCMI, off in PD)     CLK ─► weipa_clkgen (φ1, φ2, early, latch, PD-safe)
 ```
 
-Leaf cells are xschem schematics (`xschem/`, written from the device tables in `xschem/src/` by
-`tools/mksch.py`, each device with the reason for its size); the pipeline above them is hand-written SPICE
+Leaf cells are hand-drawn xschem schematics (`xschem/`, each device with the reason for its size beside
+it); the pipeline above them is hand-written SPICE
 (`spice/`); the controller is synthesisable SystemVerilog (`rtl/`) and runs beside the transistors in ngspice
 through d_cosim with Verilator. Benches are plain ngspice decks or small commands (`benches/`), measurement
 code is in `meas/`, notes and the design-review table in `doc/`.
