@@ -157,6 +157,38 @@ Power-down current read from a window with one clock edge too many
   nA at tt where the whole clocks give 11 nA, run W1). Fix: the window is the four whole clocks before the
   edge that the release follows.
 
+The model's benches
+-------------------
+
+The model adds five runs of its block benches to CI: the model bench at ss, 1.62 V, at -20 C and 85 C,
+the same two under the capacitor-ratio fault's entry on sndr, and the adc bench's at tt for the model's
+agreement. One run of the three block benches took 170 to 190 CPU-s (the stage deck about 100 s, the
+comparator decks about 50 s, the noise deck about 15 s), so about 15 CPU-min in all. The logic bench's
+Verilator build adds about half a minute, twice with its planted fault. Three cuts pay for them; none
+changes what a row measures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - before
+     - after
+   * - the capacitor-ratio fault on the stage1 bench's typical run (project row stage1_gain_typ, the same
+       limits as stage1_gain) in place of stage1_gain's 20 mismatch runs
+     - 20 runs, about 13 CPU-min (245 s of wall time in the run of 0d61ff6)
+     - 1 run
+   * - the stage1 bench's mismatch samples with a 0.4 ns step limit (the nominal runs keep 0.2 ns for the
+       settling rows)
+     - 34.5 CPU-s a sample
+     - 23.3 CPU-s; the gain read 1.99693 against 1.99698 on one sample (0.0025 %)
+   * - the cmp_trip bench's ramps start at 0.2 us in place of 1 us (the first microsecond held the inputs
+       still at a 50 ps step)
+     - 204 CPU-s at tt
+     - 174 CPU-s; the same trip points to 1 uV, the static current 0.429 against 0.423 uA
+
+A 0.4 ns step limit in the model's stage deck was tried and dropped: it read stage 1's gain 0.17 % low
+from the +-25 mV samples (1.99470 against 1.99810).
+
 CI
 --
 

@@ -72,8 +72,12 @@ make target; its figures are in the README's results table and in the notes name
    * - R8
      - the model settles from the wrong state
      - minor
-     - not built yet: the model is pending (signoff/pending)
-     - pending
+     - the model's stage starts each amplification from the charge-shared state rho * target + kappa *
+       previous (previous: the next stage's plate, still holding that stage's last output), then slews
+       and settles as a second-order loop (wn, zeta), all fitted to the stage waveforms of the model's
+       block bench at the corner
+     - ``make model-long``: model against the whole converter at ss, 1.62 V, -20 C on alternating
+       extreme codes (doc/model.rst, Long records)
    * - R9
      - CPU time of the whole converter
      - minor

@@ -1,10 +1,12 @@
-Controller: reset test and stock flow
-=====================================
+Controller: logic benches and stock flow
+========================================
 
 The controller ``weipa_ctrl`` (rtl/weipa_ctrl.sv; WEIPA architecture, Controller) has two command
-benches that no analog corner bears on: ``benches/logic_reset.sh`` (its reset in Icarus) and
-``benches/flow.sh`` (the stock OpenROAD flow on sky130hd). Both work in ``$SIGNOFF_DIR`` when it is set,
-else in a fresh temporary folder, and write nothing into the project.
+benches that no analog corner bears on: ``logic`` (``benches/logic.sh``: the reset test in Icarus, then
+the self-checking bench around the model in Verilator) and ``flow`` (``benches/flow.sh``: the stock
+OpenROAD flow on sky130hd). Both work in ``$SIGNOFF_DIR`` when it is set, else in a fresh temporary
+folder, and write nothing into the project. The self-checking bench, its checks, results and planted
+fault (``ctrl_valid_early``) are described with the model in doc/model.rst.
 
 Reset test in Icarus
 --------------------

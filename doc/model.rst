@@ -23,6 +23,49 @@ model/weipa_model.f            source list, in compile order
 benches/model_run.sv           run top: stimulus file in, code file out
 =============================  ==================================================================
 
+Parameters from the block benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (``benches/model.py``, a command bench of signoff/weipa.toml) and the adc bench at
+typical measure every parameter at the corner they run at, in three block benches side by side, and
+write them to ``blocks/model.params`` in their run folder. Nothing is typed in or carried from another
+run.
+
+=========================  ==============================================================================
+block bench                what it gives
+=========================  ==============================================================================
+benches/model_stages.sp    bias, clock generator, the drawn first stage, stage 2 and stage 3 (stage 4's
+                           capacitors as its load), released from power-down at 1 ns; samples 5 to 8 at
+                           +25 mV, -25 mV, +487.5 mV and -487.5 mV. gain and vos of stages 1 to 3 from the
+                           two samples whose digits are all 0, read at the next stage's sampling instant;
+                           rho, kappa, ton, sr, wn and zeta by a least-squares fit of the stage equation to
+                           the four amplification waveforms of each stage (meas/settling.py), from 1 ns
+                           after the amplification phase rises; t_sample, the mean delay from the clock
+                           edge to the sampling instant (the residue is read 0.5 ns before the sampling
+                           phase falls, as in the stage1 bench)
+cmp_trip_cm.sp, cmp_trip   os_hi, os_lo of stages 1-2 (at opamp 1's switched output common mode) and 3-6
+.sp                        (at opamp 3's), and the flash's three; the ramp runs six times as steep as the
+                           cmp_trip bench's, so the trip points are known to 12 mV (stages) and 24 mV
+                           (flash)
+benches/model_noise.sp     .noise estimates: vn_s, the charge that stage 1's array samples through switches
+                           of the sampler's size (1 Hz to 1 THz); vn of an ota_a and an ota_b amplifying
+                           with their real load, their output noise on the next stage's plates (1 MHz to
+                           100 GHz, above the bench's DC network) divided by the gain of 2
+=========================  ==============================================================================
+
+Stages 4 to 6 take stage 3's parameters: they are the same cell, and stage 6's lighter load (the flash)
+is not simulated apart. At a corner without mismatch the comparators of one cell share one offset. The
+noise is an estimate from .noise, because the devices are silent in a transient and ngspice has no
+periodic noise analysis.
+
+The outputs are read where the 20 MS/s residue has settled to within 0.1 % (the stage1 bench's
+settling rows), so they are the targets that the fit's waveforms settle to, and the model reaches them
+at the read to within a few microvolts. The fit starts 1 ns after the amplification phase rises: the
+first nanosecond is the charge sharing and the clock's kick, which the stage equation does not follow,
+so rho and kappa give the start state that the fitted settling extrapolates back to. The fit's rms error
+over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_3 (8 to 15 mV in the runs below,
+most of it in the first 3 ns).
+
 Ports
 ~~~~~
 
@@ -210,6 +253,33 @@ on a patched copy gives ``failures = 17``, one for each release ("VALID rose 13 
 release"). The reset test still gives ``x_outputs = 0``. The fault's sign-off entry was not run here,
 because a run of the faults group would also run the circuit faults.
 
+Long records and review R8
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-long`` runs the ``model_long`` command bench (``benches/model_long.py``, no row, outside CI)
+at slow process, 1.62 V, -20 C: the model's block benches as above, then
+
+* the model on a ramp from 2 LSB below to 2 LSB above the range at 64 samples an LSB (16,640 samples):
+  DNL and INL from its code histogram (``meas/linearity.py``), written to ``ramp.txt``;
+* the model on a coherent tone of 32,767 cycles in 65,536 samples at -1 dBFS:
+  SNDR, and the spectrum in ``spectrum_long.txt``;
+* review R8: the whole converter (transistors, stage 1 extracted) and the model on the same run of 16
+  samples alternating between the centres of codes 3 and 252, so that every stage starts each
+  amplification from the other end of its swing; the codes are in ``r8.txt``.
+
+Results (run ``make model-long`` at commit 849f6f7, ss, 1.62 V, -20 C; model with its parameters from
+that run's block benches, and the transistors for R8):
+
+======================================  ==========  ===========================================
+figure                                  value       source
+======================================  ==========  ===========================================
+worst DNL                               0.126 LSB   model, at code 22
+worst INL                               0.129 LSB   model, at the transition above code 175
+SNDR, 65,536 samples, 9.9997 MHz        48.24 dB    model
+R8: model code against transistor code  0 LSB       model and transistors, 16 of 16 codes equal
+R8: transistor code against ideal       0 LSB       transistors, stage 1 extracted
+======================================  ==========  ===========================================
+
 Tests
 ~~~~~
 
@@ -227,6 +297,19 @@ the code file, and check that every kind of garbled parameter or stimulus file f
 
 Failures met
 ~~~~~~~~~~~~
+
+The first stage equation started each amplification at rho * target alone, and its fit to the stage
+deck's waveforms left 90 to 100 mV rms. The output node meets the next stage's plate, which still holds
+that stage's own last output (stage 2's, for stage 1), and the waveforms start near it: the start state
+took the term kappa * previous, and the rms fell to 12 to 18 mV.
+
+The fit then left each window's settled target free, and the targets came out up to 5 mV from the read
+values, which put stage 1's gain at 1.936 (the stage1 bench reads 1.998). The targets are now the read
+values, where the residue has settled, and the fit shapes only the waveform before them.
+
+Fitted from the moment the amplification phase rises, the first nanosecond (charge sharing and the
+clock's kick) pinned stage 2's zeta at the fit's bound of 5. The fit starts 1 ns after the phase rises,
+and the rms fell to 7 to 13 mV with zeta between 0.6 and 0.9.
 
 Stage 1 read the previous sample in Verilator. The first form let the sampler raise a hold strobe after
 writing the held value, and stage 1 decided on that strobe. Verilator ran stage 1 before the value

@@ -97,3 +97,12 @@ opamps at -20 C, 85 C and 1.98 V is the same to 0.0001 deg (worst 56.366 deg at 
 the DC-point error of opamp 1 is the same to 0.002 mV. ``signoff run signoff/weipa_stage1.toml`` on the
 redrawn netlists ends SIGNOFF PASS: DRC, LVS, extraction, the extracted stage's phase margin (56.966 to
 64.684 deg, as before) and both planted faults of that configuration are caught.
+
+Planted faults on the sheets
+----------------------------
+
+The capacitor-ratio fault (tests/faults/mdac_cf_unit_moved.patch) first placed the moved Cf unit on top of
+the Cs_a group, so that its pins touched that group's wires. xschem wrote the intended netlist but exited
+with status 10, and the fault's build failed before any bench ran. The moved unit now stands apart, its
+plates joined to XP and CAP (XN and CAN) by net labels, and xschem exits 0.
+

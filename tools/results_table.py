@@ -57,11 +57,13 @@ def main():
     for row in rows:
         if "about" in row:
             about.setdefault(row["about"], []).append(row["name"])
-    bench = {row["name"]: row.get("figure", "").split(".")[0] for row in rows}
+    figure = {row["name"]: row.get("figure", "") for row in rows}
+    bench = {name: f.split(".")[0] for name, f in figure.items()}
     drawn = {name for name, b in bench.items()
              if any("extracted by Magic" in f.read_text(errors="replace")[:400] for f in spec.glob(f"{b}/*/cells.spice"))}
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
     out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;",
+           "`model` = the real-number model, its parameters from block benches at the same corner;",
            "`stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),",
            "the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow",
            "benches' own netlists; `not measured` rows are pending.",
@@ -74,6 +76,11 @@ def main():
         netlist = ", ".join(sorted(kinds.get(name, []))) or "-"
         if name in drawn and netlist != "-":
             netlist += ", stage 1 extracted"
+        # the model's figures: its parameters come from block benches on the netlist named
+        if netlist != "-" and bench.get(name) == "model":
+            netlist = f"model (block benches: {netlist})"
+        elif netlist != "-" and figure.get(name) == "adc.agree_lsb":
+            netlist = f"model against {netlist}"
         out.append(line.rstrip("|") + f"| {name} | {netlist} |")
     if args.stage1:
         out += ["", *stage1_lines(Path(args.stage1))]

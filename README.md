@@ -20,8 +20,9 @@ codes a fixed count of clocks after wake-up (VALID).
 Leaf cells are hand-drawn xschem schematics (`xschem/`, each device with the reason for its size beside
 it); the pipeline above them is hand-written SPICE
 (`spice/`); the controller is synthesisable SystemVerilog (`rtl/`) and runs beside the transistors in ngspice
-through d_cosim with Verilator. Benches are plain ngspice decks or small commands (`benches/`), measurement
-code is in `meas/`, notes and the design-review table in `doc/`.
+through d_cosim with Verilator. The real-number model (`model/`) takes its parameters from block benches at
+each corner. Benches are plain ngspice decks or small commands (`benches/`), measurement code is in `meas/`,
+notes and the design-review table in `doc/`.
 
 ## Blocks
 
@@ -36,8 +37,9 @@ code is in `meas/`, notes and the design-review table in `doc/`.
 | weipa_stage1 | the first stage as drawn: two samplers, ota_a, mdac_a, two cmp_q, one Magic Tcl script (layout/weipa_stage1.tcl); DRC and LVS clean, extracted (C) in every bench that uses stage 1 | doc/layout.rst, doc/layout_stage1.png |
 | weipa_stage_a/b, weipa_flash, weipa_core | the pipeline, hand-written SPICE; the estimated wire loads live in weipa_core | spice/ |
 | weipa_ctrl | digit alignment, redundancy correction, clamp, PD synchroniser, VALID after 12 clocks | rtl/, doc/logic_flow.rst |
+| weipa_model | real-number SystemVerilog model of the converter for the sensor chip's simulations: sampler, six stages (slewing and second-order settling from the charge-shared start), flash, noise estimates, weipa_ctrl as back end; parameters from block benches at the corner | model/, doc/model.rst |
 
-The design review's findings and where each is tested: doc/design_review.rst. Failures met on the way and
+The datasheet: doc/datasheet.rst. The design review's findings and where each is tested: doc/design_review.rst. Failures met on the way and
 their fixes: the notes named above and doc/integration.rst. CPU budget: doc/cpu.rst. Crossed corners (outside
 CI, `make crossed`): doc/corners.rst.
 
