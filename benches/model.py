@@ -15,6 +15,7 @@ import numpy as np
 from converter import ROOT, T, BenchError, env, main, need, run_deck
 from meas.settling import fit, gain_offset
 from meas.sndr import coherent_cycles, sndr_db, spectrum_dbfs
+from meas.codes import bit
 from meas.wave import crossing, read_wrdata, value_at
 
 MODEL = ROOT / "build/model/weipa_model_run"
@@ -30,14 +31,16 @@ SEED = 1
 
 
 def stage_windows(folder):
-    """Each stage's amplification windows from model_stages.sp: [(t from the edge, residue)] by stage,
-    each window's read time, and the mean delay from a clock edge to the sampling instant."""
-    names = ["clk", "p1", "p2", "p1e", "p2e", "r1", "r2", "r3"]
+    """Each stage's amplification windows from model_stages.sp: [(t from the edge, residue, the plate's
+    voltage at the edge)] by stage, each window's read value and digit, and the mean delay from a clock edge
+    to the sampling instant."""
+    names = ["clk", "p1", "p2", "p1e", "p2e", "r1", "r2", "r3", "d1h", "d1l", "d2h", "d2l", "d3h", "d3l"]
     times, cols = read_wrdata(folder / "stages.txt", names)
     t = np.array(times)
     vdd = float(env("SIGNOFF_VDD"))
     windows = {1: [], 2: [], 3: []}
     reads = {1: [], 2: [], 3: []}
+    digits = {1: [], 2: [], 3: []}
     delays = []
     for k in SAMPLES:
         # stage 1 amplifies after CLK falls in period k, stage 2 after it rises at k+1, stage 3 after it falls
@@ -53,8 +56,12 @@ def stage_windows(folder):
             previous = value_at(times, cols[f"r{stage}"], start)
             windows[stage].append((t[inside] - start, np.array(cols[f"r{stage}"])[inside], previous))
             reads[stage].append(value_at(times, cols[f"r{stage}"], read))
+            # the digit latched as the window opened, still held by the comparators' SR latches
+            hi, lo = (bit(value_at(times, cols[f"d{stage}{side}"], read), vdd, f"d{stage}{side} at {read:g} s")
+                      for side in "hl")
+            digits[stage].append(hi + lo - 1)
             delays.append(read - start - T / 2)
-    return windows, reads, float(np.mean(delays))
+    return windows, reads, digits, float(np.mean(delays))
 
 
 def stage_parameters(work):
@@ -64,19 +71,20 @@ def stage_parameters(work):
     within 0.1 % (review R2), so they serve as the targets of the settling fit and the model settles to them.
     """
     run_deck(work / "stages", "model_stages.sp")
-    windows, reads, t_sample = stage_windows(work / "stages")
+    windows, reads, digits, t_sample = stage_windows(work / "stages")
     params = {"t_sample": t_sample}
     inputs = {1: list(SAMPLES.values()), 2: reads[1], 3: reads[2]}
     figures = []
     for stage in (1, 2, 3):
         shapes = [(t, v, target, previous) for (t, v, previous), target in zip(windows[stage], reads[stage])]
-        values, rms = fit(shapes, GUESS)
-        # samples 5 and 6 hold every stage's digit at 0
-        gain, vos = gain_offset(inputs[stage][:2], reads[stage][:2])
+        values, rms, converged = fit(shapes, GUESS)
+        # samples 5 and 6, less their digits' reference steps (both digits are 0 in a sound converter)
+        steps = [x - d * VREF / 2 for x, d in zip(inputs[stage][:2], digits[stage][:2])]
+        gain, vos = gain_offset(steps, reads[stage][:2])
         values.update(gain=gain, vos=vos)
         for j in ([stage] if stage < 3 else [3, 4, 5, 6]):
             params.update({f"{name}{j}": value for name, value in values.items()})
-        figures.append((f"fit_rms_mv_{stage}", 1000 * rms))
+        figures += [(f"fit_rms_mv_{stage}", 1000 * rms), (f"fit_converged_{stage}", int(converged))]
     return params, figures
 
 

@@ -27,7 +27,7 @@ vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rpd pds pd 50
 
 * samples 0-5 at +25 mV, then -25 mV, +487.5 mV and -487.5 mV (samples 6, 7, 8): every stage's digit is 0
-* at +-25 mV, and at +-487.5 mV stages 1 to 3 all swing 0.4 to 0.475 V. Each level moves 5 ns into phi2
+* at +-25 mV in a sound converter, and at +-487.5 mV stages 1 to 3 all swing 0.4 to 0.475 V. Each level moves 5 ns into phi2
 * of the period before its sample.
 vinp inps 0 pwl(0 0.9125 {5.5*tclk+5n} 0.9125 {5.5*tclk+6n} 0.8875 {6.5*tclk+5n} 0.8875
 + {6.5*tclk+6n} 1.14375 {7.5*tclk+5n} 1.14375 {7.5*tclk+6n} 0.65625)
@@ -91,8 +91,9 @@ cl lclk 0 20f
 .options klu
 .control
 set num_threads=1
-save clk p1 p2 p1e p2e s2fp s2fn s3fp s3fn s4fp s4fn
+save clk p1 p2 p1e p2e s2fp s2fn s3fp s3fn s4fp s4fn d1h d1l d2h d2l d3h d3l
 tran 0.1n 504n 0 0.2n
 wrdata stages.txt v(clk) v(p1) v(p2) v(p1e) v(p2e) v(s2fp)-v(s2fn) v(s3fp)-v(s3fn) v(s4fp)-v(s4fn)
++ v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l)
 .endc
 .end

@@ -64,7 +64,12 @@ at the read to within a few microvolts. The fit starts 1 ns after the amplificat
 first nanosecond is the charge sharing and the clock's kick, which the stage equation does not follow,
 so rho and kappa give the start state that the fitted settling extrapolates back to. The fit's rms error
 over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_3 (8 to 15 mV in the runs below,
-most of it in the first 3 ns).
+most of it in the first 3 ns). A solver that stops at its
+evaluation limit keeps its best point and prints fit_converged_j = 0: a slew-limited waveform leaves wn
+and zeta free along a valley that the solver walks slowly while the waveform no longer changes (the
+capacitor-ratio fault's stage 2 did this). wn is bounded at 2e10 rad/s. The gain and offset take each
+sample's digit from the stage's comparators, so a stage whose digit is not 0 (as under that fault) is
+still fitted through x - d vref / 2.
 
 Ports
 ~~~~~

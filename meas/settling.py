@@ -54,7 +54,9 @@ def fit(windows, guess):
 
     windows: [(t, v, target, previous)] with t from the clock edge that starts the amplification, target the
     value the window settles to and previous the plate's voltage at that edge; guess: dict of PARAMS.
-    Returns (params dict, rms error in V).
+    Returns (params dict, rms error in V, whether the solver met its tolerance). A solver that stops at
+    its evaluation limit still returns its best point: a slew-limited waveform leaves wn and zeta free
+    along a valley that it walks slowly, while the waveform no longer changes.
     """
     from scipy.optimize import least_squares
 
@@ -67,20 +69,22 @@ def fit(windows, guess):
     scale = np.array([1.0, 1.0, 1e-9, 1e8, 1e9, 1.0])
     start = np.array([guess[p] for p in PARAMS]) / scale
     lower = np.array([-1.5, -1.5, 0.0, 1e-3, 1e-3, 0.2])
-    upper = np.array([1.5, 1.5, 20.0, 1e3, 1e3, 5.0])
+    upper = np.array([1.5, 1.5, 20.0, 1e3, 20.0, 5.0])
 
     def errors(x):
         values = x * scale
         return np.concatenate([residue(t, target, previous, *values) - v for t, v, target, previous in windows])
 
     result = least_squares(errors, np.clip(start, lower, upper), bounds=(lower, upper), x_scale="jac")
-    if not result.success:
-        raise MeasureError(f"settling fit did not converge: {result.message}")
-    return dict(zip(PARAMS, result.x * scale)), float(np.sqrt(np.mean(result.fun ** 2)))
+    if result.status < 0 or not np.all(np.isfinite(result.fun)):
+        raise MeasureError(f"settling fit failed: {result.message}")
+    return dict(zip(PARAMS, result.x * scale)), float(np.sqrt(np.mean(result.fun ** 2))), bool(result.success)
 
 
 def gain_offset(inputs, targets):
-    """Closed-loop gain and input-referred offset through two (input, settled target) points of one digit."""
+    """Closed-loop gain and input-referred offset through two (input, settled target) points.
+
+    An input here is x - d vref / 2, the stage input less its digit's reference step."""
     (x0, y0), (x1, y1) = zip(inputs, targets)
     if x1 == x0:
         raise MeasureError("the two inputs of the gain fit are equal")

@@ -56,7 +56,8 @@ def test_fit_recovers_known_parameters():
     truth = dict(rho=0.3, kappa=0.8, ton=2.5e-9, sr=1.5e8, wn=9e8, zeta=0.65)
     cases = [(0.05, 0.1), (-0.05, 0.1), (0.47, -0.1), (-0.47, 0.45)]
     guess = dict(rho=0.4, kappa=0.6, ton=3e-9, sr=2e8, wn=6e8, zeta=0.7)
-    found, rms = fit(windows(truth, cases), guess)
+    found, rms, converged = fit(windows(truth, cases), guess)
+    assert converged
     assert rms < 1e-5
     for name in PARAMS:
         assert found[name] == pytest.approx(truth[name], rel=0.02), name
