@@ -5,9 +5,11 @@ staircase's conversions). At typical it also runs the model's block benches besi
 model on the same stimulus, and prints agree_lsb, the worst step of the model's code against the
 transistors'.
 
-The staircase is cut into SEGMENTS runs side by side (review R9). Each is released from power-down at
-once and samples its first step as soon as the bias has settled; DOUT runs from the release on, so the
-codes are read before VALID rises. Only the pipeline's latency is flushed at the end.
+The staircase may be cut into SEGMENTS runs side by side (review R9); one run costs the least CPU time,
+because whole-converter runs beside each other share the memory bandwidth (doc/cpu.rst). A run is
+released from power-down at once and samples its first step as soon as the bias has settled; DOUT runs
+from the release on, so the codes are read before VALID rises. Only the pipeline's latency is flushed at
+the end.
 """
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +20,7 @@ from meas.codes import codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
 
-SEGMENTS = 2
+SEGMENTS = 1
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
 FIRST = 6                    # first step's sample period: 300 ns after release, past the bias's settling
 

@@ -7,7 +7,6 @@ amplification phase (benches/model_noise.sp). Stages 4 to 6 are the cell of stag
 parameters; stage 6's lighter load (the flash) is not simulated apart.
 """
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -113,15 +112,11 @@ def noise(work):
 
 
 def parameters(work):
-    """Every parameter of the model at this corner, from its block benches run side by side."""
+    """Every parameter of the model at this corner, from its block benches run one after another."""
     work.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        stages = pool.submit(stage_parameters, work)
-        offsets = pool.submit(comparator_offsets, work)
-        noises = pool.submit(noise, work)
-        params, figures = stages.result()
-        params.update(offsets.result())
-        params.update(noises.result())
+    params, figures = stage_parameters(work)
+    params.update(comparator_offsets(work))
+    params.update(noise(work))
     params.update(vref=VREF, seed=SEED)
     with open(work / "model.params", "w") as f:
         f.write(f"# model parameters at {env('SIGNOFF_CORNER')}, {env('SIGNOFF_VDD')} V, {env('SIGNOFF_TEMP')} C\n")

@@ -22,8 +22,9 @@ Clocks a corner
    * - adc
      - 4 segments run at once, each 33 clocks: released after 2, the first step sampled in clock 12
        (VALID's first code), 16 steps, 5 more clocks to the last read; 132 clocks
-     - 2 segments side by side, each 43 clocks: released at 1 ns, the first step sampled in clock 6
-       (300 ns, past the bias's settling), 32 steps, 5 more clocks to the last read; 86 clocks
+     - 1 run of 75 clocks: released at 1 ns, the first step sampled in clock 6 (300 ns, past the bias's
+       settling), 64 steps, 5 more clocks to the last read (until commit 825b60e: 2 segments side by side
+       of 43 clocks, 86 clocks; see "The model's benches")
    * - wake
      - 2 runs side by side: 26 clocks (long power-down) and 50 clocks (short power-down); 76 clocks
      - 1 run of 67 clocks: 6 in the long power-down, 20 running, 21 in the short power-down, 20 running
@@ -162,10 +163,10 @@ The model's benches
 
 The model adds five runs of its block benches to CI: the model bench at ss, 1.62 V, at -20 C and 85 C,
 the same two under the capacitor-ratio fault's entry on sndr, and the adc bench's at tt for the model's
-agreement. One run of the three block benches took 170 to 190 CPU-s (the stage deck about 100 s, the
-comparator decks about 50 s, the noise deck about 15 s), so about 15 CPU-min in all. The logic bench's
-Verilator build adds about half a minute, twice with its planted fault. Three cuts pay for them; none
-changes what a row measures:
+agreement. One run of the three block benches took 150 to 190 CPU-s (the stage deck about 100 s, the
+comparator decks about 40 s, the noise deck about 15 s), so 12 to 15 CPU-min in all. The logic bench's
+Verilator build adds about 20 CPU-s, twice with its planted fault. These cuts came with them; none changes
+what a row measures:
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +176,8 @@ changes what a row measures:
      - after
    * - the capacitor-ratio fault on the stage1 bench's typical run (project row stage1_gain_typ, the same
        limits as stage1_gain) in place of stage1_gain's 20 mismatch runs
-     - 20 runs, about 13 CPU-min (245 s of wall time in the run of 0d61ff6)
-     - 1 run
+     - 20 runs (245 s of wall time in the run of 0d61ff6)
+     - 1 run (the faults took 111 s in the run of 825b60e)
    * - the stage1 bench's mismatch samples with a 0.4 ns step limit (the nominal runs keep 0.2 ns for the
        settling rows)
      - 34.5 CPU-s a sample
@@ -185,9 +186,23 @@ changes what a row measures:
        still at a 50 ps step)
      - 204 CPU-s at tt
      - 174 CPU-s; the same trip points to 1 uV, the static current 0.429 against 0.423 uA
+   * - the two configurations of signoff/ run side by side in ``.ci/run``
+     - one after the other
+     - the drawn stage's (about 3 min) inside the other's
 
 A 0.4 ns step limit in the model's stage deck was tried and dropped: it read stage 1's gain 0.17 % low
 from the +-25 mV samples (1.99470 against 1.99810).
+
+With these, CI at commit 825b60e took 29:28 of wall time and 213.5 CPU-min, 13.5 over its 200 (table
+below). Its whole-converter runs decided it: the adc bench's six segments and the wake bench's three runs
+ran side by side for 21 to 24 minutes, with the stage1 bench's first mismatch samples beside them, so up
+to 16 ngspice processes stood on the 8 cores, and each stage1 sample took 75 to 95 s of wall time
+against 23 s alone. The adc bench therefore runs its staircase in one run a corner (75 clocks: released at
+1 ns, the first step sampled in clock 6, 64 steps, 5 more clocks to the last read) in place of two
+segments of 43 clocks side by side. That is 11 converter clocks a corner fewer, and three whole-converter
+runs fewer beside the rest; each run is longer, but no longer than the wake bench's, which set the wall
+time anyway. The model's three block benches run one after another inside their command for the same
+reason.
 
 CI
 --
@@ -209,6 +224,9 @@ commit   what changed before it                            wall        CPU (u + 
          out of the pending list
 0d61ff6  cmp_trip through the converter benches' ngspice   29:39       199.6 min      exit 0: the same
          check (no change in what is simulated)                                       verdicts and figures
+825b60e  the model's benches, the logic bench, the cuts    29:28       213.5 min      exit 0: SIGNOFF PASS
+         above (adc still in two segments)                                            (both); over the CPU
+                                                                                      limit
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn

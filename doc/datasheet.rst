@@ -206,6 +206,17 @@ the pipeline has been flushed, so the first code flagged valid is a full convers
 after the wake-up. The wake-up was characterised both from a power-down long enough for every floating
 node to leak to its rest level and from one of 1 us, with the release 1 ns after a rising CLK edge.
 
+Real-number model
+-----------------
+
+A real-number SystemVerilog model (``model/``, top module ``weipa_model``) stands in for the macro in the
+sensor chip's simulations. It has the macro's digital pins and a real input ``vin`` (VINP - VINN), uses
+the controller's RTL unchanged as its back end, and reads its parameters from a file named by the plusarg
+``+weipa_params=FILE``: each stage's gain, offset, charge-shared start, turn-on, slew rate and
+second-order settling, each comparator's offset, and noise estimates. The model bench writes such a file
+for every corner it runs, from block benches at that corner (doc/model.rst). Its SNDR rows and its
+agreement with the transistors are in the electrical characteristics.
+
 .. include:: datasheet_tables.rst
 
 Layout

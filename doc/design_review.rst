@@ -81,8 +81,9 @@ make target; its figures are in the README's results table and in the notes name
    * - R9
      - CPU time of the whole converter
      - minor
-     - the adc bench runs the staircase in two segments side by side, each from its first useful
-       conversion; the wake bench covers both wake-ups in one run; KLU in the converter decks
+     - the adc bench runs the staircase from its first useful conversion in one run a corner (two
+       segments side by side cost more CPU time, for the memory bandwidth that whole-converter runs
+       share); the wake bench covers both wake-ups in one run; KLU in the converter decks
      - doc/cpu.rst: CPU-s per converter clock, CI wall and CPU time in a clean clone
    * - R10
      - wake-up count at the limit

@@ -27,7 +27,7 @@ Parameters from the block benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench (``benches/model.py``, a command bench of signoff/weipa.toml) and the adc bench at
-typical measure every parameter at the corner they run at, in three block benches side by side, and
+typical measure every parameter at the corner they run at, in three block benches one after another, and
 write them to ``blocks/model.params`` in their run folder. Nothing is typed in or carried from another
 run.
 
@@ -74,15 +74,15 @@ still fitted through x - d vref / 2.
 Ports
 ~~~~~
 
-=====  =====  ==========  ============================================
-port   dir    type        meaning
-=====  =====  ==========  ============================================
-vin    in     real        differential input, V
-clk    in     logic       conversion clock
-pd     in     logic       power-down, 1 = down, asynchronous
-dout   out    logic [7:0] output code from the controller
-valid  out    logic       the controller's VALID
-=====  =====  ==========  ============================================
+=====  =====  ===========  ============================================
+port   dir    type         meaning
+=====  =====  ===========  ============================================
+vin    in     real         differential input, V
+clk    in     logic        conversion clock
+pd     in     logic        power-down, 1 = down, asynchronous
+dout   out    logic [7:0]  output code from the controller
+valid  out    logic        the controller's VALID
+=====  =====  ===========  ============================================
 
 Parameters
 ~~~~~~~~~~

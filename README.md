@@ -115,6 +115,9 @@ make test        # builds everything and passes the tests (pytest)
 
 `.ci/run` runs both and prints `signoff/pending`. While designing, one bench at one corner:
 `signoff sim signoff/weipa.toml BENCH --corner tt`.
+Records too long for CI are make targets whose results are written down in doc/: `make model-long` (the
+model's fine ramp and long spectrum, and review R8 against the transistors; doc/model.rst) and `make crossed`
+(doc/corners.rst). `make datasheet RUN="..."` writes the datasheet's tables and plots from a sign-off run.
 
 This project needs the sign-off tool **`signoff`** (on the machine image). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
