@@ -200,9 +200,11 @@ to 16 ngspice processes stood on the 8 cores, and each stage1 sample took 75 to 
 against 23 s alone. The adc bench therefore runs its staircase in one run a corner (75 clocks: released at
 1 ns, the first step sampled in clock 6, 64 steps, 5 more clocks to the last read) in place of two
 segments of 43 clocks side by side. That is 11 converter clocks a corner fewer, and three whole-converter
-runs fewer beside the rest; each run is longer, but no longer than the wake bench's, which set the wall
-time anyway. The model's three block benches run one after another inside their command for the same
-reason.
+runs fewer beside the rest. The model's three block benches run one after another inside their command
+for the same reason. CI at commit 59e7123 then took 28:56 and 174.4 CPU-min, with the same verdicts and
+every row met. Its adc runs took 24 to 27 min of wall time (22 to 24 min for the two segments of 825b60e)
+and now set the wall time; its wake runs took 14 to 15 min (21 to 23 min in 825b60e). The wall time stands
+64 s inside its 30 min.
 
 CI
 --
@@ -227,6 +229,8 @@ commit   what changed before it                            wall        CPU (u + 
 825b60e  the model's benches, the logic bench, the cuts    29:28       213.5 min      exit 0: SIGNOFF PASS
          above (adc still in two segments)                                            (both); over the CPU
                                                                                       limit
+59e7123  adc in one run a corner, the model's block        28:56       174.4 min      exit 0: SIGNOFF PASS
+         benches one after another                                                    (both)
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn

@@ -63,7 +63,7 @@ settling rows), so they are the targets that the fit's waveforms settle to, and 
 at the read to within a few microvolts. The fit starts 1 ns after the amplification phase rises: the
 first nanosecond is the charge sharing and the clock's kick, which the stage equation does not follow,
 so rho and kappa give the start state that the fitted settling extrapolates back to. The fit's rms error
-over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_3 (8 to 15 mV in the runs below,
+over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_3 (8 to 21 mV in the CI run below,
 most of it in the first 3 ns). A solver that stops at its
 evaluation limit keeps its best point and prints fit_converged_j = 0: a slew-limited waveform leaves wn
 and zeta free along a valley that the solver walks slowly while the waveform no longer changes (the
@@ -257,6 +257,42 @@ with VALID_AFTER - 2 in place of VALID_AFTER - 1, so VALID rises one edge early.
 on a patched copy gives ``failures = 17``, one for each release ("VALID rose 13 rising edges after the
 release"). The reset test still gives ``x_outputs = 0``. The fault's sign-off entry was not run here,
 because a run of the faults group would also run the circuit faults.
+
+Results in CI
+~~~~~~~~~~~~~
+
+The model bench runs at slow process, 1.62 V, at -20 C and 85 C: 4096 samples of a coherent tone of 2047
+cycles (9.995 MHz at 20 MS/s) at -1 dBFS, after 16 settled periods, with the noise estimates drawn from
+seed 1. Results of the run ``.ci/run`` in a clean clone of commit 59e7123 (model; parameters from block
+benches on the schematic with the first stage extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, -20 C
+     - ss, 85 C
+   * - SNDR (rows sndr, at least 44 dB, and sndr_stretch, 47 dB)
+     - 48.24 dB
+     - 48.10 dB
+   * - gain of stages 1, 2 and 3 to 6
+     - 1.9976, 1.9993, 1.9990
+     - 1.9981, 1.9995, 2.0013
+   * - vn_s, vn1, vn3 (input-referred)
+     - 99, 331, 431 uV
+     - 119, 386, 500 uV
+   * - fit rms, stages 1, 2, 3
+     - 9.8, 8.2, 16 mV
+     - 11, 11, 21 mV
+
+An ideal 8-bit converter gives 48.9 dB at -1 dBFS; the estimated noise takes about 0.7 dB of it.
+
+The adc bench at typical ran the model on its own 64-step staircase with parameters from its own block
+benches: every step's code equals the transistors' (agree_lsb 0, model_agreement at most 1).
+
+Under the capacitor-ratio fault (tests/faults/mdac_cf_unit_moved.patch, one Cf unit a side of stages 1 and 2
+on the Cs_a plate) the block benches read stage 1's gain as 2.66, and the model's SNDR falls to 10.1 and
+15.0 dB: the fault's entry on sndr is caught.
 
 Long records and review R8
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

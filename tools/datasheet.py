@@ -161,7 +161,7 @@ def conditions(row, corners, flat):
 def source(row, found, drawn):
     bench, _, figure = row["figure"].partition(".")
     if bench == "model":
-        return "model"
+        return "model; parameters from block benches on the schematic, first stage extracted"
     if row["figure"] == "adc.agree_lsb":
         return "model against schematic, first stage extracted"
     if bench == "logic":

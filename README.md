@@ -47,7 +47,8 @@ CI, `make crossed`): doc/corners.rst.
 
 <!-- results:begin -->
 <!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->
-Run: `.ci/run` in a clean clone of commit 0d61ff6 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-20. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+Run: `.ci/run` in a clean clone of commit 59e7123 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-20. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+`model` = the real-number model, its parameters from block benches at the same corner;
 `stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),
 the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow
 benches' own netlists; `not measured` rows are pending.
@@ -56,23 +57,23 @@ benches' own netlists; `not measured` rows are pending.
 |---|---|---|---|---|---|---|---|---|---|
 | worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors, first stage extracted) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase_typ | schematic, stage 1 extracted |
 | worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors) | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase | schematic, stage 1 extracted |
-| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 1.9953 |  | tt temp=-20 vdd=1.62 sample 4 | 1.9953 | 1.9998 | met on the schematic | stage1_gain | schematic, stage 1 extracted |
-| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 1.7745 | mW | tt | 1.7745 | 1.7745 | met on the schematic | power | schematic, stage 1 extracted |
-| power-down supply current including the bias input (transistors) | at most 10 | 1.0593 | uA | ff | 0.011986 | 1.0593 | met on the schematic | pd_current | schematic, stage 1 extracted |
-| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.0593 | uA | ff | 1.0593 | 1.0593 | met on the schematic (stretch) | pd_current_stretch | schematic, stage 1 extracted |
+| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 1.9954 |  | tt temp=-20 vdd=1.62 sample 4 | 1.9954 | 1.9998 | met on the schematic | stage1_gain | schematic, stage 1 extracted |
+| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 1.7746 | mW | tt | 1.7746 | 1.7746 | met on the schematic | power | schematic, stage 1 extracted |
+| power-down supply current including the bias input (transistors) | at most 10 | 1.0624 | uA | ff | 0.014307 | 1.0624 | met on the schematic | pd_current | schematic, stage 1 extracted |
+| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.0624 | uA | ff | 1.0624 | 1.0624 | met on the schematic (stretch) | pd_current_stretch | schematic, stage 1 extracted |
 | clocks from power-down release to the first valid-flagged code (transistors) | at most 16 | 14 | clocks | tt | 14 | 14 | met on the schematic | wake_clocks | schematic, stage 1 extracted |
 | first valid-flagged code against the settled code for the same input (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | wake_error | schematic, stage 1 extracted |
 | bias tree settles within 1 % after power-down release, inside 10 clocks (transistors) | at most 500 | 168.13 | ns | ss temp=-20 | 117.14 | 168.13 | met on the schematic | bias_startup | schematic |
 | each opamp's phase margin in its amplification-phase feedback, with its real load (transistors; first stage extracted once drawn) | at least 50 | 56.314 | deg | ff temp=-20 | 56.314 | 69.669 | met on the schematic | phase_margin | schematic, stage 1 extracted |
-| SNDR with a near-Nyquist tone (model, parameters from block benches at the same corner) | at least 44 |  | dB |  |  |  | not measured | sndr | - |
-| stretch: SNDR with a near-Nyquist tone (model) | at least 47 |  | dB |  |  |  | not measured (stretch) | sndr_stretch | - |
-| model code against transistor code on every staircase step | at most 1 |  | LSB |  |  |  | not measured | model_agreement | - |
-| failed checks of the controller's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured | logic_bench | - |
+| SNDR with a near-Nyquist tone (model, parameters from block benches at the same corner) | at least 44 | 48.096 | dB | ss temp=85 | 48.096 | 48.241 | met on the schematic | sndr | model (block benches: schematic, stage 1 extracted) |
+| stretch: SNDR with a near-Nyquist tone (model) | at least 47 | 48.096 | dB | ss temp=85 | 48.096 | 48.241 | met on the schematic (stretch) | sndr_stretch | model (block benches: schematic, stage 1 extracted) |
+| model code against transistor code on every staircase step | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | model_agreement | model against schematic, stage 1 extracted |
+| failed checks of the controller's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | logic_bench | configured |
 | unknown controller outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic_reset | configured |
 | routing DRC and antenna violations of the controller after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow_violations | configured |
 | worst setup or hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.6055 | ns | tt | 0.6055 | 0.6055 | met | flow_slack_slow | configured |
 | worst setup or hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.1046 | ns | tt | 0.1046 | 0.1046 | met | flow_slack_fast | configured |
-| review R4: the stage's upper comparator trips at +Vref/4 = 125 mV within 20 mV (transistors) | at least 105, at most 145 | 111.87 | mV | ff | 111.87 | 127.24 | met on the schematic | review_r4_hi | schematic |
+| review R4: the stage's upper comparator trips at +Vref/4 = 125 mV within 20 mV (transistors) | at least 105, at most 145 | 111.87 | mV | ff | 111.87 | 127.23 | met on the schematic | review_r4_hi | schematic |
 | review R4: the stage's lower comparator trips at -Vref/4 = -125 mV within 20 mV (transistors) | at least -145, at most -105 | -113.66 | mV | ff | -124.68 | -113.66 | met on the schematic | review_r4_lo | schematic |
 | WEIPA architecture, Timing: phases do not overlap by less than 0.5 ns (transistors) | at least 0.5 | 0.7081 | ns | ff | 0.7081 | 1.2282 | met on the schematic | review_nonoverlap | schematic |
 | WEIPA architecture, Timing: the non-overlap gap is at most 1.5 ns (transistors) | at most 1.5 | 1.3015 | ns | ss | 0.7246 | 1.3015 | met on the schematic | review_nonoverlap_max | schematic |
@@ -82,7 +83,8 @@ benches' own netlists; `not measured` rows are pending.
 | crossed corner: the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm at slow, 1.62 V, 85 C (transistors) | at most 150 | 149.75 | ohm | ss temp=85 | 149.75 | 149.75 | met on the schematic | crossed_r1_sampler_cs_hot | schematic |
 | crossed corner: the stability bench's DC point of opamp 1 within 10 mV of the switched run at slow, 1.98 V, -20 C (transistors) | at least -10, at most 10 | -9.2804 | mV | ss vdd=1.98 | -9.2804 | -9.2804 | met on the schematic | crossed_r6_op_hiv | schematic, stage 1 extracted |
 | review C1: stage 1's split output branches agree within 1 mV when stage 2 samples them (transistors) | at most 1 | 0.011089 | mV | ss temp=-20 | 0.011089 | 0.011089 | met on the schematic | review_c1_branches | schematic, stage 1 extracted |
-| review R2: stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.040307 | % | tt | 0.040307 | 0.040307 | met on the schematic | review_r2_settle_tt | schematic, stage 1 extracted |
+| first-stage closed-loop gain within 0.5 % of 2 at typical without mismatch (transistors, first stage extracted) | at least 1.99, at most 2.01 | 1.9984 |  | tt | 1.9984 | 1.9984 | met on the schematic | stage1_gain_typ | schematic, stage 1 extracted |
+| review R2: stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.02593 | % | tt | 0.02593 | 0.02593 | met on the schematic | review_r2_settle_tt | schematic, stage 1 extracted |
 | review R2: stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.076008 | % | ss temp=-20 | 0.076008 | 0.076008 | met on the schematic | review_r2_settle_ss | schematic, stage 1 extracted |
 
 Drawn first stage (`signoff run signoff/weipa_stage1.toml`, same run, verdict PASS): DRC and LVS as
@@ -93,15 +95,17 @@ judged there, area 48,614 um2, extracted wiring capacitance 2,519 fF.
 | stage 1's opamp phase margin in its amplification-phase feedback, differential and common-mode loops, with its extracted load | at least 50 | 56.966 | deg | ff temp=85 | 56.966 | 64.684 | met |
 <!-- results:end -->
 
-Verdict of that run: **SIGNOFF OPEN** for signoff/weipa.toml (not signed off: every row that failed stands
-in `signoff/pending`) and **SIGNOFF PASS** for the drawn first stage (signoff/weipa_stage1.toml). Every
-transistor row is met at tt, ss and ff, with the first stage drawn and extracted in every bench that uses it
-(stage1, stb, adc, wake); the two planted circuit faults, the logic fault and the layout fault are caught. Open:
-the real-number model and its rows (SNDR, model agreement), the logic bench around it, and the datasheet.
-The drawn first stage is 48,614 um2; the rest of the macro is not drawn. CI took 1780 s (29:39) of wall
-time and 199.6 CPU-minutes in this clean clone on 8 cores, and 28:07 and 190.4 CPU-minutes in the run of
-commit 05db069 with the same figures: both limits are all but used (doc/cpu.rst). Crossed corners, run
-outside CI: doc/corners.rst.
+Verdict of that run: **SIGNOFF PASS** for signoff/weipa.toml and for the drawn first stage
+(signoff/weipa_stage1.toml). Every row is met: the transistor rows at tt, ss and ff with the first stage drawn
+and extracted in every bench that uses it (stage1, stb, adc, wake, and the model's block benches), the
+model's SNDR at ss at both temperature ends (48.1 and 48.2 dB; stretch 47 dB met), its agreement with the
+transistors on every staircase step at tt (0 LSB), and the controller's self-checking bench (0 failures of
+1679 checks). The planted faults are caught: two in circuits (the capacitor-ratio slip on stage1_gain_typ
+and on the model's SNDR, 10.1 dB; the quarter Miller capacitor on the drawn stage's margin), one in the
+layout and two in the logic. The drawn first stage is 48,614 um2; the rest of the macro is not drawn, so no
+whole-macro area exists (signoff/pending). CI took 1736 s (28:56) of wall time and 174.4 CPU-minutes in
+this clean clone on 8 cores (doc/cpu.rst). The datasheet (doc/datasheet.rst) comes from the same run.
+Records too long for CI and review R8: doc/model.rst; crossed corners: doc/corners.rst.
 
 ## Set-up and use
 
