@@ -29,7 +29,9 @@ of overlap: code = sum over j of (d_j + 1) 2^(7-j), plus the number of flash com
 
 Each opamp is a two-stage Miller amplifier with a folded-cascode first stage. Power switches cut every
 current path during the sampling phase, and the bias lines and the Miller capacitor keep their charge so
-that the opamp turns on within 3 ns. The switched operation of opamp 1 in its stage is shown below
+that the opamp turns on within a few nanoseconds: the model's fitted turn-on, from the clock edge that
+starts the phase, is 0.25 to 4.6 ns in the block benches of the CI run named under the electrical
+characteristics (doc/model.rst). The switched operation of opamp 1 in its stage is shown below
 (schematic, tt, 1.8 V, 27 C; run ``sim_ota_tran_tt`` of ``make ota-plot``).
 
 .. figure:: ota_switching.png
