@@ -203,8 +203,9 @@ segments of 43 clocks side by side. That is 11 converter clocks a corner fewer, 
 runs fewer beside the rest. The model's three block benches run one after another inside their command
 for the same reason. CI at commit 59e7123 then took 28:56 and 174.4 CPU-min, with the same verdicts and
 every row met. Its adc runs took 24 to 27 min of wall time (22 to 24 min for the two segments of 825b60e)
-and now set the wall time; its wake runs took 14 to 15 min (21 to 23 min in 825b60e). The wall time stands
-64 s inside its 30 min.
+and now set the wall time; its wake runs took 14 to 15 min (21 to 23 min in 825b60e). The wall time stood
+64 s inside its 30 min. A later run of commit 506f3f4, which changed only documents, gave the same table in
+25:10 and 150.4 CPU-min: two runs of the same decks differ by this much on this machine.
 
 CI
 --
@@ -231,6 +232,8 @@ commit   what changed before it                            wall        CPU (u + 
                                                                                       limit
 59e7123  adc in one run a corner, the model's block        28:56       174.4 min      exit 0: SIGNOFF PASS
          benches one after another                                                    (both)
+506f3f4  README, datasheet and notes only                  25:10       150.4 min      exit 0: the same
+                                                                                      verdicts and table
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn

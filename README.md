@@ -104,7 +104,8 @@ transistors on every staircase step at tt (0 LSB), and the controller's self-che
 and on the model's SNDR, 10.1 dB; the quarter Miller capacitor on the drawn stage's margin), one in the
 layout and two in the logic. The drawn first stage is 48,614 um2; the rest of the macro is not drawn, so no
 whole-macro area exists (signoff/pending). CI took 1736 s (28:56) of wall time and 174.4 CPU-minutes in
-this clean clone on 8 cores (doc/cpu.rst). The datasheet (doc/datasheet.rst) comes from the same run.
+this clean clone on 8 cores; a later clean-clone run of commit 506f3f4, which changed only documents, gave
+the same table in 25:10 and 150.4 CPU-minutes (doc/cpu.rst). The datasheet (doc/datasheet.rst) comes from the same run.
 Records too long for CI and review R8: doc/model.rst; crossed corners: doc/corners.rst.
 
 ## Set-up and use
