@@ -125,16 +125,16 @@ def parameters(work):
     return work / "model.params", params, figures
 
 
-def run_model(folder, params_file, levels, released=0):
-    """Codes of the model for one held input level a period; PD is high before period `released`.
-    Returns the code of each period's sample (None where the record ends first)."""
+def run_model(folder, params_file, levels):
+    """Codes of the model for one held input level a period, released from power-down 1 ns into period 0:
+    the code of each period's sample."""
     if not MODEL.exists():
         raise BenchError(f"{MODEL} is missing: run 'make model' first")
     folder.mkdir(parents=True, exist_ok=True)
     periods = len(levels) + LATENCY + 1
     with open(folder / "stimulus.txt", "w") as f:
         for n in range(periods):
-            f.write(f"{levels[min(n, len(levels) - 1)]:.9f} {1 if n < released else 0}\n")
+            f.write(f"{levels[min(n, len(levels) - 1)]:.9f} 0\n")
     done = subprocess.run([str(MODEL), f"+weipa_params={params_file}", f"+stimulus={folder / 'stimulus.txt'}",
                            f"+codes={folder / 'codes.txt'}"], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)

@@ -13,9 +13,9 @@ import numpy as np
 from adc import FIRST, segment
 from converter import T, deck, env, main, outputs, run
 from meas.codes import codes_at
-from meas.linearity import dnl_inl, worst
+from meas.linearity import dnl_inl
 from meas.sndr import coherent_cycles, sndr_db, spectrum_dbfs
-from meas.staircase import centre_volts
+from meas.staircase import centre_volts, worst
 from model import TONE_DBFS, VREF, parameters, run_model
 
 PER_LSB = 64

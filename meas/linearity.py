@@ -38,11 +38,3 @@ def dnl_inl(codes):
     inl = (edges - line)[1:]
     return dnl, inl
 
-
-def worst(values):
-    """The value of largest magnitude, with its sign, and its index."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise MeasureError("nothing to judge")
-    k = int(np.argmax(np.abs(values)))
-    return float(values[k]), k

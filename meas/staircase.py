@@ -49,7 +49,7 @@ def endpoint_errors(ideal, measured):
 
 def worst(errors):
     """The error of largest magnitude, with its sign, and its index."""
-    if not errors:
+    if len(errors) == 0:
         raise MeasureError("no errors to judge")
     k = max(range(len(errors)), key=lambda i: abs(errors[i]))
     return errors[k], k

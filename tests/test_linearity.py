@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from meas.linearity import dnl_inl, worst
+from meas.linearity import dnl_inl
+from meas.staircase import worst
 from meas.wave import MeasureError
 
 
