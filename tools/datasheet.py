@@ -31,12 +31,13 @@ import converter  # noqa: E402
 import wake  # noqa: E402
 from meas.codes import code_at  # noqa: E402
 from meas.wave import MeasureError, read_wrdata  # noqa: E402
+from signoff_run import RunError, drawn_benches, table_rows  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 STAIRCASE_CORNERS = ["tt", "ss", "ff"]
 
 
-class DatasheetError(Exception):
+class DatasheetError(RunError):
     pass
 
 
@@ -71,25 +72,8 @@ def read_values(spec):
 
 
 def read_table(spec, rows):
-    """The sign-off's own table, by row name: rows are matched by their 'about' in the configuration's order."""
-    path = spec / "table.md"
-    if not path.exists():
-        raise DatasheetError(f"{path} is missing: run signoff first")
-    lines = path.read_text().strip().split("\n")
-    if len(lines) < 2 or not lines[0].startswith("| Row"):
-        raise DatasheetError(f"{path} is not the sign-off's table")
-    heads = [c.strip() for c in lines[0].strip("|").split("|")]
-    about = {}
-    for row in rows:
-        about.setdefault(row.get("about"), []).append(row["name"])
-    table = {}
-    for line in lines[2:]:
-        cells = dict(zip(heads, [c.strip() for c in line.strip("|").split("|")]))
-        names = about.get(cells.get("Row"), [])
-        if not names:
-            raise DatasheetError(f"{path}: no row of the configuration is about '{cells.get('Row')}'")
-        table[names.pop(0)] = cells
-    return table
+    """The sign-off's own table, by row name."""
+    return {name: cells for name, _, cells in table_rows(spec, rows)[1]}
 
 
 def read_pending():
@@ -106,12 +90,6 @@ def read_report(folder):
     if not path.exists():
         raise DatasheetError(f"{path} is missing: run signoff first")
     return json.loads(path.read_text())
-
-
-def drawn_benches(spec):
-    """Benches whose netlist holds the first stage extracted from its layout (the README's test as well)."""
-    return {bench.name for bench in spec.iterdir() if bench.is_dir()
-            and any("extracted by Magic" in f.read_text(errors="replace")[:400] for f in bench.glob("*/cells.spice"))}
 
 
 def read_columns(path, count):
@@ -463,5 +441,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except DatasheetError as error:
+    except RunError as error:
         sys.exit(f"datasheet: {error}")

@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from signoff_run import RunError, drawn_benches, table_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -46,35 +48,26 @@ def main():
     with open(values) as f:
         for row in csv.DictReader(f):
             kinds.setdefault(row["row"], set()).add(row["netlist"])
-    lines = table.read_text().strip().split("\n")
-    if len(lines) < 2 or not lines[0].startswith("| Row"):
-        sys.exit(f"results_table: {table} is not the sign-off's table")
-    # the sign-off's table names rows by their 'about'; match them to the row names through the limits
     rows = []
     for name in ("signoff/weipa.limits.toml", "signoff/weipa.toml"):
         rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    about = {}
-    for row in rows:
-        if "about" in row:
-            about.setdefault(row["about"], []).append(row["name"])
+    try:
+        heads, found = table_rows(spec, rows)
+    except RunError as error:
+        sys.exit(f"results_table: {error}")
     figure = {row["name"]: row.get("figure", "") for row in rows}
     bench = {name: f.split(".")[0] for name, f in figure.items()}
-    drawn = {name for name, b in bench.items()
-             if any("extracted by Magic" in f.read_text(errors="replace")[:400] for f in spec.glob(f"{b}/*/cells.spice"))}
+    drawn = drawn_benches(spec)
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
     out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;",
            "`model` = the real-number model, its parameters from block benches at the same corner;",
            "`stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),",
            "the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow",
            "benches' own netlists; `not measured` rows are pending.",
-           "", lines[0].rstrip("|") + "| Row name | Netlist |", lines[1].rstrip("|") + "|---|---|"]
-    for line in lines[2:]:
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        # rows that share an 'about' follow in the order of the configuration
-        names = about.get(cells[0], [])
-        name = names.pop(0) if names else "?"
+           "", heads[0].rstrip("|") + "| Row name | Netlist |", heads[1].rstrip("|") + "|---|---|"]
+    for name, line, _ in found:
         netlist = ", ".join(sorted(kinds.get(name, []))) or "-"
-        if name in drawn and netlist != "-":
+        if bench.get(name) in drawn and netlist != "-":
             netlist += ", stage 1 extracted"
         # the model's figures: its parameters come from block benches on the netlist named
         if netlist != "-" and bench.get(name) == "model":
