@@ -234,6 +234,8 @@ commit   what changed before it                            wall        CPU (u + 
          benches one after another                                                    (both)
 506f3f4  README, datasheet and notes only                  25:10       150.4 min      exit 0: the same
                                                                                       verdicts and table
+28de902  one worst-of-errors function; the documents'      26:06       154.4 min      exit 0: the same
+         generators share their reading of the run                                    verdicts and table
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
