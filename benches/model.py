@@ -117,7 +117,7 @@ def parameters(work):
     params, figures = stage_parameters(work)
     params.update(comparator_offsets(work))
     params.update(noise(work))
-    params.update(vref=VREF, seed=SEED)
+    params.update(seed=SEED)
     with open(work / "model.params", "w") as f:
         f.write(f"# model parameters at {env('SIGNOFF_CORNER')}, {env('SIGNOFF_VDD')} V, {env('SIGNOFF_TEMP')} C\n")
         for name, value in params.items():

@@ -15,7 +15,7 @@ module model_run;
     wire [7:0] dout;
     wire  valid;
 
-    weipa_model dut (.vin, .clk, .pd, .dout, .valid);
+    weipa_model dut (.vin, .vref_in(0.5), .clk, .pd, .dout, .valid);
 
     // one stimulus line: input and PD level; ok is 0 for a garbled line
     task automatic parse_line(input string line, output bit ok, output bit empty, output real x,

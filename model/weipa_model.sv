@@ -1,10 +1,14 @@
 `timescale 1ns / 1ps
 // WEIPA real-number model: sampler, six 1.5-bit stages, the 2-bit flash and the controller RTL
-// (weipa_ctrl, unchanged) as back end. Parameters are read at time 0 from the file named by
-// +weipa_params=FILE. The bias start-up after a PD release is not modelled: the pipeline runs normally
-// from the first clock edge after the release.
-module weipa_model (
+// (weipa_ctrl, unchanged) as back end. Parameters are read at time 0 from the file PARAMS, or where it is
+// empty from the file named by +weipa_params=FILE; SEED, where not negative, takes the place of the
+// file's seed so that each instance draws its own noise.
+module weipa_model #(
+    parameter string PARAMS = "",
+    parameter int    SEED = -1
+) (
     input  real        vin,
+    input  real        vref_in,
     input  logic       clk,
     input  logic       pd,
     output logic [7:0] dout,
@@ -13,7 +17,7 @@ module weipa_model (
     import weipa_model_text::*;
 
     // parameters
-    real vref, t_sample, vn_s, os_f0, os_f1, os_f2;
+    real t_sample, vn_s, os_f0, os_f1, os_f2;
     int  seed;
     real gain [1:6];
     real vos [1:6];
@@ -28,7 +32,7 @@ module weipa_model (
     real os_lo [1:6];
 
     // the parameter file: one name and value a line, every name exactly once
-    localparam int COMMON = 7;
+    localparam int COMMON = 6;
     localparam int PER_STAGE = 11;
     localparam int NAMES = COMMON + 6 * PER_STAGE;
     string name [NAMES];
@@ -50,21 +54,21 @@ module weipa_model (
         string file, line, key, text;
         int fd, words, k, line_number;
 
-        name[0] = "vref";
-        name[1] = "t_sample";
-        name[2] = "vn_s";
-        name[3] = "os_f0";
-        name[4] = "os_f1";
-        name[5] = "os_f2";
-        name[6] = "seed";
+        name[0] = "t_sample";
+        name[1] = "vn_s";
+        name[2] = "os_f0";
+        name[3] = "os_f1";
+        name[4] = "os_f2";
+        name[5] = "seed";
         stage_names = '{"gain", "vos", "rho", "kappa", "ton", "sr", "wn", "zeta", "vn", "os_hi", "os_lo"};
         for (int j = 1; j <= 6; j++)
             for (int p = 0; p < PER_STAGE; p++)
                 name[COMMON + (j - 1) * PER_STAGE + p] = $sformatf("%s%0d", stage_names[p], j);
         foreach (given[i]) given[i] = 1'b0;
 
-        if (!$value$plusargs("weipa_params=%s", file))
-            $fatal(1, "weipa_model: no parameter file (+weipa_params=FILE)");
+        file = PARAMS;
+        if (file == "" && !$value$plusargs("weipa_params=%s", file))
+            $fatal(1, "weipa_model: no parameter file (PARAMS or +weipa_params=FILE)");
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "weipa_model: cannot open the parameter file %s", file);
         line_number = 0;
@@ -90,13 +94,12 @@ module weipa_model (
         for (int i = 0; i < NAMES; i++)
             if (!given[i]) $fatal(1, "weipa_model: %s has no value for %s", file, name[i]);
 
-        vref = take("vref");
         t_sample = take("t_sample");
         vn_s = take("vn_s");
         os_f0 = take("os_f0");
         os_f1 = take("os_f1");
         os_f2 = take("os_f2");
-        seed = int'(take("seed"));
+        seed = (SEED >= 0) ? SEED : int'(take("seed"));
         for (int j = 1; j <= 6; j++) begin
             gain[j] = take($sformatf("gain%0d", j));
             vos[j] = take($sformatf("vos%0d", j));
@@ -112,8 +115,8 @@ module weipa_model (
             if (!(gain[j] > 0.0 && sr[j] > 0.0 && wn[j] > 0.0 && zeta[j] > 0.0 && vn[j] >= 0.0))
                 $fatal(1, "weipa_model: stage %0d needs gain, sr, wn and zeta above 0 and vn not below 0", j);
         end
-        if (!(vref > 0.0 && vn_s >= 0.0))
-            $fatal(1, "weipa_model: vref must be above 0 and vn_s not below 0");
+        if (!(vn_s >= 0.0))
+            $fatal(1, "weipa_model: vn_s must not be below 0");
     end
 
     // clock period, measured between rising edges (updated after the edge, so every stage deciding at
@@ -137,7 +140,7 @@ module weipa_model (
 
     for (genvar j = 1; j <= 6; j++) begin : stage
         weipa_model_stage #(.DECIDE_ON_RISE(j % 2 == 0), .STREAM(j)) stage (
-            .clk, .pd, .x(residue[j - 1]), .period, .vref, .t_sample,
+            .clk, .pd, .x(residue[j - 1]), .period, .vref(vref_in), .t_sample,
             .gain(gain[j]), .vos(vos[j]), .rho(rho[j]), .kappa(kappa[j]),
             .previous(residue[j < 6 ? j + 1 : 6]), .ton(ton[j]), .sr(sr[j]), .wn(wn[j]),
             .zeta(zeta[j]), .vn(vn[j]), .os_hi(os_hi[j]), .os_lo(os_lo[j]), .seed,
@@ -145,7 +148,7 @@ module weipa_model (
         );
     end
 
-    weipa_model_flash flash_adc (.clk, .pd, .x(residue[6]), .vref, .os_f0, .os_f1, .os_f2, .flash);
+    weipa_model_flash flash_adc (.clk, .pd, .x(residue[6]), .vref(vref_in), .os_f0, .os_f1, .os_f2, .flash);
 
     weipa_ctrl ctrl (.clk, .pd, .dhi, .dlo, .flash, .dout, .valid);
 endmodule

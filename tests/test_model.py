@@ -203,7 +203,7 @@ GOOD = (ROOT / "tests/cases/ideal.params").read_text()
     (GOOD.replace("wn3       1e11", "wn3"), "expected a name and one value"),
     (GOOD.replace("wn3       1e11", "wn3 1e11 2e11"), "expected a name and one value"),
     (GOOD.replace("seed      1", "seed 1.5"), "seed has no valid value"),
-    (GOOD + "vref 0.5\n", "vref given twice"),
+    (GOOD + "seed 1\n", "seed given twice"),
     (GOOD.replace("zeta2     0.7", "zeta2     0"), "stage 2 needs"),
 ])
 @pytest.mark.parametrize("simulator", ["icarus", "verilator"])

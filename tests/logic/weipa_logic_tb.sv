@@ -21,7 +21,7 @@ module weipa_logic_tb;
     wire [7:0] dout;
     wire  valid;
 
-    weipa_model dut (.vin, .clk, .pd, .dout, .valid);
+    weipa_model dut (.vin, .vref_in(0.5), .clk, .pd, .dout, .valid);
 
     // clock: rising edges at n * T from n = 1, so no edge races the start of the simulation
     initial begin
