@@ -1,90 +1,164 @@
-"""adc bench (command): the whole converter on a 64-step staircase, one conversion a step, each step at the
-centre of a code (WEIPA specification, "Limits"). Prints stair_err_lsb (the worst step after an endpoint
-fit), stair_worst_step and power_mw (the macro's VDD power plus the bias input's, averaged over the
-staircase's conversions). At typical it also runs the model's block benches beside the converter and the
-model on the same stimulus, and prints agree_lsb, the worst step of the model's code against the
-transistors'.
+"""adc bench (command): the whole converter from a power-down release through the 64-step staircase, one
+conversion a step at the centre of a code, then stages 1 and 2's step levels and the major carries' code
+levels, and at typical an over-range sequence. One run a corner; DOUT is read at every period from the
+release on, and stages 1 and 2's residues and digits at the next stage's sampling instant.
 
-The staircase may be cut into SEGMENTS runs side by side (review R9); one run costs the least CPU time,
-because whole-converter runs beside each other share the memory bandwidth (doc/cpu.rst). A run is
-released from power-down at once and samples its first step as soon as the bias has settled; DOUT runs
-from the release on, so the codes are read before VALID rises. Only the pipeline's latency is flushed at
-the end.
+Prints stair_err_lsb (the staircase's worst step after an endpoint fit), stair_worst_step, power_mw (the
+macro's VDD power plus the bias input's over the staircase's conversions), gain1 and gain2, step_err_lsb
+(the worst DAC step of stages 1 and 2, input-referred), carry_err_lsb (the worst carry level's code error
+after the endpoint fit through the end transitions). At typical the model runs on the same stimulus with
+parameters from its block benches beside the converter, noise off, and the bench prints agree_lsb (the
+staircase's codes), release_agree_lsb (the codes from the release to the first staircase step),
+over_agree_lsb (the over-range sequence), decoded_err_mv (stages 1 and 2's decoded values at every read
+after the release's periods, outside the over-range sequence), and the same four for the ideal parameters
+of tests/cases/ideal.params under names ending in _ideal.
 """
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from converter import LATENCY, READ_BEFORE, T, env, main, outputs, run, supply
-from meas.codes import codes_at
+from converter import LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
+from meas.transfer import LSB, carry_errors, carry_levels, decoded, digit, stage_levels, stage_steps
+from meas.wave import crossing, value_at
 
-SEGMENTS = 1
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
-FIRST = 6                    # first step's sample period: 300 ns after release, past the bias's settling
+FIRST = 6                    # first staircase step's sample period: 300 ns after release, past the bias
+RELEASE_LEVEL = 0.30         # held from the release on: stage 1's digit is +1
+OVER = [0.62, 0.20, -0.62, -0.20, 0.75, -0.05, -0.75, 0.35]   # over-range at both ends between in-range levels
+RESIDUE_READ = 0.5e-9        # a residue is read this far before the next stage's early phase falls
+IDEAL = ROOT / "tests/cases/ideal.params"
 
 
-def segment(steps):
-    """Input and power-down levels and the read instants for one run of the given step codes."""
-    vin = [(0.0, centre_volts(steps[0]))]
-    # the input moves 5 ns into phi2 of the period before each step's sample, long after the sampling edge
-    vin += [(((FIRST + k) - 1) * T + T / 2 + 5e-9, centre_volts(c)) for k, c in enumerate(steps) if k]
-    reads = [(FIRST + k + LATENCY) * T - READ_BEFORE for k in range(len(steps))]
-    stop = reads[-1] + READ_BEFORE
-    return vin, [(0.0, 1), (RELEASE, 0)], reads, stop
+def plan(typical):
+    """The input level of every period from the release on, and the periods of each part."""
+    stair = [centre_volts(c) for c in step_codes()]
+    # stage 2's levels through stage 1's zero digit, where stage 2's input is twice the converter's
+    steps = stage_levels() + [x / 2 for x in stage_levels()]
+    carries = [x for x, _ in carry_levels()]
+    parts = [("release", [RELEASE_LEVEL] * FIRST), ("stair", stair), ("steps", steps), ("carries", carries)]
+    if typical:
+        parts.append(("over", OVER))
+    levels, spans = [], {}
+    for name, part in parts:
+        spans[name] = range(len(levels), len(levels) + len(part))
+        levels += part
+    return levels, spans
+
+
+def stimulus(levels):
+    """Input changes, power-down and read instants: each level moves in 5 ns into phi2 of the period
+    before its sample, long after the sampling edge."""
+    vin = [(0.0, levels[0])] + [((p - 0.5) * T + 5e-9, x) for p, x in enumerate(levels) if p]
+    reads = [(p + LATENCY) * T - READ_BEFORE for p in range(len(levels))]
+    return vin, [(0.0, 1), (RELEASE, 0)], reads, reads[-1] + READ_BEFORE
+
+
+def stage_reads(folder, periods, vdd):
+    """Stages 1 and 2's (digit, residue) of each period's sample, read just before the next stage's
+    early phase falls (stage 2 samples stage 1 at the end of phi2, stage 3 samples stage 2 at the end of
+    phi1 one half period later)."""
+    t, cols = probes(folder)
+    out = []
+    for p in periods:
+        row = []
+        for stage, phase, start in ((1, "p2e", (p + 0.5) * T + 5e-9), (2, "p1e", (p + 1) * T + 5e-9)):
+            at = crossing(t, cols[phase], vdd / 2, False, start) - RESIDUE_READ
+            if not start < at < start + T / 2:
+                raise BenchError(f"stage {stage}'s read of period {p} at {at:g} s is outside its phase")
+            hi, lo = (bit(value_at(t, cols[f"d{stage}{side}"], at), vdd, f"d{stage}{side} at {at:g} s")
+                      for side in "hl")
+            row.append((digit(hi, lo), value_at(t, cols[f"r{stage}"], at)))
+        out.append(row)
+    return out
+
+
+def steps_of(levels, reads):
+    """gain1, gain2 and the four steps' errors in LSB at the converter's input, from the step periods."""
+    first = [(x, *reads[k][0]) for k, x in enumerate(levels[:4])]
+    gain1, low1, high1 = stage_steps(first)
+    # stage 2's input is stage 1's residue as read
+    second = [(reads[k][0][1], *reads[k][1]) for k in range(4, 8)]
+    if any(reads[k][0][0] != 0 for k in range(4, 8)):
+        raise BenchError("stage 1's digit is not 0 at stage 2's step levels")
+    gain2, low2, high2 = stage_steps(second)
+    errors = {"step1_low": low1 / LSB, "step1_high": high1 / LSB,
+              "step2_low": low2 / gain1 / LSB, "step2_high": high2 / gain1 / LSB}
+    return gain1, gain2, errors
+
+
+def agreement(work, params_file, levels, spans, measured, reads):
+    """The model's figures against the transistors' on the same stimulus, noise off."""
+    from model import quiet, run_model
+    codes, stages = run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=True)
+    gaps = [m - t for m, t in zip(codes, measured)]
+    release = list(spans["release"]) + [spans["stair"][0]]
+    decoded_gaps = []
+    for p in list(spans["stair"]) + list(spans["steps"]) + list(spans["carries"]):
+        for stage in (0, 1):
+            model_value = decoded(*stages[p][stage]) * 1e3
+            decoded_gaps.append(model_value - decoded(*reads[p][stage]) * 1e3)
+    return {
+        "agree_lsb": abs(worst([gaps[p] for p in spans["stair"]])[0]),
+        "release_agree_lsb": abs(worst([gaps[p] for p in release])[0]),
+        "over_agree_lsb": abs(worst([gaps[p] for p in spans["over"]])[0]),
+        "decoded_err_mv": abs(worst(decoded_gaps)[0]),
+    }, codes, stages
 
 
 def body():
     from converter import deck
-    from model import parameters, run_model
-    codes = step_codes()
-    size = len(codes) // SEGMENTS
-    parts = [codes[k * size:(k + 1) * size] for k in range(SEGMENTS)]
-    work = os.environ["SIGNOFF_DIR"]
-    jobs, plans = [], []
-    for k, steps in enumerate(parts):
-        vin, pd, reads, stop = segment(steps)
-        jobs.append((Path(work, f"seg{k}"), deck(f"adc segment {k}", vin, pd, stop)))
-        plans.append((steps, reads))
-    # the model's agreement row holds at typical only, so its block benches run there alone
-    agree = env("SIGNOFF_CORNER") == "tt"
-    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
-        runs = [pool.submit(run, *job) for job in jobs]
-        blocks = pool.submit(parameters, Path(work, "blocks")) if agree else None
-        folders = [job.result() for job in runs]
-        params_file = blocks.result()[0] if agree else None
+    from model import parameters
+    work = Path(env("SIGNOFF_DIR"))
+    typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
-    measured, powers = [], []
-    for folder, (steps, reads) in zip(folders, plans):
-        t, cols = outputs(folder)
-        measured += codes_at(t, cols, reads, vdd, need_valid=False)
-        ts, current = supply(folder)
-        # power over this segment's conversion periods, whole clocks from its first step's sample on
-        powers.append(supply_power_mw(ts, current, vdd, FIRST * T, (FIRST + len(steps)) * T))
-    if agree:
-        modelled = []
-        for k, (steps, _) in enumerate(plans):
-            levels = [centre_volts(c) for c in [steps[0]] * FIRST + steps]
-            modelled += run_model(Path(work, f"model{k}"), params_file, levels)[FIRST:]
-        gaps = [m - t for m, t in zip(modelled, measured)]
-    errors = endpoint_errors(codes, measured)
+    levels, spans = plan(typical)
+    vin, pd, reads_at, stop = stimulus(levels)
+    text = deck("adc: release, staircase, step and carry levels", vin, pd, stop, save_probes=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        converter = pool.submit(run, work / "run", text)
+        blocks = pool.submit(parameters, work / "blocks") if typical else None
+        folder = converter.result()
+        params_file = blocks.result()[0] if typical else None
+
+    t, cols = outputs(folder)
+    measured = codes_at(t, cols, reads_at, vdd, need_valid=False)
+    reads = stage_reads(folder, range(len(levels)), vdd)
+    ts, current = supply(folder)
+
+    stair = list(spans["stair"])
+    ideal = step_codes()
+    errors = endpoint_errors(ideal, [measured[p] for p in stair])
     err, k = worst(errors)
-    with open(os.path.join(work, "staircase.txt"), "w") as f:
-        f.write("# step ideal measured error_lsb\n")
-        for n, (c, m, e) in enumerate(zip(codes, measured, errors)):
-            f.write(f"{n} {c} {m} {e:+.3f}\n")
+    power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
+    gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
+    carry, _ = carry_errors([measured[p] for p in spans["carries"]])
+
+    with open(work / "record.txt", "w") as f:
+        f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C: one line a period from "
+                "the release; part, input in V, code, stage 1 digit and residue in V, stage 2 digit and residue\n")
+        for name, span in spans.items():
+            for p in span:
+                (d1, r1), (d2, r2) = reads[p]
+                f.write(f"{p} {name} {levels[p]:.6f} {measured[p]} {d1} {r1:.6f} {d2} {r2:.6f}\n")
+
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k
-    yield "power_mw", sum(powers) / len(powers)
-    if agree:
-        with open(os.path.join(work, "agreement.txt"), "w") as f:
-            f.write("# step ideal transistors model\n")
-            for n, (c, m, d) in enumerate(zip(codes, measured, modelled)):
-                f.write(f"{n} {c} {m} {d}\n")
-        gap, step = worst(gaps)
-        yield "agree_lsb", abs(gap)
-        yield "agree_worst_step", step
+    yield "power_mw", power
+    yield "gain1", gain1
+    yield "gain2", gain2
+    yield "step_err_lsb", max(abs(e) for e in step_errors.values())
+    for name, value in step_errors.items():
+        yield f"{name}_lsb", value
+    yield "carry_err_lsb", abs(carry)
+
+    if typical:
+        figures, _, _ = agreement(work / "model", params_file, levels, spans, measured, reads)
+        ideal_figures, _, _ = agreement(work / "ideal", IDEAL, levels, spans, measured, reads)
+        yield from figures.items()
+        yield from ((f"{name}_ideal", value) for name, value in ideal_figures.items())
 
 
 if __name__ == "__main__":

@@ -57,7 +57,15 @@ def held_levels(levels, edge=1e-9):
 DIGITS = [f"d{j}h" for j in range(1, 7)] + [f"d{j}l" for j in range(1, 7)] + ["f0a", "f1a", "f2a"]
 
 
-def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False):
+# stages 1 and 2's residues (differential, on the next stage's plates) and the early phases that end the
+# next stage's sampling
+PROBES = {"r1": "v(xdut.s2fp)-v(xdut.s2fn)", "r2": "v(xdut.s3fp)-v(xdut.s3fn)",
+          "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)", "d1h": "v(d1h)", "d1l": "v(d1l)", "d2h": "v(d2h)",
+          "d2l": "v(d2l)"}
+PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.p1e xdut.p2e d1h d1l d2h d2l"
+
+
+def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False, save_probes=False):
     """The bench deck text. vin_levels and pd_levels: [(time, value)] held from each time on."""
     vdd = float(env("SIGNOFF_VDD"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -108,13 +116,15 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False
         ".control",
         "set num_threads=1",
         "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else "")
-        + (" " + " ".join(DIGITS) if save_digits else ""),
+        + (" " + " ".join(DIGITS) if save_digits else "") + (" " + PROBE_NODES if save_probes else ""),
         f"tran 1n {stop:.4e} 0 1n",
         "wrdata outputs.txt " + " ".join(f"v({n})" for n in OUTPUTS),
         "rusage totaltime",
     ]
     if save_digits:
         lines.append("wrdata digits.txt " + " ".join(f"v({n})" for n in DIGITS))
+    if save_probes:
+        lines.append("wrdata probes.txt " + " ".join(PROBES.values()))
     if save_supply:
         lines.append("wrdata supply.txt " + " ".join(f"i({name})" for name in SOURCES))
     lines += [".endc", ".end"]
@@ -178,6 +188,10 @@ def outputs(folder):
 
 def digits(folder):
     return read_wrdata(folder / "digits.txt", DIGITS)
+
+
+def probes(folder):
+    return read_wrdata(folder / "probes.txt", list(PROBES))
 
 
 def supply(folder):

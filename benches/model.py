@@ -15,6 +15,7 @@ from converter import ROOT, T, BenchError, env, main, need, run_deck
 from meas.settling import fit, gain_offset
 from meas.sndr import coherent_cycles, sndr_db, spectrum_dbfs
 from meas.codes import bit
+from meas.transfer import digit
 from meas.wave import crossing, read_wrdata, value_at
 
 MODEL = ROOT / "build/model/weipa_model_run"
@@ -125,9 +126,24 @@ def parameters(work):
     return work / "model.params", params, figures
 
 
-def run_model(folder, params_file, levels):
+NOISE = ["vn_s"] + [f"vn{j}" for j in range(1, 7)]
+
+
+def quiet(params_file, out):
+    """A copy of a parameter file with every noise estimate at 0, for comparisons with the transistors."""
+    lines = []
+    for line in Path(params_file).read_text().split("\n"):
+        words = line.split()
+        lines.append(f"{words[0]} 0" if words and words[0] in NOISE else line)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+def run_model(folder, params_file, levels, with_stages=False):
     """Codes of the model for one held input level a period, released from power-down 1 ns into period 0:
-    the code of each period's sample."""
+    the code of each period's sample; with_stages, also stages 1 and 2's ((digit, residue), (digit,
+    residue)) of each period's sample."""
     if not MODEL.exists():
         raise BenchError(f"{MODEL} is missing: run 'make model' first")
     folder.mkdir(parents=True, exist_ok=True)
@@ -135,8 +151,9 @@ def run_model(folder, params_file, levels):
     with open(folder / "stimulus.txt", "w") as f:
         for n in range(periods):
             f.write(f"{levels[min(n, len(levels) - 1)]:.9f} 0\n")
+    extra = [f"+stages={folder / 'stages.txt'}"] if with_stages else []
     done = subprocess.run([str(MODEL), f"+weipa_params={params_file}", f"+stimulus={folder / 'stimulus.txt'}",
-                           f"+codes={folder / 'codes.txt'}"], cwd=folder, capture_output=True, text=True)
+                           f"+codes={folder / 'codes.txt'}", *extra], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"{folder}: the model failed (exit {done.returncode})")
@@ -148,7 +165,21 @@ def run_model(folder, params_file, levels):
     missing = [k + LATENCY for k in range(len(levels)) if k + LATENCY not in rows]
     if missing:
         raise BenchError(f"{folder}: the model wrote no code for periods {missing[:5]}")
-    return [rows[k + LATENCY] for k in range(len(levels))]
+    codes = [rows[k + LATENCY] for k in range(len(levels))]
+    if not with_stages:
+        return codes
+    stages = {}
+    for line in (folder / "stages.txt").read_text().split("\n"):
+        words = line.split()
+        if words:
+            if len(words) != 7:
+                raise BenchError(f"{folder}: garbled stages line {line!r}")
+            stages[int(words[0])] = (digit(int(words[1]), int(words[2])), float(words[3]),
+                                     digit(int(words[4]), int(words[5])), float(words[6]))
+    missing = [k for k in range(len(levels) + 1) if k not in stages]
+    if missing:
+        raise BenchError(f"{folder}: the model wrote no stage values for periods {missing[:5]}")
+    return codes, [((stages[k][0], stages[k][1]), (stages[k + 1][2], stages[k + 1][3])) for k in range(len(levels))]
 
 
 def body():

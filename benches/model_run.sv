@@ -32,9 +32,9 @@ module model_run;
     endtask
 
     initial begin
-        string params, stimulus_file, codes_file, text, line;
+        string params, stimulus_file, codes_file, stages_file, text, line;
         real period_ns;
-        int fin, fout, n, line_number;
+        int fin, fout, fstages, n, line_number;
         bit ok, empty;
         real x;
         logic level;
@@ -52,6 +52,12 @@ module model_run;
         if (fin == 0) $fatal(1, "model_run: cannot open %s", stimulus_file);
         fout = $fopen(codes_file, "w");
         if (fout == 0) $fatal(1, "model_run: cannot write %s", codes_file);
+        // stages 1 and 2 at each read: stage 1 of this period's sample, stage 2 of the sample before
+        fstages = 0;
+        if ($value$plusargs("stages=%s", stages_file)) begin
+            fstages = $fopen(stages_file, "w");
+            if (fstages == 0) $fatal(1, "model_run: cannot write %s", stages_file);
+        end
 
         #(START / 2.0);
         pd = 1'b1;
@@ -77,6 +83,9 @@ module model_run;
                 clk = 1'b0;
                 #(period_ns / 2.0 - READ_BEFORE);
                 $fdisplay(fout, "%0d %0d %0d", n, dout, valid);
+                if (fstages != 0)
+                    $fdisplay(fstages, "%0d %0d %0d %.9f %0d %0d %.9f", n, dut.dhi[1], dut.dlo[1], dut.residue[1],
+                              dut.dhi[2], dut.dlo[2], dut.residue[2]);
                 #(READ_BEFORE);
                 n++;
             end
@@ -84,6 +93,7 @@ module model_run;
         if (n == 0) $fatal(1, "model_run: %s has no period", stimulus_file);
         $fclose(fin);
         $fclose(fout);
+        if (fstages != 0) $fclose(fstages);
         $finish;
     end
 endmodule

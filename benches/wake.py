@@ -1,23 +1,27 @@
 """wake bench (command): power-down and wake-up of the whole converter, at a fixed input that uses stage 1's
-DAC (WEIPA architecture, "Benches and configurations"), in one run that wakes up twice:
+DAC (WEIPA architecture, "Benches and configurations"), in one run that wakes up twice, at two clock phases:
 
   long   the run starts in power-down from the operating point computed with PD high: every node that
          floats in power-down sits where its leakage holds it after an arbitrarily long frame gap
          (review case C4). PD is released 1 ns after a rising clock edge (the edge just missed: review
          R10), and the converter runs to VALID and its settled reads.
   short  PD is then asserted asynchronously, 13 ns into a period, for more than 1 us (capacitors still
-         hold their running charge), and released the same way.
+         hold their running charge), and released 0.5 ns before a rising clock edge, so that the
+         synchroniser's first flop races the edge (review M6).
 
-The supply current of each power-down is averaged over its last 200 ns (review R5: from the transient, not
-an operating point). Prints, each the worse of the two wake-ups:
+Release times are those of PD's 50 % crossing against CLK's (both have 1 ns edges). The supply current of
+each power-down is averaged over its last 200 ns (review R5: from the transient, not an operating
+point). Prints, each the worse of the two wake-ups:
   pd_ua            supply current in power-down, the macro's VDD plus the bias input
   valid_clocks     rising clock edges after the release up to and including the one that raises VALID
   first_err_lsb    the first VALID code against the settled code for the same input, in LSB
-and the figures of each wake-up under names ending in _long and _short, and
+and the figures of each wake-up under names ending in _long (1 ns after an edge) and _short (0.5 ns
+before an edge), and
   settled_code     the settled code after the short power-down
   pd_rail_mv       the farthest that any comparator latch output (the 15 digits) sits from its nearest
                    rail over the last 200 ns of either power-down (review R5: within 100 mV)
 """
+import math
 import os
 from pathlib import Path
 
@@ -31,7 +35,7 @@ VALID_LIMIT = 16                  # clocks allowed for VALID: the wake_clocks ro
 WINDOW = 4 * T                    # the last 200 ns of a power-down, up to the edge that its release follows
 RELEASE_LONG = 6 * T + 1e-9       # 300 ns in power-down from the operating point
 PD_AT = (6 + VALID_LIMIT + 1 + SETTLED_READS) * T + 13e-9   # after the long wake-up's last possible read
-RELEASE_SHORT = 47 * T + 1e-9     # 1.04 us after PD_AT, 1 ns after a rising edge
+RELEASE_SHORT = 47 * T - 0.5e-9   # 1.04 us after PD_AT, 0.5 ns before a rising edge
 STOP = (47 + VALID_LIMIT + 1 + SETTLED_READS) * T
 
 
@@ -69,9 +73,10 @@ def body():
     for name, pd_from, release, end in (("long", 0.0, RELEASE_LONG, PD_AT), ("short", PD_AT, RELEASE_SHORT, STOP)):
         if any(v > vdd / 2 for tk, v in zip(t, cols["valid"]) if pd_from + 5e-9 < tk < release):
             raise BenchError(f"VALID was high during the {name} power-down")
-        # whole clocks only: each clock edge moves charge through the pin capacitances into VDD and back,
-        # so a window holding one edge more of one kind than of the other reads that charge as current
-        edge = release - 1e-9
+        # whole clocks only, up to the last rising edge before the release: each clock edge moves charge
+        # through the pin capacitances into VDD and back, so a window holding one edge more of one kind
+        # than of the other reads that charge as current
+        edge = math.floor(release / T) * T
         pd_ua = average(ts, current, edge - WINDOW, edge) * 1e6
         for node in DIGITS:
             levels = [v for tk, v in zip(td, cd[node]) if edge - WINDOW <= tk <= edge]

@@ -17,7 +17,7 @@ module weipa_model #(
     import weipa_model_text::*;
 
     // parameters
-    real t_sample, vn_s, os_f0, os_f1, os_f2;
+    real t_sample, vn_s, os_f0, os_f1, os_f2, tau_s, t_hold, t_latch, bias_delay, bias_tau;
     int  seed;
     real gain [1:6];
     real vos [1:6];
@@ -30,10 +30,12 @@ module weipa_model #(
     real vn [1:6];
     real os_hi [1:6];
     real os_lo [1:6];
+    real swing_hi [1:6];
+    real swing_lo [1:6];
 
     // the parameter file: one name and value a line, every name exactly once
-    localparam int COMMON = 6;
-    localparam int PER_STAGE = 11;
+    localparam int COMMON = 11;
+    localparam int PER_STAGE = 13;
     localparam int NAMES = COMMON + 6 * PER_STAGE;
     string name [NAMES];
     real   value [NAMES];
@@ -60,7 +62,13 @@ module weipa_model #(
         name[3] = "os_f1";
         name[4] = "os_f2";
         name[5] = "seed";
-        stage_names = '{"gain", "vos", "rho", "kappa", "ton", "sr", "wn", "zeta", "vn", "os_hi", "os_lo"};
+        name[6] = "tau_s";
+        name[7] = "t_hold";
+        name[8] = "t_latch";
+        name[9] = "bias_delay";
+        name[10] = "bias_tau";
+        stage_names = '{"gain", "vos", "rho", "kappa", "ton", "sr", "wn", "zeta", "vn", "os_hi", "os_lo",
+                        "swing_hi", "swing_lo"};
         for (int j = 1; j <= 6; j++)
             for (int p = 0; p < PER_STAGE; p++)
                 name[COMMON + (j - 1) * PER_STAGE + p] = $sformatf("%s%0d", stage_names[p], j);
@@ -100,6 +108,11 @@ module weipa_model #(
         os_f1 = take("os_f1");
         os_f2 = take("os_f2");
         seed = (SEED >= 0) ? SEED : int'(take("seed"));
+        tau_s = take("tau_s");
+        t_hold = take("t_hold");
+        t_latch = take("t_latch");
+        bias_delay = take("bias_delay");
+        bias_tau = take("bias_tau");
         for (int j = 1; j <= 6; j++) begin
             gain[j] = take($sformatf("gain%0d", j));
             vos[j] = take($sformatf("vos%0d", j));
@@ -112,11 +125,16 @@ module weipa_model #(
             vn[j] = take($sformatf("vn%0d", j));
             os_hi[j] = take($sformatf("os_hi%0d", j));
             os_lo[j] = take($sformatf("os_lo%0d", j));
+            swing_hi[j] = take($sformatf("swing_hi%0d", j));
+            swing_lo[j] = take($sformatf("swing_lo%0d", j));
             if (!(gain[j] > 0.0 && sr[j] > 0.0 && wn[j] > 0.0 && zeta[j] > 0.0 && vn[j] >= 0.0))
                 $fatal(1, "weipa_model: stage %0d needs gain, sr, wn and zeta above 0 and vn not below 0", j);
+            if (!(swing_lo[j] < 0.0 && swing_hi[j] > 0.0))
+                $fatal(1, "weipa_model: stage %0d needs swing_lo below 0 and swing_hi above 0", j);
         end
-        if (!(vn_s >= 0.0))
-            $fatal(1, "weipa_model: vn_s must not be below 0");
+        if (!(vn_s >= 0.0 && tau_s >= 0.0 && t_latch >= 0.0 && t_hold >= tau_s && bias_delay >= 0.0
+              && bias_tau > 0.0))
+            $fatal(1, "weipa_model: needs vn_s, tau_s, t_latch and bias_delay not below 0, t_hold not below tau_s and bias_tau above 0");
     end
 
     // clock period, measured between rising edges (updated after the edge, so every stage deciding at
@@ -129,21 +147,35 @@ module weipa_model #(
         last_rise = $realtime;
     end
 
+    // the last release from power-down, in s
+    real released = 0.0;
+    always @(negedge pd) released = 1e-9 * $realtime;
+
     // sampler and stages: residue[0] is the held input, residue[j] stage j's output. Stage j's output node
     // meets the next stage's plate, which holds that stage's last output (stage 6: the flash's plate, which
-    // holds stage 6's own)
+    // holds stage 6's own). Stage 1 decides once the sampler has taken its input and the comparators
+    // theirs; even stages decide at the rising edge, odd ones at the falling.
     real residue [0:6];
-    wire [6:1] dhi, dlo;
+    real comparator_in [1:6];
+    logic strobe;
+    wire [6:1] go, dhi, dlo;
     wire [2:0] flash;
 
-    weipa_model_sampler sampler (.clk, .pd, .vin, .vn_s, .seed, .held(residue[0]));
+    weipa_model_sampler sampler (.clk, .pd, .vin, .vn_s, .tau_s, .t_hold, .t_latch, .seed, .held(residue[0]),
+                                 .live(comparator_in[1]), .strobe);
+    assign go[1] = strobe;
 
     for (genvar j = 1; j <= 6; j++) begin : stage
-        weipa_model_stage #(.DECIDE_ON_RISE(j % 2 == 0), .STREAM(j)) stage (
-            .clk, .pd, .x(residue[j - 1]), .period, .vref(vref_in), .t_sample,
+        if (j > 1) begin : later
+            assign go[j] = (j % 2 == 0) ? clk : ~clk;
+            assign comparator_in[j] = residue[j - 1];
+        end
+        weipa_model_stage #(.STREAM(j)) stage (
+            .go(go[j]), .pd, .x(residue[j - 1]), .xc(comparator_in[j]), .period, .vref(vref_in), .t_sample,
             .gain(gain[j]), .vos(vos[j]), .rho(rho[j]), .kappa(kappa[j]),
             .previous(residue[j < 6 ? j + 1 : 6]), .ton(ton[j]), .sr(sr[j]), .wn(wn[j]),
-            .zeta(zeta[j]), .vn(vn[j]), .os_hi(os_hi[j]), .os_lo(os_lo[j]), .seed,
+            .zeta(zeta[j]), .vn(vn[j]), .os_hi(os_hi[j]), .os_lo(os_lo[j]), .swing_hi(swing_hi[j]),
+            .swing_lo(swing_lo[j]), .released, .bias_delay, .bias_tau, .seed,
             .hi(dhi[j]), .lo(dlo[j]), .v(residue[j])
         );
     end

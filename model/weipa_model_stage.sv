@@ -1,16 +1,16 @@
 `timescale 1ns / 1ps
-// One 1.5-bit switched-opamp stage: two comparators decide the digit at one CLK edge, then
+// One 1.5-bit switched-opamp stage: two comparators decide the digit on xc at the rising edge of go, then
 // the opamp turns on, slews and settles towards G * (x - d * vref / 2 - vos) from the charge-shared start
 // rho * target + kappa * previous (previous: the next stage's plate, which still holds that stage's last
-// output), and v is its output at the instant the next stage samples it. Times in s, voltages in V
-// (differential).
+// output), and v is its output at the instant the next stage samples it, held inside the swing that the
+// opamp reaches (swing_lo to swing_hi). Times in s, voltages in V (differential).
 module weipa_model_stage #(
-    parameter bit DECIDE_ON_RISE = 1'b0,  // odd stages decide at the falling edge, even ones at the rising
     parameter int STREAM = 1              // noise stream of this stage
 ) (
-    input  logic clk,
+    input  logic go,
     input  logic pd,
     input  real  x,
+    input  real  xc,
     input  real  period,                  // clock period T, measured by the top
     input  real  vref,
     input  real  t_sample,
@@ -26,6 +26,11 @@ module weipa_model_stage #(
     input  real  vn,
     input  real  os_hi,
     input  real  os_lo,
+    input  real  swing_hi,
+    input  real  swing_lo,
+    input  real  released,                // last PD release, s
+    input  real  bias_delay,
+    input  real  bias_tau,
     input  int   seed,
     output logic hi,
     output logic lo,
@@ -45,7 +50,7 @@ module weipa_model_stage #(
     endfunction
 
     // error target - v after t seconds: slewing at sr, then the linear second-order response
-    function automatic real settling_error(input real e0, input real t_read);
+    function automatic real settling_error(input real e0, input real t_read, input real sr, input real wn);
         real t, elin, ts, e, de, wd, s1, s2, a, b;
         t = t_read;
         if (t <= 0.0) return e0;
@@ -77,19 +82,35 @@ module weipa_model_stage #(
         return a * $exp(s1 * t) + b * $exp(s2 * t);
     endfunction
 
+    function automatic real clip(input real value);
+        return (value > swing_hi) ? swing_hi : (value < swing_lo) ? swing_lo : value;
+    endfunction
+
+    // While the bias settles after a release the opamp slews and settles with the current it has, taken
+    // at the middle of the phase: the current rises as 1 - exp(-(age - bias_delay) / bias_tau) after the
+    // release, slew rate in proportion and bandwidth as its square root (gm in strong inversion). With no
+    // current yet the output stays at its start.
+    function automatic real settle(input real e, input real t_read);
+        real age, drive;
+        age = 1e-9 * $realtime + t_read / 2.0 - released - bias_delay;
+        drive = (age <= 0.0) ? 0.0 : 1.0 - $exp(-age / bias_tau);
+        if (drive <= 0.0) return e;
+        return settling_error(e, t_read, sr * drive, wn * $sqrt(drive));
+    endfunction
+
     real d, target, v0, e0, t, z;
 
-    // Every input is steady at the deciding edge: x changed half a period before, and period changes
-    // only after the rising edge. The next stage reads v and the controller hi and lo half a period later.
-    always @(posedge clk or negedge clk or posedge pd) begin
+    // Every input is steady when go rises: x changed half a period before, and period changes only after
+    // the rising edge. The next stage reads v and the controller hi and lo half a period later.
+    always @(posedge go or posedge pd) begin
         if (pd) begin
             // PD clears the comparators' SR latches; no decision while it is high
             hi = 1'b0;
             lo = 1'b0;
-        end else if (clk == DECIDE_ON_RISE) begin
+        end else begin
             // decision
-            hi = x > vref / 4.0 + os_hi;
-            lo = x > -vref / 4.0 + os_lo;
+            hi = xc > vref / 4.0 + os_hi;
+            lo = xc > -vref / 4.0 + os_lo;
             d = (hi ? 1.0 : 0.0) + (lo ? 1.0 : 0.0) - 1.0;
 
             // target and charge-shared start
@@ -108,7 +129,7 @@ module weipa_model_stage #(
             z = gauss(state);
             state = advance(state);
 
-            v = target - settling_error(e0, t) + gain * vn * z;
+            v = clip(target - settle(e0, t) + gain * vn * z);
         end
     end
 endmodule

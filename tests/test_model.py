@@ -13,7 +13,8 @@ MODEL_RUN = ROOT / "build/model/weipa_model_run"
 
 # common to every stage case: t = T/2 + t_sample - ton = 25 - 5 = 20 ns
 BASE = dict(x=0.1, period=50e-9, vref=0.5, t_sample=0.0, gain=2.0, vos=0.0, rho=0.5, kappa=0.0, previous=0.0, ton=5e-9,
-            sr=1e12, wn=1e11, zeta=0.7, vn=0.0, os_hi=0.0, os_lo=0.0, pd=0)
+            sr=1e12, wn=1e11, zeta=0.7, vn=0.0, os_hi=0.0, os_lo=0.0, pd=0, swing_hi=10.0, swing_lo=-10.0,
+            released=-1.0, bias_delay=0.0, bias_tau=1e-15)
 
 
 def compile_icarus(out, top, files):
@@ -38,6 +39,7 @@ def run_icarus(tmp_path_factory):
 
 def stage(bench, decisions=1, **changes):
     args = dict(BASE, **changes)
+    args.setdefault("xc", args["x"])
     result = subprocess.run(["vvp", "-n", str(bench), *[f"+{k}={v!r}" for k, v in args.items()],
                              f"+decisions={decisions}"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -114,6 +116,41 @@ def test_stage_digit_offsets_and_gain(stage_bench, changes, hi, lo, expected):
     (h, l, v), = stage(stage_bench, **changes)
     assert (h, l) == (hi, lo)
     assert v == pytest.approx(expected, abs=1e-12)
+
+
+# swing: the output is held inside swing_lo..swing_hi, either end
+@pytest.mark.parametrize("changes, expected", [
+    (dict(x=0.55, swing_hi=0.55), 0.55),
+    (dict(x=-0.55, swing_lo=-0.52), -0.52),
+    (dict(x=0.55, swing_lo=-0.52), 0.6),
+    (dict(x=-0.55, swing_hi=0.55), -0.6),
+])
+def test_stage_swing_limits(stage_bench, changes, expected):
+    (_, _, v), = stage(stage_bench, **changes)
+    assert v == pytest.approx(expected, abs=1e-12)
+
+
+def test_stage_comparators_see_their_own_input(stage_bench):
+    # the residue follows x, the digit follows xc: x = 0.1 with xc above +Vref/4 gives d = +1
+    (h, l, v), = stage(stage_bench, x=0.1, xc=0.2)
+    assert (h, l) == (1, 1)
+    assert v == pytest.approx(2 * (0.1 - 0.25), abs=1e-12)
+
+
+# the bias after a release: the decision is 10 ns into the bench, t = 20 ns, so the current is taken at
+# 20 ns; released at 0 with bias_delay 10 ns and bias_tau 10 ns gives drive 1 - exp(-1), sr and wn scaled
+def test_stage_bias_settling_after_release(stage_bench):
+    drive = 1 - math.exp(-1.0)
+    sr, wn = 2e6 * drive, 1e8 * math.sqrt(drive)
+    # slewing all the way at the reduced rate: v = v0 + sr t, from v0 = 0.1
+    (_, _, v), = stage(stage_bench, sr=2e6, wn=1e8, zeta=0.5, released=0.0, bias_delay=10e-9, bias_tau=10e-9)
+    assert v == pytest.approx(0.1 + sr * 20e-9, abs=1e-9)
+    # no current yet: the output stays at its start
+    (_, _, v), = stage(stage_bench, released=0.0, bias_delay=25e-9, bias_tau=10e-9)
+    assert v == pytest.approx(0.1, abs=1e-12)
+    # critically damped at the reduced bandwidth: e = 0.1 exp(-wn t) (1 + wn t)
+    (_, _, v), = stage(stage_bench, wn=1e8, zeta=1.0, released=0.0, bias_delay=10e-9, bias_tau=10e-9)
+    assert v == pytest.approx(0.2 - 0.1 * math.exp(-wn * 20e-9) * (1 + wn * 20e-9), abs=1e-9)
 
 
 def test_stage_power_down_clears_and_holds(stage_bench):

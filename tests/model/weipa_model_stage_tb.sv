@@ -1,17 +1,18 @@
 `timescale 1ns / 1ps
 // Known-answer bench of one model stage (run by tests/test_model.py): every stage input comes from a
-// plusarg (+x=0.1 +gain=2 ...), the stage decides at +decisions=N falling edges (default 1), and each
-// decision prints `hi lo v`.
+// plusarg (+x=0.1 +gain=2 ...), the stage decides at +decisions=N rising edges of go (default 1), each
+// 10 ns after the start and 20 ns apart, and each decision prints `hi lo v`. The comparators see xc.
 module weipa_model_stage_tb;
-    logic clk = 1'b1;
+    logic go = 1'b0;
     logic pd = 1'b0;
-    real  x, period, vref, t_sample, gain, vos, rho, kappa, previous, ton, sr, wn, zeta, vn, os_hi, os_lo;
+    real  x, xc, period, vref, t_sample, gain, vos, rho, kappa, previous, ton, sr, wn, zeta, vn, os_hi, os_lo;
+    real  swing_hi, swing_lo, released, bias_delay, bias_tau;
     wire  hi, lo;
     real  v;
 
-    weipa_model_stage #(.DECIDE_ON_RISE(1'b0), .STREAM(1)) dut (
-        .clk, .pd, .x, .period, .vref, .t_sample, .gain, .vos, .rho, .kappa, .previous, .ton, .sr, .wn, .zeta, .vn,
-        .os_hi, .os_lo, .seed(7), .hi, .lo, .v
+    weipa_model_stage #(.STREAM(1)) dut (
+        .go, .pd, .x, .xc, .period, .vref, .t_sample, .gain, .vos, .rho, .kappa, .previous, .ton, .sr, .wn, .zeta,
+        .vn, .os_hi, .os_lo, .swing_hi, .swing_lo, .released, .bias_delay, .bias_tau, .seed(7), .hi, .lo, .v
     );
 
     function automatic real arg(input string name);
@@ -38,14 +39,20 @@ module weipa_model_stage_tb;
         vn = arg("vn");
         os_hi = arg("os_hi");
         os_lo = arg("os_lo");
+        xc = arg("xc");
+        swing_hi = arg("swing_hi");
+        swing_lo = arg("swing_lo");
+        released = arg("released");
+        bias_delay = arg("bias_delay");
+        bias_tau = arg("bias_tau");
         pd = arg("pd") != 0.0;
         if (!$value$plusargs("decisions=%d", decisions)) decisions = 1;
         #10;
         repeat (decisions) begin
-            clk = 1'b0;
+            go = 1'b1;
             #10;
             $display("%b %b %.15e", hi, lo, v);
-            clk = 1'b1;
+            go = 1'b0;
             #10;
         end
         $finish;
