@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlists cosim layout layout-plot test signoff check ron-plot ota-plot crossed datasheet model model-long clean
+.PHONY: all setup netlists cosim layout layout-plot test signoff check ron-plot ota-plot crossed datasheet model model-long params clean
 # Tools that the machine image carries (ngspice, xschem, Verilator, Icarus, Magic, Netgen, KLayout,
 # OpenROAD, signoff) are checked, not installed; Debian and PyPI packages are installed here.
 TOOLS := ngspice xschem verilator iverilog signoff g++ python3 magic
@@ -95,6 +95,47 @@ datasheet:
 # on alternating extreme codes) at slow, 1.62 V, -20 C, outside CI; results recorded in doc/model.rst
 model-long: all
 	signoff sim signoff/weipa.toml model_long --corner ss --out build/signoff/model_long_ss
+
+# a coherent near-Nyquist tone on transistors at slow, 1.62 V, -20 C (the whole converter, 145 clocks), then
+# its sine-fit SNDR against an ideal quantiser's and the model's, noise off and on, on the same instants;
+# outside CI, results recorded in doc/tone.rst. make tone-model reruns the comparison on the saved codes.
+.PHONY: tone tone-model kickback
+TONE_RUN := build/signoff/tone_ss
+TONE_PARAMS ?= model/params/ss_m20.params
+tone: all
+	signoff sim signoff/weipa.toml tone --corner ss --out $(TONE_RUN)
+	$(MAKE) tone-model
+
+tone-model: build/model/weipa_model_tone build/model/model_tone.vvp
+	python3 benches/tone_compare.py $(TONE_RUN)/spec/tone/ss/codes.txt $(TONE_PARAMS) build/tone
+
+build/model/weipa_model_tone: model/weipa_model.f $(MODEL_SOURCES) benches/model_tone.sv
+	@rm -rf build/model/tone_obj && mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module model_tone -Mdir build/model/tone_obj \
+	  -f model/weipa_model.f benches/model_tone.sv > build/model/tone_verilator.log 2>&1 \
+	  || { cat build/model/tone_verilator.log; echo "Verilator could not build the tone top"; exit 1; }
+	cp build/model/tone_obj/Vmodel_tone $@
+
+build/model/model_tone.vvp: model/weipa_model.f $(MODEL_SOURCES) benches/model_tone.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s model_tone -o $@ $(MODEL_SOURCES) benches/model_tone.sv
+
+# stage 1 on its input pins at fast, 1.98 V, 85 C and at typical: charge per sample, kick at the latch and the
+# absolute input range; outside CI, results recorded in doc/kickback.rst
+kickback: all
+	signoff sim signoff/weipa.toml kickback --corner ff --out build/signoff/kickback_ff
+	signoff sim signoff/weipa.toml kickback --corner tt --out build/signoff/kickback_tt
+
+# the model's parameter files for the sensor chip (model/params/: tt, ss at -20 C and 85 C, ff) from the
+# block benches at each corner, two at a time; each file names its run. The adc and model benches hold the
+# committed tt and ss files to the parameters that their own block benches produce.
+params: all
+	signoff sim signoff/weipa.toml model_params --corner tt --out build/signoff/params_tt & tt=$$!; \
+	signoff sim signoff/weipa.toml model_params --corner ff --out build/signoff/params_ff & ff=$$!; \
+	wait $$tt && wait $$ff
+	signoff sim signoff/weipa.toml model_params --corner ss --at temp=-20 --out build/signoff/params_ss_m20 & cold=$$!; \
+	signoff sim signoff/weipa.toml model_params --corner ss --at temp=85 --out build/signoff/params_ss_85 & hot=$$!; \
+	wait $$cold && wait $$hot
 
 # crossed corners: each block's shortest bench once at the crossings of benches/crossed.toml, outside CI
 # (results recorded in doc/corners.rst, failures too)

@@ -11,17 +11,19 @@ parameters from its block benches beside the converter, noise off, and the bench
 staircase's codes), release_agree_lsb (the codes from the release to the first staircase step),
 over_agree_lsb (the over-range sequence), decoded_err_mv (stages 1 and 2's decoded values at every read
 after the release's periods, outside the over-range sequence), and the same four for the ideal parameters
-of tests/cases/ideal.params under names ending in _ideal.
+of tests/cases/ideal.params under names ending in _ideal, and params_drift (how far the block benches'
+parameters lie from model/params/tt.params, in tolerances of meas.params).
 """
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from converter import LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from meas.agreement import figures
 from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
-from meas.transfer import LSB, carry_errors, carry_levels, decoded, digit, stage_levels, stage_steps
+from meas.transfer import LSB, carry_errors, carry_levels, digit, stage_levels, stage_steps
 from meas.wave import crossing, value_at
 
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
@@ -93,24 +95,12 @@ def agreement(work, params_file, levels, spans, measured, reads):
     """The model's figures against the transistors' on the same stimulus, noise off."""
     from model import quiet, run_model
     codes, stages = run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=True)
-    gaps = [m - t for m, t in zip(codes, measured)]
-    release = list(spans["release"]) + [spans["stair"][0]]
-    decoded_gaps = []
-    for p in list(spans["stair"]) + list(spans["steps"]) + list(spans["carries"]):
-        for stage in (0, 1):
-            model_value = decoded(*stages[p][stage]) * 1e3
-            decoded_gaps.append(model_value - decoded(*reads[p][stage]) * 1e3)
-    return {
-        "agree_lsb": abs(worst([gaps[p] for p in spans["stair"]])[0]),
-        "release_agree_lsb": abs(worst([gaps[p] for p in release])[0]),
-        "over_agree_lsb": abs(worst([gaps[p] for p in spans["over"]])[0]),
-        "decoded_err_mv": abs(worst(decoded_gaps)[0]),
-    }, codes, stages
+    return figures(spans, measured, reads, codes, stages)
 
 
 def body():
     from converter import deck
-    from model import parameters
+    from model import parameters, params_drift
     work = Path(env("SIGNOFF_DIR"))
     typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
@@ -121,7 +111,7 @@ def body():
         converter = pool.submit(run, work / "run", text)
         blocks = pool.submit(parameters, work / "blocks") if typical else None
         folder = converter.result()
-        params_file = blocks.result()[0] if typical else None
+        params_file, params, _ = blocks.result() if typical else (None, None, None)
 
     t, cols = outputs(folder)
     measured = codes_at(t, cols, reads_at, vdd, need_valid=False)
@@ -155,10 +145,13 @@ def body():
     yield "carry_err_lsb", abs(carry)
 
     if typical:
-        figures, _, _ = agreement(work / "model", params_file, levels, spans, measured, reads)
-        ideal_figures, _, _ = agreement(work / "ideal", IDEAL, levels, spans, measured, reads)
-        yield from figures.items()
+        model_figures = agreement(work / "model", params_file, levels, spans, measured, reads)
+        ideal_figures = agreement(work / "ideal", IDEAL, levels, spans, measured, reads)
+        yield from model_figures.items()
         yield from ((f"{name}_ideal", value) for name, value in ideal_figures.items())
+        worst_ratio, worst_name = params_drift(params)
+        yield "params_drift", worst_ratio
+        print(f"# the committed parameters' worst drift is in {worst_name}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 """model bench (command): the model's parameters from block benches at this corner, then the model on a
 coherent near-Nyquist tone. Prints sndr_db and the fitted parameters.
 
-Block benches: stages 1 to 3 amplifying four samples (benches/model_stages.sp), the comparators' trip
-points at the opamps' switched common mode (the cmp_trip decks) and the opamps' noise in their
-amplification phase (benches/model_noise.sp). Stages 4 to 6 are the cell of stage 3 and take its
-parameters; stage 6's lighter load (the flash) is not simulated apart.
+Block benches: the pipeline from a power-down release through over-range samples, a tracking ramp and
+four samples that every stage amplifies (benches/model_stages.sp: each stage loaded by the next stage,
+stage 6 by the flash), the comparators' trip points at the opamps' switched common mode (the cmp_trip
+decks) and the opamps' noise in their amplification phase (benches/model_noise.sp).
 """
 import subprocess
 from pathlib import Path
@@ -15,12 +15,23 @@ from converter import ROOT, T, BenchError, env, main, need, run_deck
 from meas.settling import fit, gain_offset
 from meas.sndr import coherent_cycles, sndr_db, spectrum_dbfs
 from meas.codes import bit
+from meas.params import drift, read_params
+from meas.tracking import lag
 from meas.transfer import digit
 from meas.wave import crossing, read_wrdata, value_at
 
 MODEL = ROOT / "build/model/weipa_model_run"
 VREF = 0.5
-SAMPLES = {5: 0.025, 6: -0.025, 7: 0.4875, 8: -0.4875}   # model_stages.sp's inputs, by sample period
+# model_stages.sp's samples by period: the first two after the release (the clock generator starts its phases at
+# the first rising edge after the release, so period 0 takes no sample), the over-range pair, the tracking
+# ramp's and the
+# four that the settling fit takes
+RELEASE_SAMPLES = {1: 0.30, 2: 0.30}
+SWING = {3: 0.85, 4: -0.85}
+RAMP = (5, 4e-9, 16e-9, 0.30)     # sample 5's level is reached by a ramp inside its own tracking phase
+SAMPLES = {6: 0.025, 7: -0.025, 8: 0.4875, 9: -0.4875}
+SWING_MARGIN = 0.05          # a stage is at its swing where its target lies this far beyond its output
+STAGES = range(1, 7)
 GUESS = {"rho": 0.4, "kappa": 0.8, "ton": 3e-9, "sr": 2e8, "wn": 6e8, "zeta": 0.7}
 READ_BEFORE = 0.5e-9         # a residue is read this far before its sampling phase falls
 CLOSE_AFTER = 1.0e-9         # the fit starts this long after the amplification phase rises, past its kick
@@ -28,64 +39,127 @@ LATENCY = 5                  # the code of the sample held in period k is on the
 RECORD = 4096
 TONE_DBFS = -1.0
 SEED = 1
+RELEASE_AT = 1.5e-9          # model_stages.sp's PD falls from 1 to 2 ns
+WAVES = (["clk", "p1", "p2", "p1e", "p2e", "l1", "source", "plate"] + [f"r{j}" for j in STAGES]
+         + [f"d{j}{side}" for j in STAGES for side in "hl"])
 
 
 def stage_windows(folder):
-    """Each stage's amplification windows from model_stages.sp: [(t from the edge, residue, the plate's
-    voltage at the edge)] by stage, each window's read value and digit, and the mean delay from a clock edge
-    to the sampling instant."""
-    names = ["clk", "p1", "p2", "p1e", "p2e", "r1", "r2", "r3", "d1h", "d1l", "d2h", "d2l", "d3h", "d3l"]
-    times, cols = read_wrdata(folder / "stages.txt", names)
+    """Each stage's amplification window of every sample of model_stages.sp: by stage and sample, (t from
+    the edge, residue, the plate's voltage at the edge, read value, digit), and the mean delay from a clock
+    edge to the next stage's sampling instant."""
+    times, cols = read_wrdata(folder / "stages.txt", WAVES)
     t = np.array(times)
     vdd = float(env("SIGNOFF_VDD"))
-    windows = {1: [], 2: [], 3: []}
-    reads = {1: [], 2: [], 3: []}
-    digits = {1: [], 2: [], 3: []}
+    windows = {j: {} for j in STAGES}
     delays = []
-    for k in SAMPLES:
-        # stage 1 amplifies after CLK falls in period k, stage 2 after it rises at k+1, stage 3 after it falls
-        plan = [(1, (k + 0.5) * T, False, "p2"), (2, (k + 1) * T, True, "p1"), (3, (k + 1.5) * T, False, "p2")]
-        for stage, nominal, rising, phase in plan:
+    for k in list(RELEASE_SAMPLES) + list(SWING) + [RAMP[0]] + list(SAMPLES):
+        for j in STAGES:
+            # stage j of sample k amplifies from (k + 0.5 + (j - 1) / 2) T: odd stages after CLK falls in
+            # phi2, even stages after it rises in phi1; the next stage samples until that phase's early fall
+            nominal = (k + 0.5 + (j - 1) / 2) * T
+            rising = j % 2 == 0
+            phase = "p1" if rising else "p2"
             start = crossing(times, cols["clk"], vdd / 2, rising, nominal - 2e-9)
             closed = crossing(times, cols[phase], vdd / 2, True, start) + CLOSE_AFTER
             read = crossing(times, cols[phase + "e"], vdd / 2, False, start + 5e-9) - READ_BEFORE
             if not start < closed < read < start + T:
-                raise BenchError(f"{folder}: stage {stage}'s window {start:g}..{read:g} s is not a half period")
-            # the plate holds the next stage's last output until the phase's switches close
+                raise BenchError(f"{folder}: stage {j}'s window {start:g}..{read:g} s is not a half period")
             inside = (t >= closed) & (t <= read)
-            previous = value_at(times, cols[f"r{stage}"], start)
-            windows[stage].append((t[inside] - start, np.array(cols[f"r{stage}"])[inside], previous))
-            reads[stage].append(value_at(times, cols[f"r{stage}"], read))
-            # the digit latched as the window opened, still held by the comparators' SR latches
-            hi, lo = (bit(value_at(times, cols[f"d{stage}{side}"], read), vdd, f"d{stage}{side} at {read:g} s")
+            hi, lo = (bit(value_at(times, cols[f"d{j}{side}"], read), vdd, f"d{j}{side} at {read:g} s")
                       for side in "hl")
-            digits[stage].append(hi + lo - 1)
-            delays.append(read - start - T / 2)
-    return windows, reads, digits, float(np.mean(delays))
+            windows[j][k] = (t[inside] - start, np.array(cols[f"r{j}"])[inside], value_at(times, cols[f"r{j}"], start),
+                             value_at(times, cols[f"r{j}"], read), digit(hi, lo))
+            if k in SAMPLES:
+                delays.append(read - start - T / 2)
+    return times, cols, windows, float(np.mean(delays))
+
+
+def front_end(times, cols):
+    """The sampler's tracking lag behind the source, its sampling instant and stage 1's latch instant,
+    both after CLK falls."""
+    vdd = float(env("SIGNOFF_VDD"))
+    k, ramp_from, ramp_to, _ = RAMP
+    tau = lag(times, cols["source"], cols["plate"], k * T + ramp_from + 2e-9, k * T + ramp_to - 2e-9)
+    holds, latches = [], []
+    for k in SAMPLES:
+        fall = crossing(times, cols["clk"], vdd / 2, False, (k + 0.5) * T - 2e-9)
+        holds.append(crossing(times, cols["p1e"], vdd / 2, False, fall - 5e-9) - fall)
+        latches.append(crossing(times, cols["l1"], vdd / 2, True, fall - 5e-9) - fall)
+    return {"tau_s": tau, "t_hold": float(np.mean(holds)), "t_latch": float(np.mean(latches))}
 
 
 def stage_parameters(work):
-    """Each stage's gain and offset from its settled outputs, and its settling fitted to its waveforms.
+    """Each stage's gain and offset from its settled outputs, its settling fitted to its waveforms, and the
+    swing it reaches at the over-range samples.
 
     The outputs are read at the next stage's sampling instant, where the 20 MS/s residue has settled to
     within 0.1 % (review R2), so they serve as the targets of the settling fit and the model settles to them.
     """
     run_deck(work / "stages", "model_stages.sp")
-    windows, reads, digits, t_sample = stage_windows(work / "stages")
+    times, cols, windows, t_sample = stage_windows(work / "stages")
     params = {"t_sample": t_sample}
-    inputs = {1: list(SAMPLES.values()), 2: reads[1], 3: reads[2]}
+    params.update(front_end(times, cols))
     figures = []
-    for stage in (1, 2, 3):
-        shapes = [(t, v, target, previous) for (t, v, previous), target in zip(windows[stage], reads[stage])]
-        values, rms, converged = fit(shapes, GUESS)
-        # samples 5 and 6, less their digits' reference steps (both digits are 0 in a sound converter)
-        steps = [x - d * VREF / 2 for x, d in zip(inputs[stage][:2], digits[stage][:2])]
-        gain, vos = gain_offset(steps, reads[stage][:2])
+    for j in STAGES:
+        fitted = [windows[j][k] for k in SAMPLES]
+        values, rms, converged = fit([(t, v, read, previous) for t, v, previous, read, _ in fitted], GUESS)
+        # the stage's input: the sample's level for stage 1, the stage before's read for the others
+        inputs = list(SAMPLES.values()) if j == 1 else [windows[j - 1][k][3] for k in SAMPLES]
+        # samples 5 and 6, less their digits' reference steps
+        steps = [x - w[4] * VREF / 2 for x, w in zip(inputs[:2], fitted[:2])]
+        gain, vos = gain_offset(steps, [w[3] for w in fitted[:2]])
         values.update(gain=gain, vos=vos)
-        for j in ([stage] if stage < 3 else [3, 4, 5, 6]):
-            params.update({f"{name}{j}": value for name, value in values.items()})
-        figures += [(f"fit_rms_mv_{stage}", 1000 * rms), (f"fit_converged_{stage}", int(converged))]
-    return params, figures
+        params.update({f"{name}{j}": value for name, value in values.items()})
+        # at the over-range samples stages 2 to 6 sit at their swing, their targets far beyond it
+        swing = []
+        for k in SWING:
+            x = SWING[k] if j == 1 else windows[j - 1][k][3]
+            _, _, _, read, d = windows[j][k]
+            target = gain * (x - d * VREF / 2 - vos)
+            if j > 1 and not abs(target) > abs(read) + SWING_MARGIN:
+                raise BenchError(f"stage {j} is not at its swing at sample {k}: target {target:g} V, output {read:g} V")
+            swing.append(read)
+        params.update({f"swing_hi{j}": swing[0], f"swing_lo{j}": swing[1]})
+        figures += [(f"swing_hi_v_{j}", swing[0]), (f"swing_lo_v_{j}", swing[1])]
+        figures += [(f"fit_rms_mv_{j}", 1000 * rms), (f"fit_converged_{j}", int(converged))]
+    # stage 1 stays inside its swing at every input the sampler takes: it takes the swing of stage 2, the
+    # same opamp
+    params.update(swing_hi1=params["swing_hi2"], swing_lo1=params["swing_lo2"])
+    return params, figures, windows
+
+
+def release_parameters(windows, params):
+    """bias_delay and bias_tau: the opamps' current after a release, chosen on a grid so that the model's
+    stages 1 and 2 reach the residues that the transistors reach at the release's samples."""
+    from meas.settling import residue
+
+    cases = []
+    for j in (1, 2):
+        g, vos = params[f"gain{j}"], params[f"vos{j}"]
+        for k in RELEASE_SAMPLES:
+            x = RELEASE_SAMPLES[k] if j == 1 else windows[1][k][3]
+            _, _, previous, read, d = windows[j][k]
+            edge = (k + 0.5 + (j - 1) / 2) * T
+            cases.append((j, g * (x - d * VREF / 2 - vos), previous, read, edge))
+
+    def error(delay, tau):
+        out = []
+        for j, target, previous, read, edge in cases:
+            t_read = T / 2 + params["t_sample"]
+            age = edge + (t_read - params[f"ton{j}"]) / 2 - RELEASE_AT - delay
+            drive = 0.0 if age <= 0 else 1.0 - np.exp(-age / tau)
+            start = params[f"rho{j}"] * target + params[f"kappa{j}"] * previous
+            model = start if drive <= 0 else residue(
+                [t_read], target, previous, params[f"rho{j}"], params[f"kappa{j}"], params[f"ton{j}"],
+                params[f"sr{j}"] * drive, params[f"wn{j}"] * np.sqrt(drive), params[f"zeta{j}"])[0]
+            out.append(model - read)
+        return float(np.sqrt(np.mean(np.square(out))))
+
+    grid = [(error(delay, tau), delay, tau) for delay in np.arange(0.0, 200e-9, 2.5e-9)
+            for tau in (1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9)]
+    rms, delay, tau = min(grid)
+    return {"bias_delay": delay, "bias_tau": tau}, [("release_fit_rms_mv", 1000 * rms)]
 
 
 def comparator_offsets(work):
@@ -115,15 +189,37 @@ def noise(work):
 def parameters(work):
     """Every parameter of the model at this corner, from its block benches run one after another."""
     work.mkdir(parents=True, exist_ok=True)
-    params, figures = stage_parameters(work)
+    params, figures, windows = stage_parameters(work)
+    release, release_figures = release_parameters(windows, params)
+    params.update(release)
+    figures += release_figures
     params.update(comparator_offsets(work))
     params.update(noise(work))
     params.update(seed=SEED)
-    with open(work / "model.params", "w") as f:
-        f.write(f"# model parameters at {env('SIGNOFF_CORNER')}, {env('SIGNOFF_VDD')} V, {env('SIGNOFF_TEMP')} C\n")
-        for name, value in params.items():
-            f.write(f"{name} {value:.9g}\n")
+    write_params(work / "model.params", params,
+                 f"model parameters at {env('SIGNOFF_CORNER')}, {env('SIGNOFF_VDD')} V, {env('SIGNOFF_TEMP')} C")
     return work / "model.params", params, figures
+
+
+def write_params(path, params, *header):
+    with open(path, "w") as f:
+        f.writelines(f"# {line}\n" for line in header)
+        f.writelines(f"{name} {value:.9g}\n" for name, value in params.items())
+
+
+def committed_params():
+    """The committed parameter file of this corner and temperature under model/params/."""
+    corner, temp = env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP"))
+    name = corner if corner in ("tt", "ff") else f"{corner}_{'m' if temp < 0 else ''}{abs(temp):g}"
+    return ROOT / "model/params" / f"{name}.params"
+
+
+def params_drift(params):
+    """How far this run's parameters lie from the committed file's, in tolerances (meas.params)."""
+    path = committed_params()
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run 'make params'")
+    return drift(read_params(path), {name: float(value) for name, value in params.items()})
 
 
 NOISE = ["vn_s"] + [f"vn{j}" for j in range(1, 7)]
@@ -196,10 +292,14 @@ def body():
         f.write("# bin frequency_hz dbfs\n")
         for k, level in enumerate(spectrum_dbfs(codes)):
             f.write(f"{k} {k / (RECORD * T):.6g} {level:.3f}\n")
+    worst_ratio, worst_name = params_drift(params)
     yield "sndr_db", sndr
+    yield "params_drift", worst_ratio
+    print(f"# the committed parameters' worst drift is in {worst_name}")
     yield "tone_hz", cycles / (RECORD * T)
-    for name in ("gain1", "gain2", "gain3", "vos1", "ton1", "sr1", "wn1", "zeta1", "rho1", "kappa1", "t_sample",
-                 "vn_s", "vn1", "vn3"):
+    for name in ("gain1", "gain2", "gain3", "gain6", "vos1", "ton1", "sr1", "wn1", "zeta1", "rho1", "kappa1",
+                 "t_sample", "tau_s", "t_hold", "t_latch", "bias_delay", "bias_tau", "swing_hi1", "swing_lo1",
+                 "swing_hi6", "swing_lo6", "vn_s", "vn1", "vn3"):
         yield name, params[name]
     yield from figures
 

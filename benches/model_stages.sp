@@ -1,24 +1,25 @@
-* model block bench: stages 1 to 3 amplifying four samples, for the model's gain, offset and settling
+* model block bench: the pipeline from a release, over-range samples, a tracking ramp and four samples
 .param tclk=50n
 .include ../spice/weipa_stage_a.spice
 .include ../spice/weipa_stage_b.spice
 .include ../spice/weipa_stage1.spice
+.include ../spice/weipa_flash.spice
+.include ../spice/weipa_core.spice
 vvdd vdd 0 {vdd}
 vbsup vbsup 0 {vdd}
-vhalf half 0 {vdd/2}
 
 * IBIAS from a bench pfet mirror on its own supply
 ibref bd 0 20u
 xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 
-* references through 50 ohm, with the core's on-chip decoupling
+* references through 50 ohm
 vrp rp 0 1.15
 rrp rp vrefp 50
 vrn rn 0 0.65
 rrn rn vrefn 50
-xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
+vcmsrc cms 0 0.9
+rcm cms vcm 50
 
 * clock and power-down, released 1 ns after the first clock edge
 vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
@@ -26,74 +27,54 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rpd pds pd 50
 
-* samples 0-5 at +25 mV, then -25 mV, +487.5 mV and -487.5 mV (samples 6, 7, 8): every stage's digit is 0
-* at +-25 mV in a sound converter, and at +-487.5 mV stages 1 to 3 all swing 0.4 to 0.475 V. Each level moves 5 ns into phi2
-* of the period before its sample.
-vinp inps 0 pwl(0 0.9125 {5.5*tclk+5n} 0.9125 {5.5*tclk+6n} 0.8875 {6.5*tclk+5n} 0.8875
-+ {6.5*tclk+6n} 1.14375 {7.5*tclk+5n} 1.14375 {7.5*tclk+6n} 0.65625)
-vinn inns 0 pwl(0 0.8875 {5.5*tclk+5n} 0.8875 {5.5*tclk+6n} 0.9125 {6.5*tclk+5n} 0.9125
-+ {6.5*tclk+6n} 0.65625 {7.5*tclk+5n} 0.65625 {7.5*tclk+6n} 1.14375)
+* differential input: samples 1 and 2 (the first after the release) at +0.30 V, 3 and 4 at +-0.85 V (stages
+* 2 to 6 driven to their swing), 5 back at +0.30 V by a 12 ns ramp inside its own tracking phase, then
+* +25 mV, -25 mV, +487.5 mV and -487.5 mV (samples 6 to 9); the other levels move 5 ns into phi2 of the
+* period before their sample
+.param v0=0.30 v3=0.85 v4=-0.85 v5=0.30 v6=0.025 v7=-0.025 v8=0.4875 v9=-0.4875
+.func side(v) {0.9+v/2}
+vinp inps 0 pwl(0 {side(v0)} {2.5*tclk+5n} {side(v0)} {2.5*tclk+6n} {side(v3)} {3.5*tclk+5n} {side(v3)}
++ {3.5*tclk+6n} {side(v4)} {5*tclk+4n} {side(v4)} {5*tclk+16n} {side(v5)} {5.5*tclk+5n} {side(v5)}
++ {5.5*tclk+6n} {side(v6)} {6.5*tclk+5n} {side(v6)} {6.5*tclk+6n} {side(v7)} {7.5*tclk+5n} {side(v7)}
++ {7.5*tclk+6n} {side(v8)} {8.5*tclk+5n} {side(v8)} {8.5*tclk+6n} {side(v9)})
+vinn inns 0 pwl(0 {side(-v0)} {2.5*tclk+5n} {side(-v0)} {2.5*tclk+6n} {side(-v3)} {3.5*tclk+5n} {side(-v3)}
++ {3.5*tclk+6n} {side(-v4)} {5*tclk+4n} {side(-v4)} {5*tclk+16n} {side(-v5)} {5.5*tclk+5n} {side(-v5)}
++ {5.5*tclk+6n} {side(-v6)} {6.5*tclk+5n} {side(-v6)} {6.5*tclk+6n} {side(-v7)} {7.5*tclk+5n} {side(-v7)}
++ {7.5*tclk+6n} {side(-v8)} {8.5*tclk+5n} {side(-v8)} {8.5*tclk+6n} {side(-v9)})
 rinp inps vinp 200
 rinn inns vinn 200
 
-xbias vdd 0 ibias pd vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
-xclk vdd 0 clk pd p1 p1b p2 p2b p1e p2e l1 l2 lclk weipa_clkgen
-xs1 vdd 0 vinp vinn vrefp vrefn vcmi vbp1 vbn p1 p1b p1e p2 p2b l1 pd
-+ s1fp s1fn s1fp s1fn s2fp s2fn s2ap s2an s2bp s2bn d1h d1l s1xp s1xn weipa_stage1
-xs2 vdd 0 vrefp vrefn vcmi vbp2 vbn s2fp s2fn s2fp s2fn s2ap s2an s2bp s2bn
-+ p2e p1 p1b l2 pd s3fp s3fn s3ap s3an s3bp s3bn d2h d2l s2xp s2xn s2fp s2fn weipa_stage_a
-xs3 vdd 0 vrefp vrefn vcmi vbp3 vbn s3fp s3fn s3fp s3fn s3ap s3an s3bp s3bn
-+ p1e p2 p2b l1 pd s4fp s4fn s4ap s4an s4bp s4bn d3h d3l s3xp s3xn s3fp s3fn weipa_stage_b
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk pd d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l
++ f0 f1 f2 lclk weipa_core
 
-* stage 4's capacitors as stage 3's load (Cf 125 fF, Cs halves 62.5 fF a side)
-xl4fp1 0 s4fp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4fp2 0 s4fp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4fn1 0 s4fn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4fn2 0 s4fn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4ap 0 s4ap sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4an 0 s4an sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4bp 0 s4bp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-xl4bn 0 s4bn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
-
-* estimated wire loads as in weipa_core
-cwo1fp s2fp 0 6f
-cwo1fn s2fn 0 6f
-cwo1ap s2ap 0 6f
-cwo1an s2an 0 6f
-cwo1bp s2bp 0 6f
-cwo1bn s2bn 0 6f
-cwx2p s2xp 0 2f
-cwx2n s2xn 0 2f
-cwo2fp s3fp 0 6f
-cwo2fn s3fn 0 6f
-cwo2ap s3ap 0 6f
-cwo2an s3an 0 6f
-cwo2bp s3bp 0 6f
-cwo2bn s3bn 0 6f
-cwx3p s3xp 0 2f
-cwx3n s3xn 0 2f
-cwo3fp s4fp 0 6f
-cwo3fn s4fn 0 6f
-cwo3ap s4ap 0 6f
-cwo3an s4an 0 6f
-cwo3bp s4bp 0 6f
-cwo3bn s4bn 0 6f
-
-* digits: wire and the controller's pin load
-cd1h d1h 0 15f
-cd1l d1l 0 15f
-cd2h d2h 0 15f
-cd2l d2l 0 15f
-cd3h d3h 0 15f
-cd3l d3l 0 15f
-cl lclk 0 20f
+* digits and logic clock: the controller's pin load
+cd1h d1h 0 5f
+cd1l d1l 0 5f
+cd2h d2h 0 5f
+cd2l d2l 0 5f
+cd3h d3h 0 5f
+cd3l d3l 0 5f
+cd4h d4h 0 5f
+cd4l d4l 0 5f
+cd5h d5h 0 5f
+cd5l d5l 0 5f
+cd6h d6h 0 5f
+cd6l d6l 0 5f
+cf0 f0 0 5f
+cf1 f1 0 5f
+cf2 f2 0 5f
+cl lclk 0 5f
 
 .options klu
 .control
 set num_threads=1
-save clk p1 p2 p1e p2e s2fp s2fn s3fp s3fn s4fp s4fn d1h d1l d2h d2l d3h d3l
-tran 0.1n 504n 0 0.2n
-wrdata stages.txt v(clk) v(p1) v(p2) v(p1e) v(p2e) v(s2fp)-v(s2fn) v(s3fp)-v(s3fn) v(s4fp)-v(s4fn)
-+ v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l)
+save clk xdut.p1 xdut.p2 xdut.p1e xdut.p2e xdut.l1 inps inns xdut.s1fp xdut.s1fn xdut.s2fp xdut.s2fn xdut.s3fp
++ xdut.s3fn xdut.s4fp xdut.s4fn xdut.s5fp xdut.s5fn xdut.s6fp xdut.s6fn xdut.s7fp xdut.s7fn
++ d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l
+tran 0.1n 630n 0 0.2n
+wrdata stages.txt v(clk) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) v(xdut.l1) v(inps)-v(inns)
++ v(xdut.s1fp)-v(xdut.s1fn) v(xdut.s2fp)-v(xdut.s2fn) v(xdut.s3fp)-v(xdut.s3fn) v(xdut.s4fp)-v(xdut.s4fn)
++ v(xdut.s5fp)-v(xdut.s5fn) v(xdut.s6fp)-v(xdut.s6fn) v(xdut.s7fp)-v(xdut.s7fn)
++ v(d1h) v(d1l) v(d2h) v(d2l) v(d3h) v(d3l) v(d4h) v(d4l) v(d5h) v(d5l) v(d6h) v(d6l)
 .endc
 .end

@@ -5,3 +5,4 @@ model/weipa_model_stage.sv
 model/weipa_model_flash.sv
 model/weipa_model.sv
 rtl/weipa_ctrl.sv
+model/weipa_model_macro.sv

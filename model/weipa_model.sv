@@ -3,8 +3,9 @@
 // (weipa_ctrl, unchanged) as back end. Parameters are read at time 0 from the file PARAMS, or where it is
 // empty from the file named by +weipa_params=FILE; SEED, where not negative, takes the place of the
 // file's seed so that each instance draws its own noise.
+// PARAMS is untyped: Icarus cannot pass a string parameter down from a parent's parameter.
 module weipa_model #(
-    parameter string PARAMS = "",
+    parameter        PARAMS = "",
     parameter int    SEED = -1
 ) (
     input  real        vin,
@@ -147,9 +148,15 @@ module weipa_model #(
         last_rise = $realtime;
     end
 
-    // the last release from power-down, in s
+    // the last release from power-down, in s; the clock generator starts its phases at the first rising
+    // edge after it, so the first sample is taken in that period, and the even stages amplify in that
+    // first phase on the digits that PD cleared
     real released = 0.0;
+    logic running = 1'b0;
     always @(negedge pd) released = 1e-9 * $realtime;
+    always @(posedge clk or posedge pd)
+        if (pd) running <= 1'b0;
+        else    running <= 1'b1;
 
     // sampler and stages: residue[0] is the held input, residue[j] stage j's output. Stage j's output node
     // meets the next stage's plate, which holds that stage's last output (stage 6: the flash's plate, which
@@ -161,17 +168,17 @@ module weipa_model #(
     wire [6:1] go, dhi, dlo;
     wire [2:0] flash;
 
-    weipa_model_sampler sampler (.clk, .pd, .vin, .vn_s, .tau_s, .t_hold, .t_latch, .seed, .held(residue[0]),
+    weipa_model_sampler sampler (.clk, .pd(pd || !running), .vin, .vn_s, .tau_s, .t_hold, .t_latch, .seed, .held(residue[0]),
                                  .live(comparator_in[1]), .strobe);
     assign go[1] = strobe;
 
     for (genvar j = 1; j <= 6; j++) begin : stage
         if (j > 1) begin : later
-            assign go[j] = (j % 2 == 0) ? clk : ~clk;
+            assign go[j] = (j % 2 == 0) ? clk : running & ~clk;
             assign comparator_in[j] = residue[j - 1];
         end
         weipa_model_stage #(.STREAM(j)) stage (
-            .go(go[j]), .pd, .x(residue[j - 1]), .xc(comparator_in[j]), .period, .vref(vref_in), .t_sample,
+            .go(go[j]), .compare(running), .pd, .x(residue[j - 1]), .xc(comparator_in[j]), .period, .vref(vref_in), .t_sample,
             .gain(gain[j]), .vos(vos[j]), .rho(rho[j]), .kappa(kappa[j]),
             .previous(residue[j < 6 ? j + 1 : 6]), .ton(ton[j]), .sr(sr[j]), .wn(wn[j]),
             .zeta(zeta[j]), .vn(vn[j]), .os_hi(os_hi[j]), .os_lo(os_lo[j]), .swing_hi(swing_hi[j]),
@@ -180,7 +187,7 @@ module weipa_model #(
         );
     end
 
-    weipa_model_flash flash_adc (.clk, .pd, .x(residue[6]), .vref(vref_in), .os_f0, .os_f1, .os_f2, .flash);
+    weipa_model_flash flash_adc (.clk, .pd(pd || !running), .x(residue[6]), .vref(vref_in), .os_f0, .os_f1, .os_f2, .flash);
 
     weipa_ctrl ctrl (.clk, .pd, .dhi, .dlo, .flash, .dout, .valid);
 endmodule

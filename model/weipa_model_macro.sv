@@ -65,13 +65,17 @@ module weipa_model_macro #(
                          VREFP, VREFN, VREFP_MIN, VREFP_MAX, VREFN_MIN, VREFN_MAX);
     endfunction
 
-    // failing: the conditions out of range now; last_outside: the latest instant at which any was
+    // failing: the conditions out of range now; last_outside: the latest instant at which any was.
+    // Checks start at the first rising CLK edge, so pins that a bench sets at time 0 in any order raise
+    // nothing. Every clock edge checks again, which catches a pin tied outside its range.
     logic [3:0] failing = 4'b0000;
     realtime last_outside = -1.0e30;
+    bit clocked = 1'b0;
 
-    always @(VINP or VINN or VREFP or VREFN or VCM or IBIAS or PD) begin
+    always @(VINP or VINN or VREFP or VREFN or VCM or IBIAS or PD or CLK) begin
         logic [3:0] now;
-        now = PD ? 4'b0000 : outside();
+        if (CLK === 1'b1) clocked = 1'b1;
+        now = (PD || !clocked) ? 4'b0000 : outside();
         if (now[REFERENCES] && !failing[REFERENCES])
             $error("weipa_model_macro: %s", reference_text());
         if (now[COMMON_MODE] && !failing[COMMON_MODE])
@@ -97,7 +101,7 @@ module weipa_model_macro #(
     // Sample n tracks from rising edge n, is held at the fall after it, and the flash decides on it at
     // the fall after rising edge n + 3, where rise[3] is edge n. An excursion that ended less than
     // RECOVERY before edge n still counts, because the references take that long to settle again.
-    logic decided, held, unknown;
+    logic decided = 1'b0, held = 1'b0, unknown = 1'b0;
     always @(negedge CLK or posedge PD)
         if (PD) decided <= 1'b0;
         else    decided <= failing != 4'b0000 || last_outside + RECOVERY > rise[3];

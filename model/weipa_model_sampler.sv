@@ -46,15 +46,24 @@ module weipa_model_sampler #(
         end
     end
 
+    // a zero wait is skipped: Verilator built without zero-delay scheduling stops on a #0
+    task automatic wait_for(input real seconds);
+        if (seconds > 0.0) #(seconds * NS);
+    endtask
+
     // the two instants in time order, then the strobe
     always @(negedge clk) begin
         if (!pd) begin
             if (t_hold - tau_s <= t_latch) begin
-                #((t_hold - tau_s) * NS) tracked = vin;
-                #((t_latch - t_hold + tau_s) * NS) live = vin;
+                wait_for(t_hold - tau_s);
+                tracked = vin;
+                wait_for(t_latch - t_hold + tau_s);
+                live = vin;
             end else begin
-                #(t_latch * NS) live = vin;
-                #((t_hold - tau_s - t_latch) * NS) tracked = vin;
+                wait_for(t_latch);
+                live = vin;
+                wait_for(t_hold - tau_s - t_latch);
+                tracked = vin;
             end
             held = tracked + noise;
             strobe = 1'b1;

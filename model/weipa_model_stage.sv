@@ -1,5 +1,6 @@
 `timescale 1ns / 1ps
-// One 1.5-bit switched-opamp stage: two comparators decide the digit on xc at the rising edge of go, then
+// One 1.5-bit switched-opamp stage: two comparators decide the digit on xc at the rising edge of go (where
+// compare is high; PD clears them to d = -1), then
 // the opamp turns on, slews and settles towards G * (x - d * vref / 2 - vos) from the charge-shared start
 // rho * target + kappa * previous (previous: the next stage's plate, which still holds that stage's last
 // output), and v is its output at the instant the next stage samples it, held inside the swing that the
@@ -8,6 +9,7 @@ module weipa_model_stage #(
     parameter int STREAM = 1              // noise stream of this stage
 ) (
     input  logic go,
+    input  logic compare,                 // low: amplify on the digit the latches hold, decide nothing
     input  logic pd,
     input  real  x,
     input  real  xc,
@@ -100,6 +102,8 @@ module weipa_model_stage #(
 
     real d, target, v0, e0, t, z;
 
+    initial {hi, lo} = 2'b00;
+
     // Every input is steady when go rises: x changed half a period before, and period changes only after
     // the rising edge. The next stage reads v and the controller hi and lo half a period later.
     always @(posedge go or posedge pd) begin
@@ -109,8 +113,10 @@ module weipa_model_stage #(
             lo = 1'b0;
         end else begin
             // decision
-            hi = xc > vref / 4.0 + os_hi;
-            lo = xc > -vref / 4.0 + os_lo;
+            if (compare) begin
+                hi = xc > vref / 4.0 + os_hi;
+                lo = xc > -vref / 4.0 + os_lo;
+            end
             d = (hi ? 1.0 : 0.0) + (lo ? 1.0 : 0.0) - 1.0;
 
             // target and charge-shared start

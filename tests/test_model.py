@@ -192,14 +192,16 @@ def read_codes(path):
 
 
 def test_run_ideal_ramp_latency_five(run_icarus, tmp_path):
-    # input of period k (held at its falling edge) is on DOUT after rising edge k + 5, read in period k + 5
+    # input of period k (held at its falling edge) is on DOUT after rising edge k + 5, read in period k + 5;
+    # the clock generator starts at the first rising edge after the release (1 ns into period 3), so the
+    # first sample is period 4's
     ideal_stimulus(tmp_path / "s.txt")
     result = run(["vvp", "-n", str(run_icarus)], ROOT / "tests/cases/ideal.params", tmp_path / "s.txt",
                  tmp_path / "c.txt")
     assert result.returncode == 0, result.stdout
     codes = read_codes(tmp_path / "c.txt")
     assert [n for n, _, _ in codes] == list(range(267))
-    assert [dout for _, dout, _ in codes[8:8 + 256]] == list(range(256))
+    assert [dout for _, dout, _ in codes[9:8 + 256]] == list(range(1, 256))
     # PD released 1 ns into period 3: VALID from the 14th rising edge after it (edge 17), read in period 17
     assert [valid for _, _, valid in codes[:19]] == [0] * 17 + [1, 1]
 

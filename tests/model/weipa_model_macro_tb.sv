@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
-// Self-checking bench of weipa_model_macro, run by tests/test_model_macro.py in the folder that holds
-// ideal.params (noise off) and noisy.params (noise on). Every excursion case names the samples it must
-// mark; each line FAIL is a failed check, and tests/test_model_macro.py counts the $error lines between
-// the case lines. Verilator has no X, so there the bench reads the wrapper's own mark.
+// Runs in a folder that holds ideal.params (noise off) and noisy.params (noise on). Verilator has no X, so
+// there the bench reads the wrapper's own mark.
 module weipa_model_macro_tb;
     localparam real T = 50.0;
     localparam real START = 100.0;
@@ -44,6 +42,14 @@ module weipa_model_macro_tb;
     weipa_model_macro #(.PARAMS("noisy.params"), .SEED(3)) noisy_c (
         .VINP(vinp_clean), .VINN(vinn_clean), .VREFP(VREFP_ON), .VREFN(VREFN_ON), .VCM(VCM_ON), .IBIAS(IBIAS_ON),
         .CLK(clk), .PD(pd), .DOUT(dout_c), .VALID(valid_c)
+    );
+
+    // IBIAS tied to 0 and PD low from time 0: reported at the first rising edge, and every sample marked
+    wire [7:0] dout_tied;
+    wire valid_tied;
+    weipa_model_macro #(.PARAMS("ideal.params")) tied (
+        .VINP(vinp_clean), .VINN(vinn_clean), .VREFP(VREFP_ON), .VREFN(VREFN_ON), .VCM(VCM_ON), .IBIAS(0.0),
+        .CLK(clk), .PD(1'b0), .DOUT(dout_tied), .VALID(valid_tied)
     );
 
     function automatic real rise(input int n);
@@ -121,6 +127,8 @@ module weipa_model_macro_tb;
 
     // pins and PD, one case after another
     initial begin : cases
+        $display("case tied_pin");
+        wait_until(rise(0) + 1.0);
         $display("case power_up");
         wait_until(rise(5) + 3.0);
         vrefp = VREFP_ON;
@@ -173,9 +181,17 @@ module weipa_model_macro_tb;
         wait_until(rise(120) + 1.0);
         pd = 1'b1;
         wait_until(rise(125) + 5.0);
-        {vrefp, vrefn, vcm, ibias, input_cm} = {0.0, 0.0, 0.0, 0.0, 0.0};
+        vrefp = 0.0;
+        vrefn = 0.0;
+        vcm = 0.0;
+        ibias = 0.0;
+        input_cm = 0.0;
         wait_until(rise(132) + 5.0);
-        {vrefp, vrefn, vcm, ibias, input_cm} = {VREFP_ON, VREFN_ON, VCM_ON, IBIAS_ON, VCM_ON};
+        vrefp = VREFP_ON;
+        vrefn = VREFN_ON;
+        vcm = VCM_ON;
+        ibias = IBIAS_ON;
+        input_cm = VCM_ON;
         wait_until(rise(140) - 5.0);
         vrefp = 0.0;
         wait_until(rise(140) - 4.0);
@@ -199,9 +215,12 @@ module weipa_model_macro_tb;
             mark = valid_at(m) && marked(n);
 
 `ifdef VERILATOR
+            if (m >= 5) check(tied.unknown == 1'b1, $sformatf("period %0d: tied IBIAS not marked", m));
             check(dut.unknown == mark, $sformatf("period %0d: sample %0d marked %b, expected %b", m, n,
                                                  dut.unknown, mark));
+            if (mark) check(dout == 8'd0, $sformatf("period %0d: marked sample %0d reads %0d", m, n, dout));
 `else
+            if (m >= 5) check(dout_tied === 8'bx, $sformatf("period %0d: tied IBIAS reads %b", m, dout_tied));
             check(valid !== 1'bx, $sformatf("period %0d: VALID is X", m));
             check(mark ? dout === 8'bx : !$isunknown(dout),
                   $sformatf("period %0d: sample %0d reads %b, expected %s", m, n, dout, mark ? "X" : "no X"));

@@ -11,7 +11,7 @@ module weipa_model_stage_tb;
     real  v;
 
     weipa_model_stage #(.STREAM(1)) dut (
-        .go, .pd, .x, .xc, .period, .vref, .t_sample, .gain, .vos, .rho, .kappa, .previous, .ton, .sr, .wn, .zeta,
+        .go, .compare(1'b1), .pd, .x, .xc, .period, .vref, .t_sample, .gain, .vos, .rho, .kappa, .previous, .ton, .sr, .wn, .zeta,
         .vn, .os_hi, .os_lo, .swing_hi, .swing_lo, .released, .bias_delay, .bias_tau, .seed(7), .hi, .lo, .v
     );
 

@@ -1,0 +1,51 @@
+"""The model against the transistors on the same stimulus: codes in LSB over each part of the adc run, and
+stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every read outside the release and the
+over-range sequence (a decoded value is continuous across a digit flip, so a model whose comparator trips
+a few mV from the transistors' still agrees).
+
+From the release to the first staircase step the input is held, and a code more than UNSETTLED LSB from
+the code that the same simulation gives at the last of those periods is unsettled: the bias and the
+clock generator are still starting. Two unsettled codes agree; an unsettled code against a settled one
+counts its whole gap, so a model that settles earlier or later than the transistors fails.
+
+Each part is a range of sample periods: release (from the release to the first staircase step), stair,
+steps, carries and over. measured and codes are the transistors' and the model's code of every period;
+reads and stages their ((d1, r1), (d2, r2)) of every period."""
+from .staircase import worst
+from .transfer import decoded
+from .wave import MeasureError
+
+PARTS = ("release", "stair", "steps", "carries", "over")
+UNSETTLED = 1
+
+
+def release_gaps(measured, codes, periods):
+    """Each period's gap in LSB between the model's code and the transistors' while the input is held."""
+    settled_t, settled_m = measured[periods[-1]], codes[periods[-1]]
+    gaps = []
+    for p in periods:
+        loose_t = abs(measured[p] - settled_t) > UNSETTLED
+        loose_m = abs(codes[p] - settled_m) > UNSETTLED
+        gaps.append(0 if loose_t and loose_m else codes[p] - measured[p])
+    return gaps
+
+
+def figures(spans, measured, reads, codes, stages):
+    missing = [name for name in PARTS if name not in spans or len(spans[name]) == 0]
+    if missing:
+        raise MeasureError(f"agreement: no periods for {', '.join(missing)}")
+    periods = max(max(span) for span in spans.values()) + 1
+    for name, values in (("transistor codes", measured), ("transistor reads", reads), ("model codes", codes),
+                         ("model stages", stages)):
+        if len(values) < periods:
+            raise MeasureError(f"agreement: {len(values)} {name} for {periods} periods")
+    gap = [codes[p] - measured[p] for p in range(periods)]
+    release = release_gaps(measured, codes, list(spans["release"]))
+    decoded_gaps = [(decoded(*stages[p][k]) - decoded(*reads[p][k])) * 1e3
+                    for name in ("stair", "steps", "carries") for p in spans[name] for k in (0, 1)]
+    return {
+        "agree_lsb": abs(worst([gap[p] for p in spans["stair"]])[0]),
+        "release_agree_lsb": abs(worst(release)[0]),
+        "over_agree_lsb": abs(worst([gap[p] for p in spans["over"]])[0]),
+        "decoded_err_mv": abs(worst(decoded_gaps)[0]),
+    }
