@@ -37,8 +37,11 @@ IDEAL = ROOT / "tests/cases/ideal.params"
 def plan(typical):
     """The input level of every period from the release on, and the periods of each part."""
     stair = [centre_volts(c) for c in step_codes()]
-    # stage 2's levels through stage 1's zero digit, where stage 2's input is twice the converter's
-    steps = stage_levels() + [x / 2 for x in stage_levels()]
+    # stage 2's levels: its inner ones through stage 1's zero digit, its outer ones through stage 1's
+    # outer digits, where stage 2's input is 2 * (x -+ Vref / 2)
+    inner = [x / 2 for x in stage_levels()[1:3]]
+    outer = [x / 2 + (0.25 if x > 0 else -0.25) for x in (stage_levels()[0], stage_levels()[3])]
+    steps = stage_levels() + [outer[0], *inner, outer[1]]
     carries = [x for x, _ in carry_levels()]
     parts = [("release", [RELEASE_LEVEL] * FIRST), ("stair", stair), ("steps", steps), ("carries", carries)]
     if typical:
@@ -59,14 +62,16 @@ def stimulus(levels):
 
 
 def stage_reads(folder, periods, vdd):
-    """Stages 1 and 2's (digit, residue) of each period's sample, read just before the next stage's
+    """Stages 1 to 3's (digit, residue) of each period's sample, read just before the next stage's
     early phase falls (stage 2 samples stage 1 at the end of phi2, stage 3 samples stage 2 at the end of
-    phi1 one half period later)."""
+    phi1 one half period later, stage 4 samples stage 3 at the end of the next phi2). The clock generator starts its phases at the first rising edge after
+    the release, so period 0 takes no sample and has no reads (None)."""
     t, cols = probes(folder)
-    out = []
-    for p in periods:
+    out = [None]
+    for p in periods[1:]:
         row = []
-        for stage, phase, start in ((1, "p2e", (p + 0.5) * T + 5e-9), (2, "p1e", (p + 1) * T + 5e-9)):
+        for stage, phase, start in ((1, "p2e", (p + 0.5) * T + 5e-9), (2, "p1e", (p + 1) * T + 5e-9),
+                                    (3, "p2e", (p + 1.5) * T + 5e-9)):
             at = crossing(t, cols[phase], vdd / 2, False, start) - RESIDUE_READ
             if not start < at < start + T / 2:
                 raise BenchError(f"stage {stage}'s read of period {p} at {at:g} s is outside its phase")
@@ -83,8 +88,6 @@ def steps_of(levels, reads):
     gain1, low1, high1 = stage_steps(first)
     # stage 2's input is stage 1's residue as read
     second = [(reads[k][0][1], *reads[k][1]) for k in range(4, 8)]
-    if any(reads[k][0][0] != 0 for k in range(4, 8)):
-        raise BenchError("stage 1's digit is not 0 at stage 2's step levels")
     gain2, low2, high2 = stage_steps(second)
     errors = {"step1_low": low1 / LSB, "step1_high": high1 / LSB,
               "step2_low": low2 / gain1 / LSB, "step2_high": high2 / gain1 / LSB}
@@ -128,11 +131,12 @@ def body():
 
     with open(work / "record.txt", "w") as f:
         f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C: one line a period from "
-                "the release; part, input in V, code, stage 1 digit and residue in V, stage 2 digit and residue\n")
+                "the release; part, input in V, code, then stages 1, 2 and 3's digit and residue in V "
+                "(period 0 takes no sample: its reads are written as 0)\n")
         for name, span in spans.items():
             for p in span:
-                (d1, r1), (d2, r2) = reads[p]
-                f.write(f"{p} {name} {levels[p]:.6f} {measured[p]} {d1} {r1:.6f} {d2} {r2:.6f}\n")
+                (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
+                f.write(f"{p} {name} {levels[p]:.6f} {measured[p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
 
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k

@@ -57,12 +57,12 @@ def held_levels(levels, edge=1e-9):
 DIGITS = [f"d{j}h" for j in range(1, 7)] + [f"d{j}l" for j in range(1, 7)] + ["f0a", "f1a", "f2a"]
 
 
-# stages 1 and 2's residues (differential, on the next stage's plates) and the early phases that end the
-# next stage's sampling
-PROBES = {"r1": "v(xdut.s2fp)-v(xdut.s2fn)", "r2": "v(xdut.s3fp)-v(xdut.s3fn)",
+# stages 1 to 3's residues (differential, on the next stage's plates), their digits and the early phases
+# that end the next stage's sampling
+PROBES = {"r1": "v(xdut.s2fp)-v(xdut.s2fn)", "r2": "v(xdut.s3fp)-v(xdut.s3fn)", "r3": "v(xdut.s4fp)-v(xdut.s4fn)",
           "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)", "d1h": "v(d1h)", "d1l": "v(d1l)", "d2h": "v(d2h)",
-          "d2l": "v(d2l)"}
-PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.p1e xdut.p2e d1h d1l d2h d2l"
+          "d2l": "v(d2l)", "d3h": "v(d3h)", "d3l": "v(d3l)"}
+PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.s4fp xdut.s4fn xdut.p1e xdut.p2e d1h d1l d2h d2l d3h d3l"
 
 
 def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False, save_probes=False):

@@ -106,9 +106,9 @@ def stage_parameters(work):
         values, rms, converged = fit([(t, v, read, previous) for t, v, previous, read, _ in fitted], GUESS)
         # the stage's input: the sample's level for stage 1, the stage before's read for the others
         inputs = list(SAMPLES.values()) if j == 1 else [windows[j - 1][k][3] for k in SAMPLES]
-        # samples 5 and 6, less their digits' reference steps
-        steps = [x - w[4] * VREF / 2 for x, w in zip(inputs[:2], fitted[:2])]
-        gain, vos = gain_offset(steps, [w[3] for w in fitted[:2]])
+        # the four samples less their digits' reference steps, spanning the residue's range
+        steps = [x - w[4] * VREF / 2 for x, w in zip(inputs, fitted)]
+        gain, vos = gain_offset(steps, [w[3] for w in fitted])
         values.update(gain=gain, vos=vos)
         params.update({f"{name}{j}": value for name, value in values.items()})
         # at the over-range samples stages 2 to 6 sit at their swing, their targets far beyond it
@@ -238,8 +238,8 @@ def quiet(params_file, out):
 
 def run_model(folder, params_file, levels, with_stages=False):
     """Codes of the model for one held input level a period, released from power-down 1 ns into period 0:
-    the code of each period's sample; with_stages, also stages 1 and 2's ((digit, residue), (digit,
-    residue)) of each period's sample."""
+    the code of each period's sample; with_stages, also stages 1 to 3's ((digit, residue), (digit,
+    residue), (digit, residue)) for each period's sample."""
     if not MODEL.exists():
         raise BenchError(f"{MODEL} is missing: run 'make model' first")
     folder.mkdir(parents=True, exist_ok=True)
@@ -268,14 +268,14 @@ def run_model(folder, params_file, levels, with_stages=False):
     for line in (folder / "stages.txt").read_text().split("\n"):
         words = line.split()
         if words:
-            if len(words) != 7:
+            if len(words) != 10:
                 raise BenchError(f"{folder}: garbled stages line {line!r}")
-            stages[int(words[0])] = (digit(int(words[1]), int(words[2])), float(words[3]),
-                                     digit(int(words[4]), int(words[5])), float(words[6]))
+            stages[int(words[0])] = [(digit(int(words[3 * k + 1]), int(words[3 * k + 2])), float(words[3 * k + 3]))
+                                     for k in range(3)]
     missing = [k for k in range(len(levels) + 1) if k not in stages]
     if missing:
         raise BenchError(f"{folder}: the model wrote no stage values for periods {missing[:5]}")
-    return codes, [((stages[k][0], stages[k][1]), (stages[k + 1][2], stages[k + 1][3])) for k in range(len(levels))]
+    return codes, [(stages[k][0], stages[k + 1][1], stages[k + 1][2]) for k in range(len(levels))]
 
 
 def body():

@@ -52,7 +52,7 @@ module model_run;
         if (fin == 0) $fatal(1, "model_run: cannot open %s", stimulus_file);
         fout = $fopen(codes_file, "w");
         if (fout == 0) $fatal(1, "model_run: cannot write %s", codes_file);
-        // stages 1 and 2 at each read: stage 1 of this period's sample, stage 2 of the sample before
+        // stages 1 to 3 at each read: stage 1 of this period's sample, stages 2 and 3 of the sample before
         fstages = 0;
         if ($value$plusargs("stages=%s", stages_file)) begin
             fstages = $fopen(stages_file, "w");
@@ -84,8 +84,9 @@ module model_run;
                 #(period_ns / 2.0 - READ_BEFORE);
                 $fdisplay(fout, "%0d %0d %0d", n, dout, valid);
                 if (fstages != 0)
-                    $fdisplay(fstages, "%0d %0d %0d %.9f %0d %0d %.9f", n, dut.dhi[1], dut.dlo[1], dut.residue[1],
-                              dut.dhi[2], dut.dlo[2], dut.residue[2]);
+                    $fdisplay(fstages, "%0d %0d %0d %.9f %0d %0d %.9f %0d %0d %.9f", n, dut.dhi[1], dut.dlo[1],
+                              dut.residue[1], dut.dhi[2], dut.dlo[2], dut.residue[2], dut.dhi[3], dut.dlo[3],
+                              dut.residue[3]);
                 #(READ_BEFORE);
                 n++;
             end

@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan of WEIPA was reviewed before design work (WEIPA design review of the plan, one round, R1-R10),
-a second reading of the plan and the specification raised four more cases (C1-C4), and the re-planned
-output stage of the switching opamp was read once more (S0-S4). Each row says the
+a second reading of the plan and the specification raised four more cases (C1-C4), the re-planned
+output stage of the switching opamp was read once more (S0-S4), and the signed-off design and its
+amended plan were read again (M1-M8, P1-P5). Each row says the
 failing case in short, its severity, the fix or the reason for none, and the test or run that covers it.
 "Run" names a bench of ``signoff/weipa.toml`` (``signoff sim signoff/weipa.toml BENCH --corner C``) or a
 make target; its figures are in the README's results table and in the notes named.
@@ -151,4 +152,83 @@ make target; its figures are in the README's results table and in the notes name
      - the estimates from stage 1's split outputs to stage 2's plates stay in ``weipa_core`` and in the
        benches, on the drawn cell's outputs
      - bench ``stb`` (opamp 1 drawn) and ``stb_stage1`` of ``signoff/weipa_stage1.toml``
-
+   * - M1
+     - the model's stages are unbounded: the sample after a +-0.62 V input reads 3-7 LSB off on the model
+     - serious
+     - each stage's residue is held inside the swing that its opamp reaches on transistors (the model's
+       block bench drives stages 2 to 6 to their swing with +-0.85 V inputs; stage 1, the same opamp as
+       stage 2, takes stage 2's), and the next sample starts from that clipped state
+     - project row ``over_agreement``: the adc run at tt alternates +-0.62 and +-0.75 V with in-range
+       levels, model against transistors
+   * - M2
+     - the staircase rows resolve whole codes: a stage-1 gain of 2.030 passes the all-corner row
+     - serious
+     - stages 1 and 2's gains and DAC steps measured from their residues; the major carries at a quarter
+       LSB either side of their transitions
+     - project rows ``step_error`` and ``carry_error`` (adc bench, every corner)
+   * - M3
+     - model agreement tells no models apart: ideal parameters agree at 0 LSB
+     - serious
+     - decoded stage values, the over-range sequence and the codes from the release compared with the
+       noise off; each row states what the ideal parameters score
+     - project rows ``decoded_agreement``, ``over_agreement``, ``release_agreement`` (adc at tt, which
+       prints the ideal parameters' figures beside the model's); tests/test_agreement.py runs both sets
+       on a committed record of the transistor run
+   * - M4
+     - the model's SNDR is blind to input dynamics
+     - serious
+     - the model holds the input through the sampler's measured tracking lag at its measured sampling
+       instant, and stage 1's comparators take the live input at their own latch instant
+     - ``make tone`` (doc/tone.rst): transistors at ss against the model, noise off and on, and an ideal
+       quantiser on the same instants
+   * - M5
+     - the model is no deliverable: no parameter file, no pins, one noise stream, good codes two periods
+       early after a release
+     - serious
+     - ``weipa_model_macro`` with the macro's pins, per-corner files under model/params/ written by ``make
+       params``, a per-instance seed, the clock generator's start and the bias's late turn-on after a
+       release
+     - tests/test_model_macro.py (Icarus and Verilator); project rows ``release_agreement`` and
+       ``params_match`` (the committed tt and ss files against CI's own block benches)
+   * - M6
+     - both wake-ups released 1 ns after a rising edge
+     - minor
+     - the long wake-up is released 1 ns after a rising edge, the short one 0.5 ns before one
+     - bench ``wake`` (the worse of the two)
+   * - M7
+     - the layout script is a placer and router
+     - minor
+     - open: comes with the stage redraw (one short script a drawn cell, hierarchical)
+     - open (signoff/pending, ``review_m7``)
+   * - M8
+     - turn-on skew of the split gates, the unused VBN branch, kickback never simulated
+     - minor
+     - the absolute input range and the input's charge per sample are measured and given in the datasheet;
+       the skew and the VBN branch are open, with the stage redraw
+     - ``make kickback`` (doc/kickback.rst); skew and VBN open (signoff/pending, ``review_m8``)
+   * - P1
+     - the wrapper's X follows the pins in time, so a frame gap puts X on VALID
+     - serious
+     - no checks while PD is high; X on the DOUT code of each sample converted through an excursion, at its
+       latency; VALID left to the controller; one ``$error`` per excursion
+     - tests/test_model_macro.py
+   * - P2
+     - residue agreement fails a correct model whose comparator trips a few mV apart
+     - serious
+     - each stage's decoded value d * Vref / 2 + r / 2 is compared, with the model's noise off
+     - project row ``decoded_agreement``
+   * - P3
+     - the new runs could not be paid for within the CPU budget
+     - serious
+     - every new run states its converter clocks and the cut that pays for it (doc/cpu.rst)
+     - ``.ci/run`` in a clean clone, recorded in doc/cpu.rst
+   * - P4
+     - a listed drawn cell inside another drops one extraction
+     - serious
+     - open: stage 1 and stage 2 become separate listed cells with the stage redraw
+     - open (signoff/pending, ``review_p4``)
+   * - P5
+     - quarter-LSB code levels miss the DAC steps, which lie where the comparators trip
+     - serious
+     - steps measured from residues on both sides of each decision point, 20 mV outside the nominal trip
+     - project row ``step_error``

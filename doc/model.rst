@@ -6,43 +6,66 @@ The model
 
 ``weipa_model`` is a real-number SystemVerilog model of the converter for the sensor chip's
 simulations: the sampler, six 1.5-bit stages, the 2-bit flash, and the controller RTL
-(``rtl/weipa_ctrl.sv``, unchanged) as its back end. Each block is one module in ``model/``, and the
-stage module is instantiated six times. Verilator 5.046 (``--binary --timing``) and Icarus 13
+(``rtl/weipa_ctrl.sv``, unchanged) as its back end. ``weipa_model_macro`` wraps it with the macro's pins
+and checks the operating conditions (doc/model_macro.rst). Each block is one module in ``model/``, and
+the stage module is instantiated six times. Verilator 5.046 (``--binary --timing``) and Icarus 13
 (``iverilog -g2012``) both compile it, and they give the same codes for the same parameters and seed.
 
 =============================  ==================================================================
 file                           contents
 =============================  ==================================================================
-model/weipa_model.sv           top: parameter file, clock period, the blocks, weipa_ctrl
-model/weipa_model_sampler.sv   input sampler with its kT/C noise
-model/weipa_model_stage.sv     one stage: comparators, target, slewing and settling, noise
+model/weipa_model_macro.sv     the macro's pins, operating-condition checks, X on affected codes
+model/weipa_model.sv           core: parameter file, clock period, start-up, the blocks, weipa_ctrl
+model/weipa_model_sampler.sv   input tracking and hold, stage 1's comparator input, kT/C noise
+model/weipa_model_stage.sv     one stage: comparators, target, slewing and settling, swing, noise
 model/weipa_model_flash.sv     the flash's three comparators
 model/weipa_model_noise.sv     seeded Gaussian numbers (xorshift64* and Box-Muller)
 model/weipa_model_text.sv      word splitting and strict number syntax for the input files
 model/weipa_model.f            source list, in compile order
+model/params/*.params          parameter files for tt, ss at -20 C and 85 C, and ff (``make params``)
 benches/model_run.sv           run top: stimulus file in, code file out
 =============================  ==================================================================
+
+What the model holds and what it leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model holds the quantisation, each stage's static errors (gain, offset, comparator offsets from the
+comparator bench), each stage's settling (slewing and second-order settling from the charge-shared start
+state, fitted at the corner), each stage's output swing, the sampler's tracking lag and sampling instant,
+stage 1's comparators on the live input at their own latch instant, the clock generator's start and the
+opamps' late turn-on after a power-down release, and the kT/C and opamp noise as estimates from .noise.
+It leaves out the stages' nonlinearity beyond the fitted line (about 0.3 mV of stage 1's residue at tt,
+the adc run's staircase), the comparators' offsets inside the converter where they differ from the
+comparator bench (stage 1's trip points lie near +-170 mV in the converter against +-125 mV in the bench:
+doc/stage1_trip.rst), the references' and the bias's dependence on the pins' values inside the operating
+conditions, supply and substrate coupling, and mismatch: a file describes the converter at its corner
+without mismatch, so the comparators of one cell share one offset.
 
 Parameters from the block benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench (``benches/model.py``, a command bench of signoff/weipa.toml) and the adc bench at
-typical measure every parameter at the corner they run at, in three block benches one after another, and
-write them to ``blocks/model.params`` in their run folder. Nothing is typed in or carried from another
-run.
+The model bench (``benches/model.py``, a command bench of signoff/weipa.toml), the adc bench at typical
+and ``make params`` measure every parameter at the corner they run at, in three block benches one after
+another, and write them to ``blocks/model.params`` in their run folder (``make params`` to
+``model/params/``). Nothing is typed in or carried from another run.
 
 =========================  ==============================================================================
 block bench                what it gives
 =========================  ==============================================================================
-benches/model_stages.sp    bias, clock generator, the drawn first stage, stage 2 and stage 3 (stage 4's
-                           capacitors as its load), released from power-down at 1 ns; samples 5 to 8 at
-                           +25 mV, -25 mV, +487.5 mV and -487.5 mV. gain and vos of stages 1 to 3 from the
-                           two samples whose digits are all 0, read at the next stage's sampling instant;
-                           rho, kappa, ton, sr, wn and zeta by a least-squares fit of the stage equation to
-                           the four amplification waveforms of each stage (meas/settling.py), from 1 ns
-                           after the amplification phase rises; t_sample, the mean delay from the clock
-                           edge to the sampling instant (the residue is read 0.5 ns before the sampling
-                           phase falls, as in the stage1 bench)
+benches/model_stages.sp    the whole analog core (weipa_core: bias, clock generator, the drawn first
+                           stage, stages 2 to 6, the flash, decoupling and wire loads) on the bench's
+                           pins, released from power-down at 1 ns. Samples 1 and 2 (the first after the
+                           release) at +0.30 V give bias_delay and bias_tau; samples 3 and 4 at +-0.85 V
+                           drive stages 2 to 6 to their swing (swing_hi, swing_lo; stage 1, the same
+                           opamp as stage 2, takes stage 2's); sample 5 is reached by a 12 ns ramp inside
+                           its own tracking phase, and the lag of stage 1's plates behind the source
+                           gives tau_s (meas/tracking.py); samples 6 to 9 at +25 mV, -25 mV, +487.5 mV and
+                           -487.5 mV give each stage's gain and vos (the least-squares line through the
+                           four reads, less each digit's reference step) and rho, kappa, ton, sr, wn and
+                           zeta (a least-squares fit of the stage equation to the four amplification
+                           waveforms, meas/settling.py). t_hold and t_latch are the mean delays from CLK's
+                           fall to P1E's fall and to L1's rise; t_sample the mean delay from a clock edge
+                           to the read 0.5 ns before the next stage's sampling phase falls
 cmp_trip_cm.sp, cmp_trip   os_hi, os_lo of stages 1-2 (at opamp 1's switched output common mode) and 3-6
 .sp                        (at opamp 3's), and the flash's three; the ramp runs six times as steep as the
                            cmp_trip bench's, so the trip points are known to 12 mV (stages) and 24 mV
@@ -53,53 +76,59 @@ benches/model_noise.sp     .noise estimates: vn_s, the charge that stage 1's arr
                            100 GHz, above the bench's DC network) divided by the gain of 2
 =========================  ==============================================================================
 
-Stages 4 to 6 take stage 3's parameters: they are the same cell, and stage 6's lighter load (the flash)
-is not simulated apart. At a corner without mismatch the comparators of one cell share one offset. The
-noise is an estimate from .noise, because the devices are silent in a transient and ngspice has no
-periodic noise analysis.
+bias_delay and bias_tau are chosen on a grid (0 to 200 ns, 1 to 80 ns) so that the stage equation, with
+the opamp's current rising as 1 - exp(-(age - bias_delay) / bias_tau) after the release, reaches the
+residues that stages 1 and 2 reach at samples 1 and 2. The noise is an estimate from .noise, because
+the devices are silent in a transient and ngspice has no periodic noise analysis.
 
 The outputs are read where the 20 MS/s residue has settled to within 0.1 % (the stage1 bench's
 settling rows), so they are the targets that the fit's waveforms settle to, and the model reaches them
 at the read to within a few microvolts. The fit starts 1 ns after the amplification phase rises: the
 first nanosecond is the charge sharing and the clock's kick, which the stage equation does not follow,
-so rho and kappa give the start state that the fitted settling extrapolates back to. The fit's rms error
-over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_3 (8 to 21 mV in the CI run below,
-most of it in the first 3 ns). A solver that stops at its
-evaluation limit keeps its best point and prints fit_converged_j = 0: a slew-limited waveform leaves wn
-and zeta free along a valley that the solver walks slowly while the waveform no longer changes (the
-capacitor-ratio fault's stage 2 did this). wn is bounded at 2e10 rad/s. The gain and offset take each
-sample's digit from the stage's comparators, so a stage whose digit is not 0 (as under that fault) is
-still fitted through x - d vref / 2.
+so rho and kappa give the start state that the fitted settling extrapolates back to; for stages 3 to 6,
+whose waveforms are the least varied, the fitted rho and kappa need not be physical. The fit's rms error
+over the rest of the window is printed as fit_rms_mv_1 to fit_rms_mv_6. A solver that stops at its
+evaluation limit keeps its best point and prints fit_converged_j = 0. wn is bounded at 2e10 rad/s.
 
-Ports
-~~~~~
+Ports and module parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=====  =====  ===========  ============================================
-port   dir    type         meaning
-=====  =====  ===========  ============================================
-vin    in     real         differential input, V
-clk    in     logic        conversion clock
-pd     in     logic        power-down, 1 = down, asynchronous
-dout   out    logic [7:0]  output code from the controller
-valid  out    logic        the controller's VALID
-=====  =====  ===========  ============================================
+=======  =====  ===========  ============================================
+port     dir    type         meaning
+=======  =====  ===========  ============================================
+vin      in     real         differential input, V
+vref_in  in     real         differential reference VREFP - VREFN, V
+clk      in     logic        conversion clock
+pd       in     logic        power-down, 1 = down, asynchronous
+dout     out    logic [7:0]  output code from the controller
+valid    out    logic        the controller's VALID
+=======  =====  ===========  ============================================
+
+PARAMS names the parameter file; where it is empty the file is named by the plusarg
+``+weipa_params=FILE``. SEED, where not negative, takes the place of the file's seed, so that two
+instances draw different noise. PARAMS is untyped because Icarus cannot pass a string parameter down
+from a parent's parameter.
 
 Parameters
 ~~~~~~~~~~
 
-The model reads its parameters at time 0 from the file named by the plusarg ``+weipa_params=FILE``:
-one ``name value`` pair a line, and ``#`` starts a comment. A missing file, an unknown name, a name
-given twice or not at all, a line with other than two words, or a value that is not a whole decimal
-number (``1.5x``, ``abc``) stops the simulation with ``$fatal``. So does a gain, slew rate,
-natural frequency or damping factor that is not positive, or a negative noise. The stage index j
-runs from 1 to 6. Voltages are differential.
+The model reads its parameters at time 0: one ``name value`` pair a line, and ``#`` starts a comment. A
+missing file, an unknown name, a name given twice or not at all, a line with other than two words, or a
+value that is not a whole decimal number (``1.5x``, ``abc``) stops the simulation with ``$fatal``. So does
+a gain, slew rate, natural frequency or damping factor that is not positive, a negative noise or time, a
+t_hold below tau_s, a bias_tau that is not positive, or a swing that does not straddle 0. The stage index
+j runs from 1 to 6. Voltages are differential.
 
 ===========================  =======  ==============================================================
 name                         unit     meaning
 ===========================  =======  ==============================================================
-vref                         V        reference (0.5: full scale is +-vref, 1 V peak-to-peak)
 t_sample                     s        delay from a CLK edge to the sampling instant that ends the
                                       half period's amplification
+tau_s                        s        tracking lag of the sampled plates behind the input source
+t_hold                       s        sampling instant (P1E's fall) after CLK falls
+t_latch                      s        stage 1's comparators' latch instant (L1's rise) after CLK falls
+bias_delay, bias_tau         s        the opamps' current after a release: 0 until bias_delay, then
+                                      1 - exp(-(age - bias_delay) / bias_tau)
 vn_s                         V rms    sampler noise, input-referred (kT/C estimate)
 seed                         integer  seed of the noise generator (up to 9 digits)
 gain<j>                      1        closed-loop gain G
@@ -115,9 +144,12 @@ zeta<j>                      1        damping factor (below, at or above 1)
 vn<j>                        V rms    the stage's noise, input-referred
 os_hi<j>, os_lo<j>           V        comparator offsets: the upper comparator trips at
                                       +vref/4 + os_hi<j>, the lower at -vref/4 + os_lo<j>
+swing_hi<j>, swing_lo<j>     V        the output swing that the stage's opamp reaches
 os_f0, os_f1, os_f2          V        flash offsets: thresholds -vref/2 + os_f0, 0 + os_f1 and
                                       +vref/2 + os_f2
 ===========================  =======  ==============================================================
+
+vref is the reference at the port vref_in.
 
 Timing
 ~~~~~~
@@ -125,24 +157,28 @@ Timing
 CLK rises at n*T. The model measures T between rising edges, and the new value takes effect after
 the edge, so every stage that decides at an edge sees the same T.
 
-* At each falling edge the sampler holds vin + vn_s * N(0,1). At the same edge stage 1's comparators
-  decide on the held value and stage 1 starts amplifying, stages 3 and 5 decide on the residues of
-  stages 2 and 4 and start amplifying, and the flash decides on stage 6's residue.
+* The clock generator starts its phases at the first rising edge after a release, as on the
+  transistors: no sample is taken in the period of the release, and in the first phase the even
+  stages amplify on the digits that PD cleared (d = -1) without deciding.
+* After each falling edge the sampler holds the input as it was tau_s before t_hold (the plates' lag
+  behind the source), plus vn_s * N(0,1), and takes the live input for stage 1's comparators at
+  t_latch. 1 ps after the later of the two, stage 1 decides on the live input and starts amplifying the
+  held one. At the falling edge stages 3 and 5 decide on the residues of stages 2 and 4 and start
+  amplifying, and the flash decides on stage 6's residue.
 * At each rising edge stages 2, 4 and 6 decide on the residues of stages 1, 3 and 5 and start
   amplifying.
 * A stage's two digit bits go to weipa_ctrl's ``dhi[j]`` and ``dlo[j]`` (the flash's to
-  ``flash[2:0]``) at the deciding edge and hold until the stage's next decision, as the comparators'
+  ``flash[2:0]``) at the decision and hold until the stage's next decision, as the comparators'
   SR latches do. The controller captures odd stages and the flash on the rising edge and even
   stages on the falling edge.
-* The code of the sample held at the falling edge of period k is on DOUT after rising edge k+5.
+* The code of the sample held after the falling edge of period k is on DOUT after rising edge k+5.
   The logic bench measures this latency on its ramp (below).
 * While PD is high every comparator output is 0 and no stage decides. The sampler draws no noise
-  then, because the clock generator stops every clock in power-down. From the release the
-  pipeline runs again at the next edge. The bias start-up is not modelled.
+  then, because the clock generator stops every clock in power-down.
 
-No block reads a value at the edge where another block writes it. The sampler draws each sample's
-noise at the rising edge before it, so the held value is steady at the falling edge. A stage's
-residue is written at its deciding edge and read half a period later.
+No block reads a value at the instant where another block writes it. The sampler draws each sample's
+noise at the rising edge before it, so the held value is steady when stage 1 decides. A stage's
+residue is written at its decision and read half a period later.
 
 Stage equation
 ~~~~~~~~~~~~~~
@@ -150,11 +186,16 @@ Stage equation
 x is the stage's input at its deciding edge. The block benches' parameter fit uses the same
 equations. ::
 
-    d      = (x > vref/4 + os_hi) + (x > -vref/4 + os_lo) - 1          d in -1, 0, 1
+    d      = (xc > vref/4 + os_hi) + (xc > -vref/4 + os_lo) - 1        d in -1, 0, 1
+                                               (xc: stage 1's live input, x for the other stages)
     target = G * (x - d*vref/2 - vos)
     v0     = rho * target + kappa * previous
     e0     = target - v0
     t      = T/2 + t_sample - ton          from the start of slewing to the read
+
+    after a release, with age the time from the release to the middle of the phase:
+    drive  = 0 if age <= bias_delay, else 1 - exp(-(age - bias_delay)/bias_tau)
+    sr, wn = sr*drive, wn*sqrt(drive)          (drive = 0: v = v0)
 
     if t <= 0:  v = v0
 
@@ -174,9 +215,10 @@ equations. ::
                          A = (de - s2*e)/(s1 - s2);  B = e - A
                          e(t) = A*exp(s1*t) + B*exp(s2*t)
 
-    v = target - e(t) + G*vn*N(0,1)
+    v = clip(target - e(t) + G*vn*N(0,1), swing_lo, swing_hi)
 
-v is the residue that the next stage (or the flash) reads at its deciding edge. The flash gives
+v is the residue that the next stage (or the flash) reads at its deciding edge, and the next stage's
+plate holds it, so the next amplification starts from the clipped state. The flash gives
 ``flash[0] = x > -vref/2 + os_f0``, ``flash[1] = x > os_f1`` and ``flash[2] = x > vref/2 + os_f2``.
 
 Noise
@@ -202,6 +244,9 @@ plusarg                meaning
 +stimulus=FILE         one line a clock period: the differential input in V held for that period, and the
                        PD level 0 or 1 for it; ``#`` starts a comment, blank lines are skipped
 +codes=FILE            written, one line a period: ``n dout valid``
++stages=FILE           written where given, one line a period at the code's read: ``n`` and the digit bits
+                       and residue of stage 1 (this period's sample) and of stages 2 and 3 (the sample
+                       before), for the agreement rows
 +period_ns=T           clock period in ns (default 50)
 =====================  ================================================================================
 

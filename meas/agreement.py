@@ -1,7 +1,9 @@
 """The model against the transistors on the same stimulus: codes in LSB over each part of the adc run, and
 stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every read outside the release and the
-over-range sequence (a decoded value is continuous across a digit flip, so a model whose comparator trips
-a few mV from the transistors' still agrees).
+over-range sequence, as the converter's input decoded through stage 1 and through stages 1 and 2 (a
+decoded value is continuous across a digit flip, so a model whose comparator trips a few mV from the
+transistors' still agrees); over the over-range sequence the codes and stages 1 to 3's residues referred
+to the input, in LSB.
 
 From the release to the first staircase step the input is held, and a code more than UNSETTLED LSB from
 the code that the same simulation gives at the last of those periods is unsettled: the bias and the
@@ -10,9 +12,9 @@ counts its whole gap, so a model that settles earlier or later than the transist
 
 Each part is a range of sample periods: release (from the release to the first staircase step), stair,
 steps, carries and over. measured and codes are the transistors' and the model's code of every period;
-reads and stages their ((d1, r1), (d2, r2)) of every period."""
+reads and stages their ((d1, r1), (d2, r2), (d3, r3)) of every period."""
 from .staircase import worst
-from .transfer import decoded
+from .transfer import LSB, decoded_input
 from .wave import MeasureError
 
 PARTS = ("release", "stair", "steps", "carries", "over")
@@ -41,11 +43,16 @@ def figures(spans, measured, reads, codes, stages):
             raise MeasureError(f"agreement: {len(values)} {name} for {periods} periods")
     gap = [codes[p] - measured[p] for p in range(periods)]
     release = release_gaps(measured, codes, list(spans["release"]))
-    decoded_gaps = [(decoded(*stages[p][k]) - decoded(*reads[p][k])) * 1e3
-                    for name in ("stair", "steps", "carries") for p in spans[name] for k in (0, 1)]
+    decoded_gaps = [(model - transistors) * 1e3 for name in ("stair", "steps", "carries") for p in spans[name]
+                    for model, transistors in zip(decoded_input(stages[p][:2]), decoded_input(reads[p][:2]))]
+    # over-range: the codes, and stages 1 to 3's residues referred to the input (a stage at its swing sets
+    # the start of the next sample)
+    over = [gap[p] for p in spans["over"]]
+    over += [(stages[p][k][1] - reads[p][k][1]) / 2 ** (k + 1) / LSB for p in spans["over"]
+             for k in range(min(len(stages[p]), len(reads[p])))]
     return {
         "agree_lsb": abs(worst([gap[p] for p in spans["stair"]])[0]),
         "release_agree_lsb": abs(worst(release)[0]),
-        "over_agree_lsb": abs(worst([gap[p] for p in spans["over"]])[0]),
+        "over_agree_lsb": abs(worst(over)[0]),
         "decoded_err_mv": abs(worst(decoded_gaps)[0]),
     }

@@ -82,13 +82,17 @@ def fit(windows, guess):
 
 
 def gain_offset(inputs, targets):
-    """Closed-loop gain and input-referred offset through two (input, settled target) points.
+    """Closed-loop gain and input-referred offset: the least-squares line through (input, settled target)
+    points, two or more.
 
     An input here is x - d vref / 2, the stage input less its digit's reference step."""
-    (x0, y0), (x1, y1) = zip(inputs, targets)
-    if x1 == x0:
-        raise MeasureError("the two inputs of the gain fit are equal")
-    gain = (y1 - y0) / (x1 - x0)
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(targets, dtype=float)
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError(f"a gain fit needs two or more points, each with a target ({len(x)}, {len(y)})")
+    if np.ptp(x) == 0:
+        raise MeasureError("the inputs of the gain fit are equal")
+    gain, intercept = np.polyfit(x, y, 1)
     if gain <= 0:
         raise MeasureError(f"stage gain {gain:g}: the residue does not rise with the input")
-    return gain, x0 - y0 / gain
+    return float(gain), float(-intercept / gain)

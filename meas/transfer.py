@@ -14,7 +14,8 @@ VREF = 0.5
 LSB = 1.0 / 256
 GAIN = 2.0
 THRESHOLD = VREF / 4           # a stage's decision points at -Vref/4 and +Vref/4
-MARGIN = 0.020                 # levels this far either side of a decision point, outside the trip's spread
+INNER = 0.105                  # levels inside the zero digit, 20 mV short of the nominal decision points
+OUTER = 0.205                  # and beyond them, past stage 1's trip in the converter (about 170 mV at tt)
 CARRIES = (64, 128, 192)       # the codes whose lower transition is a major carry
 ENDS = (1, 255)                # the end transitions that fix the endpoint fit
 
@@ -35,7 +36,15 @@ def digit(hi, lo):
 
 def stage_levels():
     """The four input levels of one stage, rising: each decision point with a level either side."""
-    return [-THRESHOLD - MARGIN, -THRESHOLD + MARGIN, THRESHOLD - MARGIN, THRESHOLD + MARGIN]
+    return [-OUTER, -INNER, INNER, OUTER]
+
+
+def decoded_input(stages):
+    """The converter's input as stages 1 and 2 decode it, in V: stage 1's d1 * Vref / 2 + r1 / 2, and through
+    stage 2 d1 * Vref / 2 + (d2 * Vref / 2 + r2 / 2) / 2. Each is continuous across either stage's digit flip.
+    stages: ((d1, r1), (d2, r2))."""
+    (d1, r1), (d2, r2) = stages
+    return decoded(d1, r1), decoded(d1, 0.0) + decoded(d2, r2) / GAIN
 
 
 def stage_gain(x_a, r_a, x_b, r_b):

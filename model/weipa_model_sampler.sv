@@ -66,7 +66,10 @@ module weipa_model_sampler #(
                 tracked = vin;
             end
             held = tracked + noise;
-            strobe = 1'b1;
+
+            // 1 ps later, so stage 1 reads held and live through its ports (Verilator ran a block
+            // triggered in the same step before the values reached it)
+            #0.001 strobe = 1'b1;
         end
     end
 endmodule

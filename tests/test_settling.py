@@ -82,6 +82,22 @@ def test_gain_offset_in_both_orders():
         gain_offset((0.025, 0.025), (0.048, 0.05))
     with pytest.raises(MeasureError):
         gain_offset((0.025, -0.025), (-0.048, 0.052))
+    with pytest.raises(MeasureError):
+        gain_offset((0.025,), (0.048,))
+    with pytest.raises(MeasureError):
+        gain_offset((0.025, -0.025, 0.2), (0.048, -0.052))
+
+
+def test_gain_offset_least_squares():
+    # four points on target = 1.998 (x + 0.0004) with +-0.1 mV of opposite errors at the inner pair: the line
+    # through all four, not through the inner two
+    xs = (0.025, -0.025, 0.2375, -0.2375)
+    ys = [1.998 * (x + 0.0004) for x in xs]
+    assert gain_offset(xs, ys) == pytest.approx((1.998, -0.0004))
+    ys[0] += 1e-4
+    ys[1] -= 1e-4
+    gain, offset = gain_offset(xs, ys)
+    assert gain == pytest.approx(1.998, abs=1e-3) and abs(gain - 1.998) < abs(2e-4 / 0.05)
 
 
 def test_crossing_edges():

@@ -88,16 +88,23 @@ SPANS = {"release": range(0, 2), "stair": range(2, 5), "steps": range(5, 6), "ca
 
 
 def test_agreement_known_answer_both_orders():
+    zero = ((0, 0.0), (0, 0.0), (0, 0.0))
     measured = [200, 200, 10, 20, 30, 40, 50, 255, 0]
-    reads = [((0, 0.0), (0, 0.0))] * 9
+    reads = [zero] * 9
     codes = [203, 200, 10, 22, 30, 40, 50, 250, 0]
-    stages = [((0, 0.0), (0, 0.0))] * 5 + [((0, 0.004), (0, 0.0)), ((1, -0.3), (0, -0.3))] + reads[7:]
+    # decoded through stage 1: 0.25 - 0.15 = 100 mV; through stages 1 and 2: 0.25 + (-0.15) / 2 = 175 mV
+    # over-range: stage 3's residue 0.2 V off is 0.2 / 8 = 6.4 LSB at the input, more than the code's 5
+    stages = [zero] * 5 + [((0, 0.004), (0, 0.0), (0, 0.0)), ((1, -0.3), (0, -0.3), (0, 0.0)), zero,
+                           ((0, 0.0), (0, 0.0), (0, 0.2))]
     out = figures(SPANS, measured, reads, codes, stages)
-    assert out == {"agree_lsb": 2, "release_agree_lsb": 3, "over_agree_lsb": 5,
-                   "decoded_err_mv": pytest.approx(150.0)}
+    assert out == {"agree_lsb": 2, "release_agree_lsb": 3, "over_agree_lsb": pytest.approx(6.4),
+                   "decoded_err_mv": pytest.approx(175.0)}
     # the worst is found whichever comes first, and its size does not depend on the sign
     out = figures(SPANS, codes, stages, measured, reads)
-    assert out["over_agree_lsb"] == 5 and out["decoded_err_mv"] == pytest.approx(150.0)
+    assert out["over_agree_lsb"] == pytest.approx(6.4) and out["decoded_err_mv"] == pytest.approx(175.0)
+    # decoded through stage 1 alone
+    stages[6] = ((1, -0.3), (0, -0.6), (0, 0.0))
+    assert figures(SPANS, measured, reads, codes, stages)["decoded_err_mv"] == pytest.approx(100.0)
 
 
 def test_release_gaps():
@@ -112,7 +119,7 @@ def test_release_gaps():
 
 def test_agreement_fails_on_missing_parts_or_values():
     measured = [0] * 9
-    reads = [((0, 0.0), (0, 0.0))] * 9
+    reads = [((0, 0.0), (0, 0.0), (0, 0.0))] * 9
     with pytest.raises(MeasureError):
         figures({k: v for k, v in SPANS.items() if k != "over"}, measured, reads, measured, reads)
     with pytest.raises(MeasureError):
