@@ -1,41 +1,46 @@
-"""adc bench (command): the whole converter from a power-down release through the 64-step staircase, one
-conversion a step at the centre of a code, then stages 1 and 2's step levels and the major carries' code
-levels, and at typical an over-range sequence. One run a corner; DOUT is read at every period from the
-release on, and stages 1 and 2's residues and digits at the next stage's sampling instant.
+"""adc bench (command): the whole converter in two runs a corner, side by side, each from a power-down
+release. The staircase run holds the 64-step staircase, one conversion a step at the centre of a code; it
+reads codes and power alone, so it runs at a looser relative tolerance (converter.CODES_ONLY). The levels
+run holds stages 1 and 2's step levels and the major carries' code levels, and at typical an over-range
+sequence, at ngspice's default tolerance; it reads stages 1 to 3's residues and digits at the next stage's
+sampling instant. DOUT is read at every period from the release on.
 
 Prints stair_err_lsb (the staircase's worst step after an endpoint fit), stair_worst_step, power_mw (the
 macro's VDD power plus the bias input's over the staircase's conversions), gain1 and gain2, step_err_lsb
-(the worst DAC step of stages 1 and 2, input-referred), carry_err_lsb (the worst carry level's code error
-after the endpoint fit through the end transitions). At typical the model runs on the same stimulus with
-parameters from its block benches beside the converter, noise off, and the bench prints agree_lsb (the
-staircase's codes), release_agree_lsb (the codes from the release to the first staircase step),
-over_agree_lsb (the over-range sequence), decoded_err_mv (stages 1 and 2's decoded values at every read
-after the release's periods, outside the over-range sequence), and the same four for the ideal parameters
-of tests/cases/ideal.params under names ending in _ideal, and params_drift (how far the block benches'
-parameters lie from model/params/tt.params, in tolerances of meas.params).
+(the worst DAC step of stages 1 and 2, input-referred), carry_err_lsb (the worst carry level's error of the
+input as stages 1 and 2 decode it, after the endpoint fit through the end transitions' levels) and
+carry_code_err_lsb (the carry levels' codes against their ideal codes, no fit). At typical the model runs
+on both stimuli with parameters from its block benches beside the converter, noise off, and the bench
+prints agree_lsb (the
+staircase's codes), release_agree_lsb (the levels run's codes from the release to its first level),
+over_agree_lsb (the over-range sequence), decoded_err_mv (stages 1 and 2's decoded input at every step and
+carry read), the same four for the ideal parameters of tests/cases/ideal.params under names ending in
+_ideal, and params_drift (how far the block benches' parameters lie from model/params/tt.params, in
+tolerances of meas.params).
 """
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from converter import LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
-from meas.agreement import figures
+from converter import CODES_ONLY, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from meas.agreement import figures, stair_gap
 from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
 from meas.staircase import centre_volts, endpoint_errors, step_codes, worst
-from meas.transfer import LSB, carry_errors, carry_levels, digit, stage_levels, stage_steps
+from meas.transfer import (LSB, carry_code_errors, carry_errors, carry_levels, decoded_input, digit, stage_levels,
+                           stage_steps)
 from meas.wave import crossing, value_at
 
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
-FIRST = 6                    # first staircase step's sample period: 300 ns after release, past the bias
-RELEASE_LEVEL = 0.30         # held from the release on: stage 1's digit is +1
+FIRST = 6                    # first level's sample period in either run: 300 ns after release, past the bias
+RELEASE_LEVEL = 0.30         # held from the release on in the levels run: stage 1's digit is +1
 OVER = [0.62, 0.20, -0.62, -0.20, 0.75, -0.05, -0.75, 0.35]   # over-range at both ends between in-range levels
 RESIDUE_READ = 0.5e-9        # a residue is read this far before the next stage's early phase falls
 IDEAL = ROOT / "tests/cases/ideal.params"
 
 
 def plan(typical):
-    """The input level of every period from the release on, and the periods of each part."""
+    """The input level of every period of the two runs from the release on, and the sample periods of each
+    part, in the part's own order (steps and carries rising)."""
     stair = [centre_volts(c) for c in step_codes()]
     # stage 2's levels: its inner ones through stage 1's zero digit, its outer ones through stage 1's
     # outer digits, where stage 2's input is 2 * (x -+ Vref / 2)
@@ -43,18 +48,30 @@ def plan(typical):
     outer = [x / 2 + (0.25 if x > 0 else -0.25) for x in (stage_levels()[0], stage_levels()[3])]
     steps = stage_levels() + [outer[0], *inner, outer[1]]
     carries = [x for x, _ in carry_levels()]
-    parts = [("release", [RELEASE_LEVEL] * FIRST), ("stair", stair), ("steps", steps), ("carries", carries)]
+    # the staircase run holds its first step from the release on, as the staircase rows have always run it;
+    # the levels run applies its steps from the release level down, then stage 2's upward, then the carries
+    # downward, so that no measured level follows a jump of more than a third of full scale
+    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)],
+            "levels": [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
+                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]}
     if typical:
-        parts.append(("over", OVER))
-    levels, spans = [], {}
-    for name, part in parts:
-        spans[name] = range(len(levels), len(levels) + len(part))
-        levels += part
-    return levels, spans
+        runs["levels"].append(("over", OVER, None))
+    out = {}
+    for run_name, parts in runs.items():
+        levels, spans = [], {}
+        for name, part, order in parts:
+            order = order or list(range(len(part)))
+            periods = [0] * len(part)
+            for k, index in enumerate(order):
+                periods[index] = len(levels) + k
+            levels += [part[index] for index in order]
+            spans[name] = periods
+        out[run_name] = (levels, spans)
+    return out
 
 
 def stimulus(levels):
-    """Input changes, power-down and read instants: each level moves in 5 ns into phi2 of the period
+    """Input changes, power-down, read instants and stop: each level moves in 5 ns into phi2 of the period
     before its sample, long after the sampling edge."""
     vin = [(0.0, levels[0])] + [((p - 0.5) * T + 5e-9, x) for p, x in enumerate(levels) if p]
     reads = [(p + LATENCY) * T - READ_BEFORE for p in range(len(levels))]
@@ -94,11 +111,20 @@ def steps_of(levels, reads):
     return gain1, gain2, errors
 
 
-def agreement(work, params_file, levels, spans, measured, reads):
-    """The model's figures against the transistors' on the same stimulus, noise off."""
+def model_run(work, params_file, levels, with_stages=False):
     from model import quiet, run_model
-    codes, stages = run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=True)
-    return figures(spans, measured, reads, codes, stages)
+    return run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=with_stages)
+
+
+def agreement(work, params_file, plans, stair_codes, measured, reads):
+    """The model's figures against the transistors' on both stimuli, noise off."""
+    levels, spans = plans["stair"]
+    codes = model_run(work / "stair", params_file, levels)
+    out = {"agree_lsb": stair_gap([stair_codes[p] for p in spans["stair"]], [codes[p] for p in spans["stair"]])}
+    levels, spans = plans["levels"]
+    codes, stages = model_run(work / "levels", params_file, levels, with_stages=True)
+    out.update(figures(spans, measured, reads, codes, stages))
+    return out
 
 
 def body():
@@ -107,36 +133,42 @@ def body():
     work = Path(env("SIGNOFF_DIR"))
     typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
-    levels, spans = plan(typical)
-    vin, pd, reads_at, stop = stimulus(levels)
-    text = deck("adc: release, staircase, step and carry levels", vin, pd, stop, save_probes=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        converter = pool.submit(run, work / "run", text)
+    plans = plan(typical)
+    stimuli = {name: stimulus(levels) for name, (levels, _) in plans.items()}
+    texts = {"stair": deck("adc: release and staircase", *stimuli["stair"][:2], stimuli["stair"][3],
+                           options=CODES_ONLY),
+             "levels": deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
+                            save_probes=True)}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {name: pool.submit(run, work / name, text) for name, text in texts.items()}
         blocks = pool.submit(parameters, work / "blocks") if typical else None
-        folder = converter.result()
+        folders = {name: job.result() for name, job in runs.items()}
         params_file, params, _ = blocks.result() if typical else (None, None, None)
 
-    t, cols = outputs(folder)
-    measured = codes_at(t, cols, reads_at, vdd, need_valid=False)
-    reads = stage_reads(folder, range(len(levels)), vdd)
-    ts, current = supply(folder)
+    codes = {}
+    for name, folder in folders.items():
+        t, cols = outputs(folder)
+        codes[name] = codes_at(t, cols, stimuli[name][2], vdd, need_valid=False)
+    levels, spans = plans["levels"]
+    reads = stage_reads(folders["levels"], range(len(levels)), vdd)
 
-    stair = list(spans["stair"])
-    ideal = step_codes()
-    errors = endpoint_errors(ideal, [measured[p] for p in stair])
+    stair = plans["stair"][1]["stair"]
+    errors = endpoint_errors(step_codes(), [codes["stair"][p] for p in stair])
     err, k = worst(errors)
+    ts, current = supply(folders["stair"])
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
     gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
-    carry, _ = carry_errors([measured[p] for p in spans["carries"]])
+    carry, _ = carry_errors([decoded_input(reads[p][:2])[1] for p in spans["carries"]])
+    carry_codes = carry_code_errors([codes["levels"][p] for p in spans["carries"]])
 
     with open(work / "record.txt", "w") as f:
-        f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C: one line a period from "
-                "the release; part, input in V, code, then stages 1, 2 and 3's digit and residue in V "
-                "(period 0 takes no sample: its reads are written as 0)\n")
+        f.write(f"# adc levels run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
+                "benches/adc.py: one line a period from the release; part, input in V, code, then stages 1, 2 "
+                "and 3's digit and residue in V (period 0 takes no sample: its reads are written as 0)\n")
         for name, span in spans.items():
-            for p in span:
+            for p in sorted(span):
                 (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
-                f.write(f"{p} {name} {levels[p]:.6f} {measured[p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
+                f.write(f"{p} {name} {levels[p]:.6f} {codes['levels'][p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
 
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k
@@ -147,10 +179,11 @@ def body():
     for name, value in step_errors.items():
         yield f"{name}_lsb", value
     yield "carry_err_lsb", abs(carry)
+    yield "carry_code_err_lsb", max(abs(e) for e in carry_codes)
 
     if typical:
-        model_figures = agreement(work / "model", params_file, levels, spans, measured, reads)
-        ideal_figures = agreement(work / "ideal", IDEAL, levels, spans, measured, reads)
+        model_figures = agreement(work / "model", params_file, plans, codes["stair"], codes["levels"], reads)
+        ideal_figures = agreement(work / "ideal", IDEAL, plans, codes["stair"], codes["levels"], reads)
         yield from model_figures.items()
         yield from ((f"{name}_ideal", value) for name, value in ideal_figures.items())
         worst_ratio, worst_name = params_drift(params)

@@ -13,8 +13,8 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF nref 0 20u
-XPB1 nref nref vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-XPB2 ibp nref vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
+XPB1 nref nref vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
+XPB2 ibp nref vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 VPIN ibp ibias 0
 VPD pdsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+1n} 0)
 RPD pdsrc pd 50

@@ -1,7 +1,7 @@
 * WEIPA cmp_trip bench, first deck: the switched output common mode of opamp 1 (weipa_ota_a, stage 2 as
 * load) and opamp 3 (weipa_ota_b, stage 4 as load), each switched in its stage as the stb bench holds it
 .include stb_harness.inc
-vvdd vdd 0 {vdd}
+.include setup.inc
 
 vhi hi0 0 {vdd}
 rhi hi0 hi 50
@@ -17,16 +17,12 @@ rsb sb0 sb 50
 vse se0 0 pulse(0 {vdd} 3n 1n 1n 20n 50n)
 rse se0 se 50
 
-vbsup vbsup 0 {vdd}
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 xbias vdd 0 ibias lo vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
 
-vcm cm 0 0.9
-rcm cm vcm 50
-xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=8
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=8
 vin0 vin0 0 0.9
+* the set-up's inputs held at 0.9 V
+vid vid 0 0
 
 * opamp 1: weipa_ota_a, stage 2 as load
 xh1 vdd 0 vcm vcmi vbp1 vrefp_1 vrefn_1 fbp_1 fbn_1 cfp_1 cfn_1 cap_1 can_1 cbp_1 cbn_1 xp_1 xn_1

@@ -1,6 +1,6 @@
-"""The whole-converter bench: weipa_core with the controller weipa_ctrl in d_cosim, fed as the WEIPA
-architecture's pin table says (inputs through 200 ohm a side, references and clock through 50 ohm, clock
-and power-down with 1 ns edges, IBIAS from a PMOS mirror on its own supply). Shared by the adc and wake
+"""The whole-converter bench: weipa_core with the controller weipa_ctrl in d_cosim, fed by the bench set-up
+of benches/setup.inc (inputs through 200 ohm a side, references and clock through 50 ohm, clock and
+power-down with 1 ns edges, IBIAS from a PMOS mirror on its own supply). Shared by the adc and wake
 command benches; each writes decks with this module and runs them under the sign-off's header and cells.
 
 Clock: CLK rises at n*T (n = 0, 1, ...), high for T/2. A sample taken in the CLK-high half of period n
@@ -65,15 +65,35 @@ PROBES = {"r1": "v(xdut.s2fp)-v(xdut.s2fn)", "r2": "v(xdut.s3fp)-v(xdut.s3fn)", 
 PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.s4fp xdut.s4fn xdut.p1e xdut.p2e d1h d1l d2h d2l d3h d3l"
 
 
-def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False, save_probes=False):
-    """The bench deck text. vin_levels and pd_levels: [(time, value)] held from each time on."""
+# a relative tolerance of 5e-3 (ngspice's default 1e-3) takes 44 % less CPU and reads the same codes, power
+# within 0.07 % and the same wake-up, but moves stage 2 and 3's residues by up to 3 and 6 mV (doc/cpu.rst):
+# for runs that read codes, power and wake-up alone
+CODES_ONLY = "reltol=5e-3"
+
+
+def pd_params(pd_levels):
+    """setup.inc's power-down parameters from [(time, level)]: high from 0, released, and at most once
+    asserted and released again; events not given stay after the run."""
+    names = ["trelease", "tpd2", "trelease2"]
+    if not pd_levels or pd_levels[0] != (0.0, 1) or len(pd_levels) > 4:
+        raise BenchError(f"power-down {pd_levels}: expected high from 0, then at most three changes")
+    out = []
+    for k, (t, level) in enumerate(pd_levels[1:]):
+        if level != k % 2:
+            raise BenchError(f"power-down {pd_levels}: the changes must alternate from high")
+        out.append(f"{names[k]}={t:.6e}")
+    return ".param " + " ".join(out) if out else ""
+
+
+def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False, save_probes=False, options="",
+         vin_source=None):
+    """The bench deck text. vin_levels and pd_levels: [(time, value)] held from each time on; options are
+    added to the deck's .options line; vin_source, where given, is the differential input's source body in
+    place of vin_levels (a sin(), say)."""
     vdd = float(env("SIGNOFF_VDD"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run 'make cosim' first")
-    vp = held_levels([(t, VCM + v / 2) for t, v in vin_levels])
-    vn = held_levels([(t, VCM - v / 2) for t, v in vin_levels])
-    pd = held_levels([(t, vdd * p) for t, p in pd_levels])
     ins = ["lclk_d", "pd_d"] + [f"dh{j}" for j in range(1, 7)] + [f"dl{j}" for j in range(1, 7)] + ["f0", "f1", "f2"]
     analog_in = ["lclk", "pd"] + DIGITS
     lines = [
@@ -81,26 +101,10 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{ROOT / p}"' for p in PIPELINE],
-        "* supplies: the macro's VDD on its own source; the IBIAS mirror on a source of its own",
-        "vvdd vdd 0 {vdd}",
-        "vbsup vbsup 0 {vdd}",
-        "* IBIAS: 20 uA into a bench pfet diode, mirrored 1:1 into the pin (a blocked pin takes ~0 A)",
-        "ibref bd 0 20u",
-        "xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1",
-        "xmbo bo bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1",
-        "vibias bo ibias_pin 0",
-        "* references through 50 ohm each",
-        "vrp rp 0 1.15", "rrp rp vrefp 50",
-        "vrn rn 0 0.65", "rrn rn vrefn 50",
-        "vcmsrc cms 0 0.9", "rcm cms vcm 50",
-        "* clock: 0/VDD, 1 ns edges, rising at n*T, through 50 ohm",
-        f"vclk clks 0 pulse(0 {{vdd}} 0 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})", "rclk clks clk 50",
-        "* power-down: 0/VDD with 1 ns edges through 50 ohm",
-        f"vpd pds 0 {pwl(pd)}", "rpd pds pd 50",
-        "* inputs through 200 ohm a side",
-        f"vinp inps 0 {pwl(vp)}", "rinp inps vinp 200",
-        f"vinn inns 0 {pwl(vn)}", "rinn inns vinn 200",
-        "xdut vdd 0 vinp vinn vrefp vrefn vcm ibias_pin clk pd d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l",
+        f'.include "{BENCHES / "setup.inc"}"',
+        pd_params(pd_levels),
+        f"vvid vid 0 {vin_source or pwl(held_levels(vin_levels))}",
+        "xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk pd d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l",
         "+ f0a f1a f2a lclk weipa_core",
         "* the controller weipa_ctrl in d_cosim; the bridges' thresholds sit at 45 % and 55 % of VDD",
         f".model a2d adc_bridge(in_low={0.45 * vdd:.3f} in_high={0.55 * vdd:.3f} rise_delay=1e-10 fall_delay=1e-10)",
@@ -112,7 +116,7 @@ def deck(title, vin_levels, pd_levels, stop, save_supply=True, save_digits=False
         "* the comparators' outputs see the bridges' input load only: give them the controller's estimated pin load",
         *[f"cpin{n} {n} 0 5f" for n in DIGITS],
         "* KLU and a 1 ns step limit read the same codes as the default solver at 0.2 ns, in half the CPU",
-        ".options klu",
+        f".options klu {options}".rstrip(),
         ".control",
         "set num_threads=1",
         "save " + " ".join(OUTPUTS) + (" vvdd#branch vibias#branch" if save_supply else "")

@@ -24,12 +24,11 @@ MODEL = ROOT / "build/model/weipa_model_run"
 VREF = 0.5
 # model_stages.sp's samples by period: the first two after the release (the clock generator starts its phases at
 # the first rising edge after the release, so period 0 takes no sample), the over-range pair, the tracking
-# ramp's and the
-# four that the settling fit takes
+# ramp's and the four that the settling fit takes
 RELEASE_SAMPLES = {1: 0.30, 2: 0.30}
-SWING = {3: 0.85, 4: -0.85}
-RAMP = (5, 4e-9, 16e-9, 0.30)     # sample 5's level is reached by a ramp inside its own tracking phase
-SAMPLES = {6: 0.025, 7: -0.025, 8: 0.4875, 9: -0.4875}
+SWING = {3: 0.85, 5: -0.85}
+RAMP = (4, 4e-9, 16e-9, 0.30)     # sample 4's level is reached by a ramp inside its own tracking phase
+SAMPLES = {7: 0.025, 8: -0.025, 9: 0.4875, 10: -0.4875}
 SWING_MARGIN = 0.05          # a stage is at its swing where its target lies this far beyond its output
 STAGES = range(1, 7)
 GUESS = {"rho": 0.4, "kappa": 0.8, "ton": 3e-9, "sr": 2e8, "wn": 6e8, "zeta": 0.7}

@@ -4,19 +4,19 @@
   tone    the model on a coherent near-Nyquist tone of 65536 samples: SNDR
   r8      the whole converter and the model on the same run of alternating extreme codes (review R8:
           every stage starts each amplification from the opposite end of its swing): the worst step of
-          the model's code against the transistors'
+          the model's code, noise off, against the transistors'
 """
 from pathlib import Path
 
 import numpy as np
 
-from adc import FIRST, segment
+from adc import FIRST, stimulus
 from converter import T, deck, env, main, outputs, run
 from meas.codes import codes_at
 from meas.linearity import dnl_inl
 from meas.sndr import coherent_cycles, sndr_db, spectrum_dbfs
 from meas.staircase import centre_volts, worst
-from model import TONE_DBFS, VREF, parameters, run_model
+from model import TONE_DBFS, VREF, parameters, quiet, run_model
 
 PER_LSB = 64
 LONG_RECORD = 65536
@@ -28,7 +28,9 @@ def body():
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     steps = [EXTREMES[k % 2] for k in range(R8_STEPS)]
-    vin, pd, reads, stop = segment(steps)
+    r8_levels = [centre_volts(c) for c in [steps[0]] * FIRST + steps]
+    vin, pd, reads, stop = stimulus(r8_levels)
+    reads = reads[FIRST:]
     transistors = run(work / "r8", deck("model_long: alternating extreme codes", vin, pd, stop))
     params_file = parameters(work / "blocks")[0]
 
@@ -53,8 +55,7 @@ def body():
 
     t, cols = outputs(transistors)
     measured = codes_at(t, cols, reads, vdd, need_valid=False)
-    levels = [centre_volts(c) for c in [steps[0]] * FIRST + steps]
-    modelled = run_model(work / "r8_model", params_file, levels)[FIRST:]
+    modelled = run_model(work / "r8_model", quiet(params_file, work / "quiet.params"), r8_levels)[FIRST:]
     with open(work / "r8.txt", "w") as f:
         f.write("# step ideal transistors model\n")
         for k, (c, m, d) in enumerate(zip(steps, measured, modelled)):

@@ -2,7 +2,7 @@
 .include ../spice/weipa_stage_a.spice
 .include ../spice/weipa_flash.spice
 .include stb_harness.inc
-vvdd vdd 0 {vdd}
+.include setup.inc
 vhi hi0 0 {vdd}
 rhi hi0 hi 50
 rlo lo 0 50
@@ -14,16 +14,11 @@ vs s 0 0
 vsb sb 0 {vdd}
 vse se 0 0
 
-* bias: 20 uA from a bench pfet mirror on its own supply
-vbsup vbsup 0 {vdd}
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 xbias vdd 0 ibias lo vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
-vcm cm 0 0.9
-rcm cm vcm 50
-xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=8
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=8
 vin0 vin0 0 dc 0.9 ac 1
+* the set-up's inputs held at 0.9 V
+vid vid 0 0
 
 * stage 1 tracking: its array in reset, each plate on the input through a switch of the sampler's size
 * with its gate held at the boosted level; q is the charge the array samples, referred to the input

@@ -27,20 +27,23 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rpd pds pd 50
 
-* differential input: samples 1 and 2 (the first after the release) at +0.30 V, 3 and 4 at +-0.85 V (stages
-* 2 to 6 driven to their swing), 5 back at +0.30 V by a 12 ns ramp inside its own tracking phase, then
-* +25 mV, -25 mV, +487.5 mV and -487.5 mV (samples 6 to 9); the other levels move 5 ns into phi2 of the
-* period before their sample
-.param v0=0.30 v3=0.85 v4=-0.85 v5=0.30 v6=0.025 v7=-0.025 v8=0.4875 v9=-0.4875
+* differential input: samples 1 and 2 (the first after the release) at +0.30 V; 3 at +0.85 V (stages 2 to
+* 6 driven to their upper swing); 4 back at +0.30 V by a 12 ns ramp inside its own tracking phase; 5 at
+* -0.85 V (the lower swing, reached from inside the range so that no stage slews across its whole swing);
+* 6 at +0.30 V; then +25 mV, -25 mV, +487.5 mV and -487.5 mV (samples 7 to 10). The other levels move 5 ns
+* into phi2 of the period before their sample.
+.param v0=0.30 v3=0.85 v5=-0.85 v7=0.025 v8=-0.025 v9=0.4875 v10=-0.4875
 .func side(v) {0.9+v/2}
-vinp inps 0 pwl(0 {side(v0)} {2.5*tclk+5n} {side(v0)} {2.5*tclk+6n} {side(v3)} {3.5*tclk+5n} {side(v3)}
-+ {3.5*tclk+6n} {side(v4)} {5*tclk+4n} {side(v4)} {5*tclk+16n} {side(v5)} {5.5*tclk+5n} {side(v5)}
-+ {5.5*tclk+6n} {side(v6)} {6.5*tclk+5n} {side(v6)} {6.5*tclk+6n} {side(v7)} {7.5*tclk+5n} {side(v7)}
-+ {7.5*tclk+6n} {side(v8)} {8.5*tclk+5n} {side(v8)} {8.5*tclk+6n} {side(v9)})
-vinn inns 0 pwl(0 {side(-v0)} {2.5*tclk+5n} {side(-v0)} {2.5*tclk+6n} {side(-v3)} {3.5*tclk+5n} {side(-v3)}
-+ {3.5*tclk+6n} {side(-v4)} {5*tclk+4n} {side(-v4)} {5*tclk+16n} {side(-v5)} {5.5*tclk+5n} {side(-v5)}
-+ {5.5*tclk+6n} {side(-v6)} {6.5*tclk+5n} {side(-v6)} {6.5*tclk+6n} {side(-v7)} {7.5*tclk+5n} {side(-v7)}
-+ {7.5*tclk+6n} {side(-v8)} {8.5*tclk+5n} {side(-v8)} {8.5*tclk+6n} {side(-v9)})
+vinp inps 0 pwl(0 {side(v0)} {2.5*tclk+5n} {side(v0)} {2.5*tclk+6n} {side(v3)} {4*tclk+4n} {side(v3)}
++ {4*tclk+16n} {side(v0)} {4.5*tclk+5n} {side(v0)} {4.5*tclk+6n} {side(v5)} {5.5*tclk+5n} {side(v5)}
++ {5.5*tclk+6n} {side(v0)} {6.5*tclk+5n} {side(v0)} {6.5*tclk+6n} {side(v7)} {7.5*tclk+5n} {side(v7)}
++ {7.5*tclk+6n} {side(v8)} {8.5*tclk+5n} {side(v8)} {8.5*tclk+6n} {side(v9)} {9.5*tclk+5n} {side(v9)}
++ {9.5*tclk+6n} {side(v10)})
+vinn inns 0 pwl(0 {side(-v0)} {2.5*tclk+5n} {side(-v0)} {2.5*tclk+6n} {side(-v3)} {4*tclk+4n} {side(-v3)}
++ {4*tclk+16n} {side(-v0)} {4.5*tclk+5n} {side(-v0)} {4.5*tclk+6n} {side(-v5)} {5.5*tclk+5n} {side(-v5)}
++ {5.5*tclk+6n} {side(-v0)} {6.5*tclk+5n} {side(-v0)} {6.5*tclk+6n} {side(-v7)} {7.5*tclk+5n} {side(-v7)}
++ {7.5*tclk+6n} {side(-v8)} {8.5*tclk+5n} {side(-v8)} {8.5*tclk+6n} {side(-v9)} {9.5*tclk+5n} {side(-v9)}
++ {9.5*tclk+6n} {side(-v10)})
 rinp inps vinp 200
 rinn inns vinn 200
 
@@ -71,7 +74,7 @@ set num_threads=1
 save clk xdut.p1 xdut.p2 xdut.p1e xdut.p2e xdut.l1 inps inns xdut.s1fp xdut.s1fn xdut.s2fp xdut.s2fn xdut.s3fp
 + xdut.s3fn xdut.s4fp xdut.s4fn xdut.s5fp xdut.s5fn xdut.s6fp xdut.s6fn xdut.s7fp xdut.s7fn
 + d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l
-tran 0.1n 630n 0 0.2n
+tran 0.1n 680n 0 0.2n
 wrdata stages.txt v(clk) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) v(xdut.l1) v(inps)-v(inns)
 + v(xdut.s1fp)-v(xdut.s1fn) v(xdut.s2fp)-v(xdut.s2fn) v(xdut.s3fp)-v(xdut.s3fn) v(xdut.s4fp)-v(xdut.s4fn)
 + v(xdut.s5fp)-v(xdut.s5fn) v(xdut.s6fp)-v(xdut.s6fn) v(xdut.s7fp)-v(xdut.s7fn)

@@ -1,34 +1,15 @@
 * ota_tran bench: opamp 1 switched in its stage, its own supply current and its plates over two clocks
-.param tclk=50n
-vvdd vdd 0 {vdd}
+.include setup.inc
+.param trelease={2*tclk+1n}
 vamp vdd vdda 0
-vbsup vbsup 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* bias input from a bench pfet mirror
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-
-* references through 50 ohm with the core's decoupling
-vrp rp 0 1.15
-rrp rp vrefp 50
-vrn rn 0 0.65
-rrn rn vrefn 50
-xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-
-* clock and power-down
-vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
-rclk clks clk 50
-vpd pds 0 pwl(0 {vdd} {2*tclk+1n} {vdd} {2*tclk+2n} 0)
-rpd pds pd 50
+* the core's reference decoupling
+xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
+xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
 
 * input +/-0.3 V differential, alternating every period, 1 ns edges 5 ns into phi2
-vinp inps 0 pulse(0.75 1.05 {tclk/2+5n} 1n 1n {tclk-1n} {2*tclk})
-vinn inns 0 pulse(1.05 0.75 {tclk/2+5n} 1n 1n {tclk-1n} {2*tclk})
-rinp inps vinp 200
-rinn inns vinn 200
+vid vid 0 pulse(-0.3 0.3 {tclk/2+5n} 1n 1n {tclk-1n} {2*tclk})
 
 xbias vdd 0 ibias pd vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
 xclk vdd 0 clk pd p1 p1b p2 p2b p1e p2e l1 l2 lclk weipa_clkgen
@@ -46,8 +27,8 @@ xmdac2 vdd 0 vrefp vrefn vcmi x2p x2n s2fp s2fn s2ap s2an s2bp s2bn p2e p1 p1b d
 xchi2 vdd 0 s2fp s2fn vrefn vrefp l2 pd d2h d2hb weipa_cmp_q
 xclo2 vdd 0 s2fp s2fn vrefp vrefn l2 pd d2l d2lb weipa_cmp_q
 xota2 vdd 0 x2p x2n p1 p1b vbp2 vbn vrefp vrefn s2fp s2fn s3fp s3fn s3ap s3an s3bp s3bn weipa_ota_a
-xl3fp 0 s3fp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=2
-xl3fn 0 s3fn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=2
+xl3fp 0 s3fp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=2
+xl3fn 0 s3fn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=2
 xl3ap 0 s3ap sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
 xl3an 0 s3an sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1
 xl3bp 0 s3bp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1

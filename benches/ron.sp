@@ -1,4 +1,4 @@
-* WEIPA switch on-resistance over each switch's terminal range (review R1): weipa_mdac_a, weipa_mdac_b, weipa_sampler
+* WEIPA switch on-resistance over each switch's terminal range: weipa_mdac_a, weipa_mdac_b, weipa_sampler
 * Each switch is closed as in operation and a 10 mV source across it reads its current; Ron = 10 mV / I.
 *   summing-node reset (RST=VDD):  XP = VCMI + 10 mV, VCMI swept 0.30-0.50 V
 *   VREFP switch (AMP=1, DLO=1):   CAP = VREFP - 10 mV, VREFP swept 1.00-1.25 V

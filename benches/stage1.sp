@@ -1,35 +1,15 @@
 * stage1 bench: first-stage closed-loop gain at 20 MS/s and with a 4x longer clock
-.param tclk=50n
 .include ../spice/weipa_stage_a.spice
 .include ../spice/weipa_stage1.spice
+.include setup.inc
 .param vina=0.06 vinb=-0.06
-vvdd vdd 0 {vdd}
-vbsup vbsup 0 {vdd}
 vhalf half 0 {vdd/2}
-* IBIAS from a bench pfet mirror on its own supply
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
-* references through 50 ohm, with the core's on-chip decoupling (10 pF MIM each)
-vrp rp 0 1.15
-rrp rp vrefp 50
-vrn rn 0 0.65
-rrn rn vrefn 50
-xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-* clock (period tclk, 1 ns edges, through 50 ohm) and power-down, released 1 ns after the first clock edge
-vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
-rclk clks clk 50
-vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
-rpd pds pd 50
+* the core's on-chip reference decoupling
+xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
+xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
 * input: sample n (taken as phi1 of period n ends) sees vina for odd n and vinb for even n; the level
 * moves 5 ns into phi2, after the sampling edge, with 1 ns edges
-vinp inps 0 pwl(0 {0.9+vinb/2} 1n {0.9+vina/2} {tclk} {0.9+vina/2} {tclk+1n} {0.9+vinb/2} {2*tclk} {0.9+vinb/2})
-+ r=0 td={tclk/2+5n}
-vinn inns 0 pwl(0 {0.9-vinb/2} 1n {0.9-vina/2} {tclk} {0.9-vina/2} {tclk+1n} {0.9-vinb/2} {2*tclk} {0.9-vinb/2})
-+ r=0 td={tclk/2+5n}
-rinp inps vinp 200
-rinn inns vinn 200
+vid vid 0 pwl(0 {vinb} 1n {vina} {tclk} {vina} {tclk+1n} {vinb} {2*tclk} {vinb}) r=0 td={tclk/2+5n}
 xbias vdd 0 ibias pd vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
 xclk vdd 0 clk pd p1 p1b p2 p2b p1e p2e l1 l2 lclk weipa_clkgen
 xs1 vdd 0 vinp vinn vrefp vrefn vcmi vbp1 vbn p1 p1b p1e p2 p2b l1 pd

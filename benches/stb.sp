@@ -3,8 +3,8 @@
 .include ../spice/weipa_stage1.spice
 .include ../spice/weipa_flash.spice
 .include stb_harness.inc
+.include setup.inc
 
-vvdd vdd 0 {vdd}
 vhi hi0 0 {vdd}
 rhi hi0 hi 50
 rlo lo 0 50
@@ -22,17 +22,11 @@ rsb sb0 sb 50
 vse se0 0 pulse(0 {vdd} 3n 1n 1n 20n 50n)
 rse se0 se 50
 
-* bias: 20 uA from a bench pfet mirror on its own supply, each opamp on its own VBPj
-vbsup vbsup 0 {vdd}
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
+* bias: each opamp on its own VBPj
 xbias vdd 0 ibias lo vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
 
-* VCM through 50 ohm with the core's 4 pF; the plates sample VCM through 200 ohm
-vcm cm 0 0.9
-rcm cm vcm 50
-xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=8
+* the core's 4 pF on VCM; the plates of stages 2 to 6 sample 0.9 V through 200 ohm
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=8
 vin0 vin0 0 0.9
 
 * opamp j in stage j: own array at digit 0 (RST=SE, AMP=P; P side Cs_a on VREFP, Cs_b on VREFN), its
@@ -47,11 +41,8 @@ vin0 vin0 0 0.9
 * through 0 V sources, and the summing nodes carry no wire estimate (drawn).
 xh1 vdd 0 vcm vcmi vbp1 vrefp_1 vrefn_1 fbp_1 fbn_1 cfp_1 cfn_1 cap_1 can_1 cbp_1 cbn_1 xp_1 xn_1
 + nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 vc_1 ocmp_1 ocmn_1 stb_harness cf=250f ccm=120f cwx=1e-21
-vi1p vi1p0 0 0.775
-vi1n vi1n0 0 1.025
-rvp1 vi1p0 vip_1 200
-rvn1 vi1n0 vin_1 200
-xs1 vdd 0 vip_1 vin_1 vrefp_1 vrefn_1 vcmi vbp1 vbn s sb se p pb lo hi
+vid vid 0 -0.25
+xs1 vdd 0 vinp vinn vrefp_1 vrefn_1 vcmi vbp1 vbn s sb se p pb lo hi
 + cfp_1 cfn_1 fbp_1 fbn_1 nfp_1 nfn_1 nap_1 nan_1 nbp_1 nbn_1 d1h_1 d1l_1 xp_1 xn_1 weipa_stage1
 cd1h1 d1h_1 0 10f
 cd1l1 d1l_1 0 10f

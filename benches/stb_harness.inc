@@ -8,8 +8,8 @@ vrp rp VSS 1.15
 rrp rp VREFP 50
 vrn rn VSS 0.65
 rrn rn VREFN 50
-xdrp VREFP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdrn VREFN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
+xdrp VREFP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
+xdrn VREFN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
 
 * differential probe: series source from the pin to the Cf plates, then shunt current into the pin
 vdp CFP FBP dc 0 ac 0

@@ -7,8 +7,8 @@
 .include ../build/spice/weipa_mdac_a.spice
 .include ../build/spice/weipa_cmp_q.spice
 .include stb_harness.inc
+.include setup.inc
 
-vvdd vdd 0 {vdd}
 vhi hi0 0 {vdd}
 rhi hi0 hi 50
 rlo lo 0 50
@@ -26,23 +26,15 @@ rsb sb0 sb 50
 vse se0 0 pulse(0 {vdd} 3n 1n 1n 20n 50n)
 rse se0 se 50
 
-vbsup vbsup 0 {vdd}
-ibref bd 0 20u
-xmbd bd bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-xmbo ibias bd vbsup vbsup sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 xbias vdd 0 ibias lo vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbn vcmi weipa_bias
 
-vcm cm 0 0.9
-rcm cm vcm 50
-xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=8
+* the core's 4 pF on VCM
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=8
 
 * The drawn stage's comparators are cleared (PD high), so its digit is -1. The input sits 0.25 V below
 * zero, so the residue 2 Vin + Vref puts the outputs at their common mode, as digit 0 at zero input does
 * in the stb bench.
-vinp inp 0 0.775
-vinn inn 0 1.025
-rinp inp vinp 200
-rinn inn vinn 200
+vid vid 0 -0.25
 
 * stage 1 as drawn; its summing-node estimate is zero because the extraction holds that wire
 xh1 vdd 0 vcm vcmi vbp1 vrefp vrefn fbp fbn cfp cfn xs1.cap xs1.can xs1.cbp xs1.cbn xp xn

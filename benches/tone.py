@@ -2,16 +2,16 @@
 through 200 ohm a side into the whole converter, 128 samples after the release has settled. Writes the
 codes with their sampling instants to codes.txt in its folder (read by benches/tone_compare.py) and
 prints the codes' sine-fit SNDR (sndr_db), the fitted amplitude in codes (amplitude_codes) and the delay
-of the effective sampling instant after CLK's falling edge (sample_delay_ns).
+of the effective sampling instant after CLK starts to fall (sample_delay_ns; CLK crosses half VDD 0.5 ns
+later).
 
 The converter deck is benches/converter.py's with its held input levels replaced by sin() sources.
 """
 import math
 import os
-import re
 from pathlib import Path
 
-from converter import LATENCY, READ_BEFORE, T, VCM, BenchError, deck, env, main, outputs, run
+from converter import LATENCY, READ_BEFORE, T, deck, env, main, outputs, run
 from meas.codes import codes_at
 from meas.sinefit import sine_fit
 
@@ -28,22 +28,14 @@ AMPLITUDE = FULL_SCALE_PEAK * 10 ** (TONE_DBFS / 20)
 
 
 def sample_instant(k):
-    """CLK's falling edge in the period of the record's sample k, where stage 1 stops tracking."""
+    """The start of CLK's falling edge in the period of the record's sample k, where stage 1 stops tracking."""
     return (FIRST + k) * T + T / 2
 
 
 def sine_deck(title, stop):
-    """The converter deck with the input pins driven by sin() sources of opposite sign."""
-    text = deck(title, [(0.0, 0.0)], [(0.0, 1), (RELEASE, 0)], stop)
-    sources = {
-        "vinp inps 0": f"sin({VCM} {AMPLITUDE / 2:.6f} {FREQUENCY:.6e} 0 0 {PHASE_DEG})",
-        "vinn inns 0": f"sin({VCM} {-AMPLITUDE / 2:.6f} {FREQUENCY:.6e} 0 0 {PHASE_DEG})",
-    }
-    for head, body in sources.items():
-        text, count = re.subn(rf"(?m)^{head} .*$", f"{head} {body}", text)
-        if count != 1:
-            raise BenchError(f"the converter deck has {count} lines '{head} ...', expected one")
-    return text
+    """The converter deck with the differential input a continuous sin() source."""
+    source = f"sin(0 {AMPLITUDE:.6f} {FREQUENCY:.6e} 0 0 {PHASE_DEG})"
+    return deck(title, [(0.0, 0.0)], [(0.0, 1), (RELEASE, 0)], stop, vin_source=source)
 
 
 def write_codes(path, codes, vdd):

@@ -25,7 +25,7 @@ import math
 import os
 from pathlib import Path
 
-from converter import DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run, supply
+from converter import CODES_ONLY, DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run, supply
 from meas.codes import codes_at
 from meas.wave import average
 
@@ -64,7 +64,8 @@ def body():
     if RELEASE_SHORT - PD_AT < 1e-6:
         raise BenchError("the short power-down is under 1 us")
     text = deck("wake from a long and from a 1 us power-down", [(0.0, VIN)],
-                [(0.0, 1), (RELEASE_LONG, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP, save_digits=True)
+                [(0.0, 1), (RELEASE_LONG, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP, save_digits=True,
+                options=CODES_ONLY)
     folder = run(work / "run", text)
     t, cols = outputs(folder)
     ts, current = supply(folder)
@@ -84,7 +85,7 @@ def body():
                 raise BenchError(f"no points of {node} in the last 200 ns of the {name} power-down")
             rail = max(rail, max(min(abs(v), abs(vdd - v)) for v in levels))
         found[name] = (pd_ua, *wake_up(t, cols, vdd, release, end))
-    (pd_l, clk_l, err_l, code_l), (pd_s, clk_s, err_s, code_s) = found["long"], found["short"]
+    (pd_l, clk_l, err_l, _), (pd_s, clk_s, err_s, code_s) = found["long"], found["short"]
     yield "pd_ua", max(pd_l, pd_s)
     yield "valid_clocks", max(clk_l, clk_s)
     yield "first_err_lsb", max(err_l, err_s)

@@ -36,6 +36,10 @@ The stage thresholds stay within 125 +/- 7.1 mV at the three corners (budget +/-
 ones move by up to 23 mV at ss (9 %); referred to the converter input that is 23 mV / 2^6 = 0.4 mV.
 ``static_ua`` is the VDD current of all five comparators over the last 15 ns of a precharge half: it
 is leakage plus the slow charging of the tail node through the input pair, not a bias current.
+In power-down (PD high, CLK low for 2 us) a comparator draws 4.4 nA at ff, 1.98 V, 85 C, weipa_cmp_q
+and weipa_cmp_h alike and with the inputs at 0 or 0.3 V apart, so the fifteen take 66 nA. That is from a
+scratch deck of one of each under the ff header that ``signoff sim signoff/weipa.toml`` writes, on the
+schematics of commit 1fbee42, averaged over the last 200 ns.
 
 Mismatch: ``tt_mm``, 1.8 V, 27 C, seeds 1, 2 and 3 (``setseed`` in scratch copies), 5 comparators
 each: 15 threshold shifts from nominal, rms 7.4 mV, largest 15.6 mV (budget: sigma <= 10 mV). With 3
@@ -111,7 +115,5 @@ Design failures met
 Open
 ----
 
-- Comparator PD/reset leakage 0.23 uA each at ff/85 C (3.4 uA for fifteen): mostly the 10 um tail
-  and the SR latch; a longer tail or hvt latch PMOS would cut it, not yet tried.
 - Mismatch only at tt/1.8 V/27 C with 3 seeds; kick-back and input capacitance not simulated.
 - Clock-generator power 0.55 mW at tt against a 0.4 mW budget that its load estimates exceed.

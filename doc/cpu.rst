@@ -253,3 +253,217 @@ adc bench's four segments a corner and the wake bench's two runs put about 20 ng
 8 cores. The codes that runs A6 and W3 read low came from the drawn first stage's summing node beside a
 clock line (the note "First-stage layout"); the CI run of 05db069 reads every staircase step at its ideal
 code at tt, ss and ff.
+
+What a converter clock costs, and the transient settings
+--------------------------------------------------------
+
+Every run below is on the schematic with the drawn first stage extracted, at tt unless named otherwise. The
+decks were written by ``deck()`` of benches/converter.py (commits 1fbee42 and fc929fa write the same circuit)
+by a scratch driver in build/ (not committed) and run directly in ngspice under ``/usr/bin/time -v``, with
+``rusage all`` in place of ``rusage totaltime``, on a fixed copy of the header and cells that ``signoff sim
+signoff/weipa.toml adc --corner tt`` hands the adc command and of the pipeline SPICE of the working tree of
+1fbee42. Each run has 30 clocks: 6 in power-down from the operating point with PD high, the release 1 ns after
+the rising edge at 300 ns, then 24 converting clocks. The input is held at 0.30 V up to the wake-up's reads
+(wake.py's ``wake_up``: clocks to VALID, the first valid code and three settled ones), and six staircase
+levels (codes 2, 50, 102, 154, 206 and 254) are then converted once each and read as the adc bench reads them
+(``meas.codes``, 2 ns before the edge). Power (``meas.power``) is averaged over the six conversions and pd_ua
+over the four whole clocks before the release. Other benches' whole-converter runs shared the 8 cores
+throughout (load average 4 to 10), so CPU-s compare only roughly; the time points and figures are exact and
+repeat to the last point (runs B0, B1 and B2).
+
+The cost of a clock with the present settings (KLU, 1 ns step limit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of a run
+     - accepted time points
+     - CPU-s
+   * - reading the netlist and models
+     -
+     - 54 to 72 a run (about 60)
+   * - operating point
+     -
+     - 3 to 4 a run
+   * - power-down clock (runs P6 and P26: 6 and 26 clocks in power-down only)
+     - 69
+     - 2.1
+   * - converting clock (runs B0 to B2)
+     - 336, and 124 rejected
+     - 17.1 to 19.1
+
+The first row is the process's CPU time less ngspice's analysis time; a converting clock's CPU-s is the
+transient's less the six power-down clocks, over the 24 converting clocks. A run holds 1.4 GB. A power-down
+clock costs an eighth of a converting one. ngspice logs "Reducing trtol to 1 for xspice 'A' devices": with the
+controller's bridges and d_cosim in the circuit it sets trtol from its default of 7 to 1 for the whole
+circuit, whatever ``.options`` says, unless the variable xtrtol is set in ``.control``. The converter decks
+have always run at trtol 1.
+
+Each setting below was changed alone against the present ones; "beside" names the other run of this
+measurement on the machine at the same time. Codes, valid_clocks (14), first_err_lsb (0) and the settled code
+(204) are those of B0 unless said.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - setting
+     - beside
+     - points a converting clock (rejected in the run)
+     - points a power-down clock
+     - CPU-s of the transient, a converting clock
+     - figures against B0
+   * - B0
+     - present: ``.options klu``, ``tran 1n stop 0 1n``
+     - none
+     - 336 (2969)
+     - 69
+     - 472, 19.1
+     - power_mw 1.77914, pd_ua 7.2 nA
+   * - B1
+     - present
+     - R2
+     - 336 (2969)
+     - 69
+     - 423, 17.1
+     - the same to the last digit
+   * - S2
+     - step limit 2 ns
+     - stage1 and stb sign-off runs
+     - 321 (2964)
+     - 49
+     - 497, 20.3
+     - power 1.77911, pd 7.1 nA
+   * - S50
+     - step limit 50 ns (one clock; without a limit ngspice takes the 1 ns print step)
+     - P6, P26
+     - 318 (2985)
+     - 35
+     - 463, 19.0
+     - power 1.77922, pd 10.2 nA
+   * - R2
+     - reltol 2e-3
+     - B1
+     - 258 (2073)
+     - 66
+     - 349, 14.1
+     - power 1.77859 (-0.03 %), pd 9.5 nA
+   * - R5
+     - reltol 5e-3
+     - R2, then T10
+     - 172 (1179)
+     - 66
+     - 209, 8.2
+     - power 1.77789 (-0.07 %), pd 7.9 nA
+   * - T10
+     - ``.options trtol=10``
+     - R5, C13
+     - 336 (2969)
+     - 69
+     - 418, 16.9
+     - no effect: ngspice kept trtol at 1 (the same points and iterations as B0)
+   * - X7
+     - ``set xtrtol=7`` (ngspice's default trtol)
+     - X10, B2
+     - 153 (948)
+     - 63
+     - 237, 9.4
+     - power 1.76648 (-0.71 %), pd 20.8 nA
+   * - X10
+     - ``set xtrtol=10``
+     - S50, X7
+     - 137 (688)
+     - 63
+     - 217, 8.6
+     - power 1.77112 (-0.45 %), pd 21.5 nA
+   * - C13
+     - chgtol 1e-13
+     - T10, P6
+     - 176 (1296)
+     - 63
+     - 284, 11.3
+     - power 1.77700 (-0.12 %), pd 21.5 nA
+
+No setting changed a code, valid_clocks, first_err_lsb or the settled code. The trtol settings (X7, X10) and
+chgtol 1e-13 changed power_mw by 0.1 to 0.7 % and tripled pd_ua at tt; they are dropped. The step limit saves
+5 % of the converting clocks' points and half of the power-down clocks' at most, and moves pd_ua by 3 nA (the
+clock edges' charge integrated with longer steps), so it stays at 1 ns. No pair was run: only reltol saves
+much without moving a figure, and the two reltol settings are one parameter.
+
+The codes only show errors above half an LSB (2 mV at the input), so the reltol settings were run again with
+stage 1's and stage 2's residues saved (runs B2, R2r and R5r, the same decks), and at ss under the header and
+cells written the same way for ss (runs SS0, SS2 and SS5). The residues are read 2 ns before the end of each
+amplification phase in the 17 converting clocks from the bias's settling on, where both change by less than
+0.1 mV over 2 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - setting, corner
+     - beside
+     - stage 1 residue, largest difference from the present settings (at the input)
+     - stage 2 residue, the same (at the input)
+     - CPU-s of the transient, a converting clock
+     - figures against the present settings
+   * - B2
+     - present, tt
+     - X7, then R5r
+     - reference
+     - reference
+     - 430, 17.4
+     - as B0
+   * - R2r
+     - reltol 2e-3, tt
+     - B2, then SS0
+     - 0.016 mV (0.008 mV)
+     - 0.065 mV (0.016 mV)
+     - 369, 14.9
+     - as R2
+   * - R5r
+     - reltol 5e-3, tt
+     - B2, then R2r
+     - 0.099 mV (0.050 mV)
+     - 0.388 mV (0.097 mV)
+     - 245, 9.7
+     - as R5
+   * - SS0
+     - present, ss (1.62 V, -20 C)
+     - R2r, then SS5
+     - reference
+     - reference
+     - 482, 19.5
+     - codes 3, 50, 102, 154, 206, 254; power 1.45880 mW; pd_ua -1.0 nA
+   * - SS5
+     - reltol 5e-3, ss
+     - SS0, then SS2
+     - 0.130 mV (0.065 mV)
+     - 0.277 mV (0.069 mV)
+     - 260, 10.3
+     - the same codes and wake-up; power 1.45662 (-0.15 %); pd_ua 10.0 nA
+   * - SS2
+     - reltol 2e-3, ss
+     - SS5, then none
+     - 0.033 mV (0.017 mV)
+     - 0.018 mV (0.005 mV)
+     - 398, 16.1
+     - the same codes and wake-up; power 1.45896 (+0.01 %); pd_ua 3.3 nA
+
+Runs side by side: B0 ran with no other run of this measurement beside it, but the other benches on the
+machine raised the load from 0.6 to 9.4 during it, and it took 19.1 CPU-s a converting clock; B1 and B2, each
+beside another whole-converter run of this measurement, took 17.1 and 17.4 at loads of 5 to 8. On this shared
+machine the load of the other benches decided the cost a clock more than the runs of this measurement did.
+Three runs side by side were not run, because this measurement kept to two ngspice processes at once.
+
+The settings recommended for the whole-converter decks are ``.options klu reltol=2e-3`` with the step limit
+and ``tran 1n stop 0 1n`` as now. At tt and ss they moved no code and no wake-up figure, power_mw by 0.03 % at
+most, pd_ua by 2 to 4 nA against a 10 uA limit, and the residues by at most 0.017 mV at the input, a twentieth
+of the decoded_agreement row's 0.35 mV. They save 23 to 24 % of a converting clock's time points and 15 to
+18 % of its CPU-s (R2 beside B1: 14.1 against 17.1 CPU-s; SS2 against SS0: 16.1 against 19.5). Over the 345
+converting clocks of a CI run at commit 59e7123 (the adc bench's 75 and the wake bench's 40 at each of three
+corners), at the 20 to 25 CPU-s a clock seen in CI, that is about 20 CPU-min of its 150 to 200, an estimate
+from these runs and not a CI run. reltol 5e-3 halves the cost of a converting clock (49 % fewer points, 8.2 to
+10.3 CPU-s) and reads the same codes at tt and ss, but it moves stage 2's residue by up to 0.1 mV at the
+input, 28 % of the decoded_agreement row's limit, and pd_ua by 11 nA at ss; it is not recommended until the
+adc bench's agreement rows have been run under it. Not run: either setting at ff, on the 64-step staircase or
+with the model's agreement rows.

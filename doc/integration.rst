@@ -44,3 +44,39 @@ The staircase's first step at ff
   and moved the plates off the feedback branch (WEIPA design review, S0). Fix: the re-planned output stage,
   whose split gates carry no DC current. The CI run of commit 05db069 reads every step at its ideal code at
   ff as at tt and ss. The old netlist was not rerun to isolate the step's error further.
+
+The bench's IBIAS mirror
+  The benches take their supplies, the IBIAS mirror, the references, the clock, power-down and the inputs
+  from one include file, benches/setup.inc (used by stb.sp, stb_stage1.sp, stage1.sp, cmp_trip_cm.sp,
+  model_noise.sp and ota_tran.sp). Its mirror is a pfet_01v8 pair of W=8 L=2, as in bias.sp, the model's
+  stage deck and the converter benches; stb.sp, stb_stage1.sp, cmp_trip_cm.sp, model_noise.sp and bias.sp
+  had W=4 L=1. Both have the same W/L and so the same overdrive, but the IBIAS pin sits at 1.17-1.19 V,
+  which leaves the output 0.43 V at 1.62 V. There W=4 L=1 is at the edge of saturation and delivers
+  19.14-19.22 uA over -20 to 85 C, W=8 L=2 19.51-19.60 uA; over 1.62-1.98 V the two spread by 0.56 and
+  0.34 uA. W=8 L=2 also has four times the gate area, so half the mismatch sigma under the kit's mismatch
+  switch. (DC runs of the mirror into the weipa_bias schematic under the sign-off's tt header, working
+  tree of commit 1fbee42.) The stb and stage1 benches before and after, ``signoff sim signoff/weipa.toml
+  BENCH --corner tt`` (stage1 with ``--samples 0``; schematic, stage 1 extracted), on the committed decks
+  of 1fbee42 and on the working tree with the include:
+
+  ====================================================  ==============  ==============
+  figure                                                before          after
+  ====================================================  ==============  ==============
+  stb: worst phase margin, -20 C / 85 C / 1.98 V        56.37 / 57.06   56.24 / 57.00
+                                                        / 56.54 deg     / 56.48 deg
+  stb: op_err_mv_1, -20 C / 85 C / 1.98 V               -3.14 / 0.74    -3.03 / 0.79
+                                                        / -3.26 mV      / -3.19 mV
+  stage1: gain, gain_settled at 27 C                    1.9984, 1.9990  1.9984, 1.9987
+  stage1: settle_err_pct at 27 C / -20 C                0.02593 /       0.01284 /
+                                                        0.1109 %        0.1110 %
+  stage1: branch_mv at -20 C                            0.00380         0.00380
+  ====================================================  ==============  ==============
+
+  The stage1 deck had W=8 L=2 already, so its circuit is unchanged: the new netlist order moved
+  gain_settled by 0.015 %, and the committed deck run outside the sign-off with the cells in another order
+  read 0.0335 %, so settle_err_pct carries about 0.02 % of numerical scatter against its 0.1 % limit. At
+  tt, -20 C it stands above 0.1 % before and after; the row itself is at ss, 1.62 V, -20 C (0.07601 % in
+  the CI run of 59e7123). In the other decks stb_stage1's phase margin went from 59.99 and 58.88 deg (-20
+  and 85 C) to 59.85 and 58.84 deg, the bias bench's settle_ns from 143.6 to 141.6 ns (-20 C) and its
+  pin current from 19.51 to 19.76 uA, model_noise.sp's vn_b_out_uv from 1020.0 to 1018.6 uV, and
+  ota_tran.sp read the same i_amp_ua (373.0).

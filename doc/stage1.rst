@@ -48,9 +48,11 @@ runs and what it prints. Run time on that netlist: 131 CPU-s a nominal run (75 C
 75 CPU-s a mismatch sample; the former 20 MS/s deck took 34 CPU-s on the netlist of commit cf7edcf.
 Not run here: ss, and the stage1_gain row's mismatch samples.
 
-With the residue read 0.5 ns before the edge and the committed cells, the clean-clone CI run of the drawn
-stage (extracted) gives gain 1.9953-1.9998 over the row's 20 samples, settle_err_pct 0.040 % at tt and
-0.076 % at ss/1.62 V/-20 C, and branch_mv 0.011 mV (README, results).
+With the residue read 0.5 ns before the edge and the committed cells, the clean-clone CI run of commit
+59e7123 (``.ci/run``, schematic with the drawn stage extracted) gives gain 1.9954-1.9998 over the row's 20
+samples, settle_err_pct 0.02593 % at tt and 0.07601 % at ss/1.62 V/-20 C, and branch_mv 0.011 mV (README,
+results). ``signoff sim signoff/weipa.toml stage1 --corner tt --samples 0`` on the committed files of commit
+1fbee42 reads the same 0.02593 % at tt (gain 1.9984, gain_settled 1.9990).
 
 Failures met
 ------------

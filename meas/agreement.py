@@ -1,23 +1,23 @@
-"""The model against the transistors on the same stimulus: codes in LSB over each part of the adc run, and
-stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every read outside the release and the
-over-range sequence, as the converter's input decoded through stage 1 and through stages 1 and 2 (a
+"""The model against the transistors on the same stimulus: codes in LSB over the staircase and over each
+part of the levels run, and stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every step and
+carry read, as the converter's input decoded through stage 1 and through stages 1 and 2 (a
 decoded value is continuous across a digit flip, so a model whose comparator trips a few mV from the
 transistors' still agrees); over the over-range sequence the codes and stages 1 to 3's residues referred
 to the input, in LSB.
 
-From the release to the first staircase step the input is held, and a code more than UNSETTLED LSB from
-the code that the same simulation gives at the last of those periods is unsettled: the bias and the
+From the release to the first level the input is held, and a code more than UNSETTLED LSB from the code
+that the same simulation gives at the last of those periods is unsettled: the bias and the
 clock generator are still starting. Two unsettled codes agree; an unsettled code against a settled one
 counts its whole gap, so a model that settles earlier or later than the transistors fails.
 
-Each part is a range of sample periods: release (from the release to the first staircase step), stair,
+Each part of the levels run is a range of sample periods: release (from the release to the first level),
 steps, carries and over. measured and codes are the transistors' and the model's code of every period;
 reads and stages their ((d1, r1), (d2, r2), (d3, r3)) of every period."""
 from .staircase import worst
 from .transfer import LSB, decoded_input
 from .wave import MeasureError
 
-PARTS = ("release", "stair", "steps", "carries", "over")
+PARTS = ("release", "steps", "carries", "over")
 UNSETTLED = 1
 
 
@@ -32,7 +32,15 @@ def release_gaps(measured, codes, periods):
     return gaps
 
 
+def stair_gap(measured, codes):
+    """The worst gap in LSB between the model's code and the transistors' over a staircase."""
+    if len(measured) != len(codes) or not measured:
+        raise MeasureError(f"agreement: {len(codes)} model codes for {len(measured)} transistor codes")
+    return abs(worst([m - t for m, t in zip(codes, measured)])[0])
+
+
 def figures(spans, measured, reads, codes, stages):
+    """release_agree_lsb, over_agree_lsb and decoded_err_mv of the levels run (parts PARTS)."""
     missing = [name for name in PARTS if name not in spans or len(spans[name]) == 0]
     if missing:
         raise MeasureError(f"agreement: no periods for {', '.join(missing)}")
@@ -43,7 +51,7 @@ def figures(spans, measured, reads, codes, stages):
             raise MeasureError(f"agreement: {len(values)} {name} for {periods} periods")
     gap = [codes[p] - measured[p] for p in range(periods)]
     release = release_gaps(measured, codes, list(spans["release"]))
-    decoded_gaps = [(model - transistors) * 1e3 for name in ("stair", "steps", "carries") for p in spans[name]
+    decoded_gaps = [(model - transistors) * 1e3 for name in ("steps", "carries") for p in spans[name]
                     for model, transistors in zip(decoded_input(stages[p][:2]), decoded_input(reads[p][:2]))]
     # over-range: the codes, and stages 1 to 3's residues referred to the input (a stage at its swing sets
     # the start of the next sample)
@@ -51,7 +59,6 @@ def figures(spans, measured, reads, codes, stages):
     over += [(stages[p][k][1] - reads[p][k][1]) / 2 ** (k + 1) / LSB for p in spans["over"]
              for k in range(min(len(stages[p]), len(reads[p])))]
     return {
-        "agree_lsb": abs(worst([gap[p] for p in spans["stair"]])[0]),
         "release_agree_lsb": abs(worst(release)[0]),
         "over_agree_lsb": abs(worst(over)[0]),
         "decoded_err_mv": abs(worst(decoded_gaps)[0]),

@@ -12,7 +12,8 @@ PAIRS = {"gs": (1, 2), "gd": (1, 0), "ds": (0, 2), "gb": (1, 3), "db": (0, 3), "
 
 
 def subcircuits(text):
-    """{name: (ports, element lines)} of every .subckt in a netlist, names and nodes in lower case."""
+    """{name: (ports, element lines)} of every .subckt in a netlist, names and nodes in lower case. As in
+    ngspice, a subcircuit's first definition holds and a later one is ignored."""
     lines, found, current = [], {}, None
     for raw in text.split("\n"):
         line = raw.split("$")[0].rstrip()
@@ -23,18 +24,21 @@ def subcircuits(text):
     for line in lines:
         words = line.lower().split()
         if words[0] == ".subckt":
-            if current:
-                raise MeasureError(f"subcircuit {words[1]} opens inside {current}")
+            if current is not None:
+                raise MeasureError(f"subcircuit {words[1]} opens inside {current or 'a redefined one'}")
             current = words[1]
+            if current in found:
+                current, found[""] = "", ([], [])
             found[current] = ([w for w in words[2:] if "=" not in w], [])
         elif words[0] == ".ends":
-            if not current:
+            if current is None:
                 raise MeasureError("an .ends without its .subckt")
             current = None
-        elif current:
+        elif current is not None:
             found[current][1].append(words)
-    if current:
-        raise MeasureError(f"subcircuit {current} has no .ends")
+    if current is not None:
+        raise MeasureError(f"subcircuit {current or 'redefined'} has no .ends")
+    found.pop("", None)
     return found
 
 
@@ -112,9 +116,9 @@ def excursion(levels, vdd):
     return low, high, max(-low, high - vdd)
 
 
-def terminal_stress(devices, waves, pairs):
-    """The largest |V(a) - V(b)| over the devices and the named terminal pairs: (volts, device, pair)."""
-    worst = (-1.0, None, None)
+def device_stress(devices, waves, pairs):
+    """{device: (largest |V(a) - V(b)| over the named terminal pairs, that pair)}."""
+    found = {}
     for device, terminals in devices:
         for pair in pairs:
             a, b = (terminals[k] for k in PAIRS[pair])
@@ -122,8 +126,15 @@ def terminal_stress(devices, waves, pairs):
                 missing = a if a not in waves else b
                 raise MeasureError(f"{device}: no waveform for node {missing}")
             value = float(np.max(np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))))
-            if value > worst[0]:
-                worst = (value, device, pair)
-    if worst[1] is None:
+            if device not in found or value > found[device][0]:
+                found[device] = (value, pair)
+    if not found:
         raise MeasureError("no device to judge")
-    return worst
+    return found
+
+
+def terminal_stress(devices, waves, pairs):
+    """The largest |V(a) - V(b)| over the devices and the named terminal pairs: (volts, device, pair)."""
+    found = device_stress(devices, waves, pairs)
+    device = max(found, key=lambda d: found[d][0])
+    return found[device][0], device, found[device][1]

@@ -68,7 +68,8 @@ def fit(windows, guess):
     # ton, sr and wn are fitted in units near one, so the solver steps them like the others
     scale = np.array([1.0, 1.0, 1e-9, 1e8, 1e9, 1.0])
     start = np.array([guess[p] for p in PARAMS]) / scale
-    lower = np.array([-1.5, -1.5, 0.0, 1e-3, 1e-3, 0.2])
+    # the start state mixes the target and the plate's charge: rho and kappa are not negative
+    lower = np.array([0.0, 0.0, 0.0, 1e-3, 1e-3, 0.2])
     upper = np.array([1.5, 1.5, 20.0, 1e3, 20.0, 5.0])
 
     def errors(x):

@@ -1,13 +1,14 @@
 """The transfer below one LSB: stages 1 and 2's gains and DAC steps from their residues on either side of
-each decision point, the major carries from code levels a quarter LSB either side of their transitions, and
-a stage's decoded value d * Vref / 2 + r / G.
+each decision point, the major carries at code levels a quarter LSB either side of their transitions (from
+the input that stages 1 and 2 decode there, so below the code's resolution), and a stage's decoded value
+d * Vref / 2 + r / G.
 
 A back end that weights each digit by Vref / 2 and each residue by 1 / G decodes a stage's input x as
 d * Vref / 2 + r / G. Across a decision point the digit steps by one and the residue falls by the stage's
 DAC step times its gain; the decoded value jumps by what is left, which is the step's error. Volts are
 differential, at the stage's own input unless said.
 """
-from .staircase import endpoint_errors, worst
+from .staircase import worst
 from .wave import MeasureError
 
 VREF = 0.5
@@ -15,7 +16,7 @@ LSB = 1.0 / 256
 GAIN = 2.0
 THRESHOLD = VREF / 4           # a stage's decision points at -Vref/4 and +Vref/4
 INNER = 0.105                  # levels inside the zero digit, 20 mV short of the nominal decision points
-OUTER = 0.205                  # and beyond them, past stage 1's trip in the converter (about 170 mV at tt)
+OUTER = 0.245                  # and beyond them, past stage 1's trip in the converter (154-214 mV over corners)
 CARRIES = (64, 128, 192)       # the codes whose lower transition is a major carry
 ENDS = (1, 255)                # the end transitions that fix the endpoint fit
 
@@ -100,12 +101,24 @@ def carry_levels():
     return out
 
 
-def carry_errors(measured):
-    """Each carry level's code error in LSB after the endpoint fit through the end transitions' levels."""
+def carry_errors(decoded_values):
+    """The major carries' errors in LSB: each carry level's error of the input as stages 1 and 2 decode it
+    (decoded_input's second value), less the line through the errors at the end transitions' levels (the
+    endpoint fit), and the worst of them with its sign. decoded_values follow carry_levels()."""
+    levels = carry_levels()
+    if len(decoded_values) != len(levels):
+        raise MeasureError(f"{len(decoded_values)} decoded values for {len(levels)} carry levels")
+    xs = [x for x, _ in levels]
+    errors = [d - x for d, x in zip(decoded_values, xs)]
+    slope = (errors[-1] - errors[0]) / (xs[-1] - xs[0])
+    fitted = [(e - errors[0] - slope * (x - xs[0])) / LSB for e, x in zip(errors, xs)]
+    inner = [e for (_, code), e in zip(levels, fitted) if code not in (0, 255)]
+    return worst(inner)[0], fitted
+
+
+def carry_code_errors(measured):
+    """Each carry level's code against its ideal code (no fit), in LSB."""
     levels = carry_levels()
     if len(measured) != len(levels):
         raise MeasureError(f"{len(measured)} codes for {len(levels)} carry levels")
-    ideal = [code for _, code in levels]
-    errors = endpoint_errors(ideal, measured)
-    inner = [e for (_, code), e in zip(levels, errors) if code not in (0, 255)]
-    return worst(inner)[0], errors
+    return [m - code for m, (_, code) in zip(measured, levels)]

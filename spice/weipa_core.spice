@@ -2,7 +2,7 @@
 * bias tree, clock generator, two bootstrapped samplers, six switched-opamp stages, the 2-bit flash,
 * reference decoupling and estimated wire loads. The controller weipa_ctrl (SystemVerilog) takes the
 * digits D*H/D*L/F* and the logic clock LCLK; in ngspice it runs beside this core through d_cosim.
-* Phases (WEIPA architecture, "Timing"): odd stages sample in phi1 (P1) and amplify in phi2 (P2); even
+* Phases: odd stages sample in phi1 (P1) and amplify in phi2 (P2); even
 * stages the reverse; each stage's summing nodes are released on the early fall of its sampling phase
 * (P1E/P2E) and its comparators latch then (L1/L2); the flash latches on L1 at the end of stage 6's
 * amplification.
@@ -30,10 +30,12 @@ xs6 VDD VSS VREFP VREFN VCMI VBP6 VBN S6FP S6FN S6FP S6FN S6AP S6AN S6BP S6BN
 xfl VDD VSS VREFP VREFN VCM S7FP S7FN S7AP S7AN S7BP S7BN L1 PD F0 F1 F2 weipa_flash
 * reference decoupling on chip: 10 pF MIM on each reference (the bench's 50 ohm and this make a 0.5 ns
 * time constant, and each stage's reference charge of ~0.1 pC moves it by < 10 mV that recovers in < 3 ns);
-* 4 pF on VCM (only the flash's mid comparator reads it); 40 units each of 16 x 16 um (about 0.5 pF each)
-xdrp VREFP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdrn VREFN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=20
-xdcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=8
+* 4 pF on VCM (only the flash's mid comparator reads it); 20 units on each reference and 8 on VCM, each
+* 16 x 16 um (about 0.52 pF). The count is m=, not MF=: the kit's subcircuit ignores MF, so MF=20 simulated
+* one unit; m= copies share one mismatch draw, which decoupling does not need
+xdrp VREFP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
+xdrn VREFN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=20
+xdcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=8
 * estimated wire loads (routing estimates, 1 fF per 10 um; not kit devices): references and VCMI run the
 * length of the pipeline (~600 um)
 cwrp VREFP VSS 60f

@@ -1,5 +1,5 @@
 * weipa_stage_a: one 1.5-bit switched-opamp pipeline stage of the first kind (stages 1 and 2).
-* Hand-written SPICE above the leaf cells (WEIPA architecture, "Blocks").
+* Hand-written SPICE above the leaf cells.
 * Per side: Cf = 250 fF, Cs_a = Cs_b = 125 fF (weipa_mdac_a); the opamp weipa_ota_a amplifies while AMP is
 * high and its split outputs OCF*/OCA*/OCB* are the next stage's capacitor plates (no sampling switch of its
 * own in the next stage). The two comparators (weipa_cmp_q) decide on CIN* when LAT rises (the early fall of

@@ -1,5 +1,5 @@
 * weipa_stage_b: one 1.5-bit switched-opamp pipeline stage of the second kind (stages 3 to 6), scaled down.
-* Hand-written SPICE above the leaf cells (WEIPA architecture, "Blocks").
+* Hand-written SPICE above the leaf cells.
 * Per side: Cf = 125 fF, Cs_a = Cs_b = 62.5 fF (weipa_mdac_b); the opamp weipa_ota_b amplifies while AMP is
 * high and its split outputs OCF*/OCA*/OCB* are the next stage's capacitor plates (no sampling switch of its
 * own in the next stage). The two comparators (weipa_cmp_q) decide on CIN* when LAT rises (the early fall of

@@ -3,8 +3,8 @@ figures (meas.agreement)."""
 import pytest
 
 from meas.agreement import figures
-from meas.transfer import (LSB, carry_errors, carry_levels, decoded, digit, stage_gain, stage_levels,
-                           stage_steps, step_error)
+from meas.transfer import (LSB, carry_code_errors, carry_errors, carry_levels, decoded, digit, stage_gain,
+                           stage_levels, stage_steps, step_error)
 from meas.wave import MeasureError
 
 
@@ -70,21 +70,33 @@ def test_carry_levels_and_errors():
     assert len(levels) == 10
     assert levels[0] == (pytest.approx(1 * LSB - 0.5 - LSB / 4), 0)
     assert levels[5] == (pytest.approx(128 * LSB - 0.5 + LSB / 4), 128)
-    ideal = [code for _, code in levels]
-    assert carry_errors(ideal)[0] == 0
-    # the 127/128 transition moved up by more than a quarter LSB: the level above it reads 127
+    xs = [x for x, _ in levels]
+    assert carry_errors(xs)[0] == pytest.approx(0.0, abs=1e-12)
+    # an offset and a gain error are removed by the endpoint fit
+    assert carry_errors([1.002 * x + 0.0007 for x in xs])[0] == pytest.approx(0.0, abs=1e-9)
+    # a step of 0.5 LSB in the decoded input at 0 V: the levels above it read +0.5 LSB less the fit's share
+    stepped = [x + (LSB / 2 if x > 0 else 0.0) for x in xs]
+    error, fitted = carry_errors(stepped)
+    assert fitted[5] == pytest.approx(0.5 - 0.5 * (xs[5] - xs[0]) / (xs[-1] - xs[0]))
+    assert fitted[4] == pytest.approx(-0.5 * (xs[4] - xs[0]) / (xs[-1] - xs[0]))
+    assert error == pytest.approx(max(fitted[1:-1], key=abs))
+    # the opposite step gives the opposite sign
+    assert carry_errors([x - (LSB / 2 if x > 0 else 0.0) for x in xs])[0] == pytest.approx(-error)
+    with pytest.raises(MeasureError):
+        carry_errors(xs[:-1])
+
+
+def test_carry_code_errors():
+    ideal = [code for _, code in carry_levels()]
+    assert carry_code_errors(ideal) == [0] * 10
     late = list(ideal)
     late[5] = 127
-    assert carry_errors(late)[0] == pytest.approx(-1.0)
-    early = list(ideal)
-    early[2] = 64
-    assert carry_errors(early)[0] == pytest.approx(1.0)
+    assert carry_code_errors(late)[5] == -1
     with pytest.raises(MeasureError):
-        carry_errors(ideal[:-1])
+        carry_code_errors(ideal[:3])
 
 
-SPANS = {"release": range(0, 2), "stair": range(2, 5), "steps": range(5, 6), "carries": range(6, 7),
-         "over": range(7, 9)}
+SPANS = {"release": range(0, 2), "steps": range(2, 6), "carries": range(6, 7), "over": range(7, 9)}
 
 
 def test_agreement_known_answer_both_orders():
@@ -97,7 +109,7 @@ def test_agreement_known_answer_both_orders():
     stages = [zero] * 5 + [((0, 0.004), (0, 0.0), (0, 0.0)), ((1, -0.3), (0, -0.3), (0, 0.0)), zero,
                            ((0, 0.0), (0, 0.0), (0, 0.2))]
     out = figures(SPANS, measured, reads, codes, stages)
-    assert out == {"agree_lsb": 2, "release_agree_lsb": 3, "over_agree_lsb": pytest.approx(6.4),
+    assert out == {"release_agree_lsb": 3, "over_agree_lsb": pytest.approx(6.4),
                    "decoded_err_mv": pytest.approx(175.0)}
     # the worst is found whichever comes first, and its size does not depend on the sign
     out = figures(SPANS, codes, stages, measured, reads)
@@ -105,6 +117,16 @@ def test_agreement_known_answer_both_orders():
     # decoded through stage 1 alone
     stages[6] = ((1, -0.3), (0, -0.6), (0, 0.0))
     assert figures(SPANS, measured, reads, codes, stages)["decoded_err_mv"] == pytest.approx(100.0)
+
+
+def test_stair_gap():
+    from meas.agreement import stair_gap
+    assert stair_gap([10, 20, 30], [10, 22, 29]) == 2
+    assert stair_gap([10, 22, 29], [10, 20, 30]) == 2
+    with pytest.raises(MeasureError):
+        stair_gap([10, 20], [10])
+    with pytest.raises(MeasureError):
+        stair_gap([], [])
 
 
 def test_release_gaps():
