@@ -58,7 +58,7 @@ Pins
    * - VINP, VINN
      - input
      - Differential analog input, each 0.9 V +/- 0.25 V. Sampled by the bootstrapped switches while CLK
-       is high.
+       is high (Analog input).
    * - VREFP, VREFN
      - input
      - References, 1.15 V and 0.65 V (Vref = 0.5 V), fixed over VDD. Decoupled on the macro by 10 pF of MIM
@@ -107,12 +107,12 @@ Operating conditions
      - 85
      - C
      -
-   * - Input common mode
-     -
+   * - Input common mode (VINP + VINN) / 2
+     - 0.85
      - 0.9
-     -
+     - 0.95
      - V
-     - equal to VCM
+     - characterised equal to VCM
    * - Differential input range
      - -0.5
      -
@@ -125,16 +125,28 @@ Operating conditions
      -
      - ohm
      - each side, as characterised
-   * - VREFP, VREFN, VCM
-     -
-     - 1.15, 0.65, 0.9
-     -
+   * - VREFP
+     - 1.10
+     - 1.15
+     - 1.20
      - V
-     - 50 ohm source each, as characterised
+     - 50 ohm source, as characterised
+   * - VREFN
+     - 0.60
+     - 0.65
+     - 0.70
+     - V
+     - 50 ohm source, as characterised
+   * - VCM
+     - 0.85
+     - 0.9
+     - 0.95
+     - V
+     - 50 ohm source, as characterised
    * - IBIAS
-     -
+     - 18
      - 20
-     -
+     - 22
      - uA
      - into the macro
    * - CLK frequency
@@ -150,8 +162,13 @@ Operating conditions
      - ns
      - 0 to VDD, 50 ohm source
 
-Every figure of the datasheet was characterised at three corners of process, supply and temperature, and
-at both ends of the temperature range where a row says so:
+The Min and Max of the input common mode, VREFP, VREFN, VCM and IBIAS are the conditions that the
+real-number model checks (Real-number model). The transistors were characterised at the typical values
+only. VREFP must stay above VREFN. The model scales its transfer with VREFP - VREFN, and the code formula
+above holds for the typical 0.5 V.
+
+The sign-off rows were run at three corners of process, supply and temperature, and at both ends of the
+temperature range where a row says so. A figure from outside the sign-off run names its own corner.
 
 ======  =======  ======  ===========
 corner  process  VDD     temperature
@@ -164,6 +181,64 @@ ff      fast     1.98 V  85 C
 At ss the resistors and capacitors are at their high corner and at ff at their low corner. Mismatch is run
 with fixed seeds where a row says so.
 
+Analog input
+------------
+
+While CLK is high each pin drives the top plates of stage 1's capacitor array through a bootstrapped
+switch. The Cs halves start every sampling phase at the reference that the previous digit chose, so each
+pin takes a charge from its driver every clock, which depends on the level and on the previous sample.
+At the end of the phase the bottom plates open first and the sample is held. The samplers then open and
+return their channel charge to the pins, which step by about 0.2 V for 0.6 ns. This step comes after the
+sample is held and does not enter it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (levels inside full scale)
+     - ff, 1.98 V, 85 C
+     - tt, 1.8 V, 27 C
+   * - Charge per clock from VINP, mean / worst
+     - 0.47 / 0.81 pC
+     - 0.44 / 0.79 pC
+   * - Charge per clock from VINN, mean / worst
+     - 0.52 / 0.91 pC
+     - 0.49 / 0.90 pC
+   * - Mean pin current at 20 MS/s
+     - 9.5 to 10.3 uA
+     - 8.8 to 9.7 uA
+   * - Step on a pin as the samplers open
+     - 230 mV
+     - 204 mV
+   * - Absolute input range, differential
+     - +/-0.6 V
+     - +/-0.6 V
+   * - Absolute input range, each pin
+     - 0.6 to 1.2 V
+     - 0.6 to 1.2 V
+
+The figures come from the kickback bench (``make kickback``), run by ``signoff sim`` at ff and at tt on
+the working tree of commit 8613721 (schematic, stage 1 extracted). The pins are driven at 0.9 V common
+mode through 200 ohm a side, at levels of 0, +/-0.25, +/-0.45, +/-0.6, +/-0.75 and +/-1.0 V
+differential (doc/kickback.rst). The charge is the integral of the pin source's current over one clock.
+Over every level run, out-of-range levels included, the worst single clock is 1.24 pC on VINP and
+1.41 pC on VINN (ff, +/-1.0 V).
+
+A driver must settle each clock's charge within the sampling phase, so that its pin has reached the
+source value when the sample is held at CLK's fall. Only an ideal source behind 200 ohm a side was
+characterised. At that impedance the pins recover from the samplers' step to within 10 mV in 0.6 ns.
+
+The absolute input range is the largest level run at which, for it and every smaller level of either
+sign, no plate or opamp output of stage 1 goes more than 0.3 V beyond a rail and the input drives no
+MOSFET's gate-source, gate-drain or drain-source voltage past VDD. Two cells exceed VDD at zero input
+already, independent of the input: the sampler's boost circuit (2.12 V gate-source at ff) and the
+comparators' latches as they regenerate (up to 2.22 V across a device at ff). For these the limit is
+their zero-input figure plus 0.05 V. Between +/-0.5 and +/-0.6 V the code clamps at 0 or 255.
+Beyond the range stage 1's outputs rise above VDD. At +/-0.75 V they rise 0.21 V above it (ff), so the
+split output gates see more than VDD from gate to drain while they are off, and at +/-1.0 V they rise
+0.46 V above it, with the plates more than 0.3 V beyond the rails. The range was run at 0.9 V common
+mode only.
+
 Timing
 ------
 
@@ -174,26 +249,40 @@ the next one, so the receiver samples them on the next rising edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 40 12 12 36
 
    * - Parameter
      - Value
      - Unit
+     - Note
    * - Sample rate
      - 20
      - MS/s
+     -
    * - Latency: a sample taken while CLK is high in period k appears on DOUT after rising edge
      - k + 5
      - edge
-   * - VALID after PD falls, release between clock edges (2 synchroniser edges and 12 counted)
+     - controller RTL around the model, logic bench (doc/model.rst)
+   * - VALID after PD falls (two synchroniser edges and 12 counted)
      - 14
      - rising edges
-   * - VALID after PD falls, at most
+     - design; measured 14 with the release 1 ns after a rising edge (VALID 14.02 periods after the
+       release)
+   * - VALID after PD falls, at most (one edge more when the release just misses an edge)
      - 15
      - rising edges
+     - design bound; measured 14 with the release 0.5 ns before a rising edge (VALID 13.05 periods
+       after the release)
    * - DOUT and VALID cleared after PD rises
      - asynchronous
      -
+     -
+
+The measured wake-up figures come from the wake bench at tt, ``signoff sim signoff/weipa.toml wake
+--corner tt`` (schematic, stage 1 extracted), with release times taken at the 50 % crossings of PD and
+CLK. Its long
+wake-up is released 1 ns after a rising edge and its short one 0.5 ns before one, so that the
+synchroniser's first flop races the edge. In both, VALID rose at the 14th rising edge after the release.
 
 Power-down
 ----------
@@ -205,19 +294,64 @@ VALID is low. The macro then draws only leakage (power-down current in the elect
 PD may be asserted at any time. Its release passes a two-flop synchroniser in the controller, after
 which VALID rises a fixed count of rising edges later (see Timing). By then the bias tree has settled and
 the pipeline has been flushed, so the first code flagged valid is a full conversion of an input sampled
-after the wake-up. The wake-up was characterised both from a power-down long enough for every floating
-node to leak to its rest level and from one of 1 us, with the release 1 ns after a rising CLK edge.
+after the wake-up. The wake-up was characterised from a power-down long enough for every floating node
+to leak to its rest level and from one of 1 us. In the sign-off run both were released 1 ns after a
+rising CLK edge, and the wake-up plot in the electrical characteristics comes from that run.
 
 Real-number model
 -----------------
 
-A real-number SystemVerilog model (``model/``, top module ``weipa_model``) stands in for the macro in the
-sensor chip's simulations. It has the macro's digital pins and a real input ``vin`` (VINP - VINN), uses
-the controller's RTL unchanged as its back end, and reads its parameters from a file named by the plusarg
-``+weipa_params=FILE``: each stage's gain, offset, charge-shared start, turn-on, slew rate and
-second-order settling, each comparator's offset, and noise estimates. The model bench writes such a file
-for every corner it runs, from block benches at that corner (doc/model.rst). Its SNDR rows and its
-agreement with the transistors are in the electrical characteristics.
+``weipa_model_macro`` (``model/weipa_model_macro.sv``) is a real-number SystemVerilog model of the macro
+for the sensor chip's simulations. It has the macro's pins. VINP, VINN, VREFP, VREFN and VCM are ``real``
+ports in volts, IBIAS is a ``real`` port in amperes, and CLK, PD, DOUT[7:0] and VALID are logic. The
+model converts VINP - VINN against VREFP - VREFN, and the controller RTL, unchanged, drives DOUT and
+VALID with the macro's latency and wake-up count. The pin table, the module parameters and the rules for
+excursions are in doc/model_macro.rst.
+
+Each instance reads one parameter file, named by its parameter PARAMS or, where PARAMS is empty, by the
+plusarg ``+weipa_params=FILE``, and draws its noise from its own SEED. The files of the corners are
+written by ``make params`` from the block benches at each corner, and the first lines of each name its
+corner and the run that wrote it.
+
+==========================  ========  ======  ======
+file                        process   VDD     temp
+==========================  ========  ======  ======
+model/params/tt.params      typical   1.8 V   27 C
+model/params/ss_m20.params  slow      1.62 V  -20 C
+model/params/ss_85.params   slow      1.62 V  85 C
+model/params/ff.params      fast      1.98 V  85 C
+==========================  ========  ======  ======
+
+The model holds the quantisation, each stage's gain, offset, comparator offsets, settling and output
+swing, the sampler's tracking and sampling instant, the start after a power-down release, and the kT/C
+and opamp noise as estimates from .noise. It leaves out the stages' nonlinearity beyond a fitted line,
+stage 1's comparator trip points as they lie in the converter (Known limitations), the pins' effect on
+the references and the bias, supply and substrate coupling, and mismatch (doc/model.rst).
+
+The model's SNDR rows in the electrical characteristics therefore hold the quantisation, the stages'
+static errors and settling, the sampler's tracking and the noise estimate, and leave out the
+transistors' distortion near Nyquist. On the same 9.84 MHz tone and the same sampling instants at ss,
+1.62 V, -20 C, ``make tone`` measured 46.4 dB on the transistors (schematic, stage 1 extracted) and
+48.4 dB on the model with its noise estimate (doc/tone.rst), so the model is about 2 dB optimistic
+there. Its agreement with the transistors on the staircase is in the electrical characteristics.
+
+While PD is low the model checks VREFP, VREFN and their order, VCM, the input common mode and IBIAS
+against the Min and Max of the operating conditions, at every clock edge. A sample whose conversion
+overlaps an excursion, from 5 ns before its sampling phase to the flash's decision on it, reads X on
+DOUT in the period in which it is shown. Other samples' codes and VALID are not changed. Each excursion
+also reports one ``$error`` that names the pin and its value. Nothing is checked while PD is high, so
+the references and the bias can be applied after time 0 or removed between frames, and IBIAS should be
+changed only then. Verilator is two-state and shows a marked code as 0, so there the ``$error`` is the
+only sign. Icarus, and Verilator run with ``+verilator+error+limit+N``, exit with status 0 after such
+errors, so a regression must search the log for them. An input beyond full scale is not an excursion, because the code clamps to 0 or 255.
+
+From the top of the repository a bench ``my_bench.sv`` around ``weipa_model_macro`` runs in Icarus
+with::
+
+    iverilog -g2012 -f model/weipa_model.f my_bench.sv && vvp a.out
+
+The command for Verilator and an example bench (``tests/model/weipa_model_macro_example.sv``) are in
+doc/model_macro.rst.
 
 .. include:: datasheet_tables.rst
 
@@ -233,3 +367,21 @@ schematics, with estimated wire loads.
    :width: 60%
 
    The first stage as drawn (layout).
+
+Known limitations
+-----------------
+
+In the converter, stage 1's drawn comparators trip at +/-154 mV (ss) to +/-214 mV (ff) of the
+differential input, against +/-125 mV nominal and 112 to 127 mV for the schematic cell in the comparator
+bench. The samplers' turn-off pulls the pins while the drawn comparator, three times slower than its
+schematic, is still deciding (doc/stage1_trip.rst: runs of stage 1 alone, drawn and extracted, at tt,
+ss and ff on the working tree of commit a4632e3). The shift lies inside the redundancy, and the staircase reads 0 LSB at every corner in
+the sign-off run, but at ff it exceeds the redundancy's 60 mV threshold budget before any offset is
+added. It is to be fixed with the stage redraw, by a break-before-make boost switch in the sampler and a
+comparator drawn with less wiring on its internal nodes. The model takes its comparator offsets from the
+comparator bench and does not carry the shift.
+
+The sampler's boost circuit and the comparators' latches put more than VDD across some of their devices
+at every input level, up to 2.12 V and 2.22 V at ff against a VDD of 1.98 V (Analog input). Both are open items of the sampler
+and comparator cells. The split output gates' PMOS halves turn on 0.1 to 0.2 ns before their NMOS
+halves, and the bias tree's VBN branch feeds nothing. Both are to be fixed with the stage redraw.

@@ -80,3 +80,14 @@ The bench's IBIAS mirror
   and 85 C) to 59.85 and 58.84 deg, the bias bench's settle_ns from 143.6 to 141.6 ns (-20 C) and its
   pin current from 19.51 to 19.76 uA, model_noise.sp's vn_b_out_uv from 1020.0 to 1018.6 uV, and
   ota_tran.sp read the same i_amp_ua (373.0).
+
+Decoupling simulated as one unit capacitor
+  Cause: the reference and VCM decoupling in weipa_core and in the benches' harnesses was written as one
+  sky130_fd_pr__cap_mim_m3_1 instance with MF=20 (MF=8 on VCM). The kit's subcircuit takes MF for layout
+  and LVS only, so ngspice simulated a single 16 x 16 um unit of 0.52 pF on each reference where 10.4 pF
+  were meant (a DC-free transient of one instance with MF=20 against one with m=20, tt). Every converter
+  figure up to commit fc929fa was simulated with 0.52 pF on each reference; the 50 ohm source then
+  recovers the reference within about 25 ps of each kick, so the codes were not visibly affected. Fix:
+  the count is m= (m copies share one mismatch draw, which a decoupling capacitor does not need), in
+  weipa_core.spice, stb_harness.inc, stage1.sp, ota_tran.sp, stb.sp, stb_stage1.sp, cmp_trip_cm.sp and
+  model_noise.sp. The figures from the CI run after the fix are the README's.

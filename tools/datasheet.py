@@ -31,7 +31,7 @@ import converter  # noqa: E402
 import wake  # noqa: E402
 from meas.codes import code_at  # noqa: E402
 from meas.wave import MeasureError, read_wrdata  # noqa: E402
-from signoff_run import RunError, drawn_benches, table_rows  # noqa: E402
+from signoff_run import AGREEMENT, PARAMETERS, RunError, drawn_benches, table_rows  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 STAIRCASE_CORNERS = ["tt", "ss", "ff"]
@@ -138,9 +138,11 @@ def conditions(row, corners, flat):
 
 def source(row, found, drawn):
     bench, _, figure = row["figure"].partition(".")
+    if row["figure"] in PARAMETERS:
+        return "committed model parameters against block benches on the schematic, first stage extracted"
     if bench == "model":
         return "model; parameters from block benches on the schematic, first stage extracted"
-    if row["figure"] == "adc.agree_lsb":
+    if row["figure"] in AGREEMENT:
         return "model against schematic, first stage extracted"
     if bench == "logic":
         return "RTL around the model (Verilator)" if figure == "failures" else "RTL (Icarus)"

@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from signoff_run import RunError, drawn_benches, table_rows
+from signoff_run import AGREEMENT, PARAMETERS, RunError, drawn_benches, table_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -70,9 +70,11 @@ def main():
         if bench.get(name) in drawn and netlist != "-":
             netlist += ", stage 1 extracted"
         # the model's figures: its parameters come from block benches on the netlist named
-        if netlist != "-" and bench.get(name) == "model":
+        if netlist != "-" and figure.get(name) in PARAMETERS:
+            netlist = f"committed model parameters against block benches on: {netlist}"
+        elif netlist != "-" and bench.get(name) == "model":
             netlist = f"model (block benches: {netlist})"
-        elif netlist != "-" and figure.get(name) == "adc.agree_lsb":
+        elif netlist != "-" and figure.get(name) in AGREEMENT:
             netlist = f"model against {netlist}"
         out.append(line.rstrip("|") + f"| {name} | {netlist} |")
     if args.stage1:

@@ -2,6 +2,12 @@
 matched to the configuration's row names, and the benches whose netlist holds the drawn first stage."""
 
 
+# figures that set the model against the transistors on the adc bench's stimulus
+AGREEMENT = {"adc.agree_lsb", "adc.release_agree_lsb", "adc.over_agree_lsb", "adc.decoded_err_mv"}
+# figures that hold the committed model parameter files to the block benches' parameters
+PARAMETERS = {"adc.params_drift", "model.params_drift"}
+
+
 class RunError(Exception):
     """The run can't be read: a missing or garbled file."""
 

@@ -37,11 +37,16 @@ notes and the design-review table in `doc/`.
 | weipa_stage1 | the first stage as drawn: two samplers, ota_a, mdac_a, two cmp_q, one Magic Tcl script (layout/weipa_stage1.tcl); DRC and LVS clean, extracted (C) in every bench that uses stage 1 | doc/layout.rst, doc/layout_stage1.png |
 | weipa_stage_a/b, weipa_flash, weipa_core | the pipeline, hand-written SPICE; the estimated wire loads live in weipa_core | spice/ |
 | weipa_ctrl | digit alignment, redundancy correction, clamp, PD synchroniser, VALID after 12 clocks | rtl/, doc/logic_flow.rst |
-| weipa_model | real-number SystemVerilog model of the converter for the sensor chip's simulations: sampler, six stages (slewing and second-order settling from the charge-shared start), flash, noise estimates, weipa_ctrl as back end; parameters from block benches at the corner | model/, doc/model.rst |
+| weipa_model, weipa_model_macro | real-number SystemVerilog model of the converter for the sensor chip's simulations: sampler, six stages (slewing and second-order settling from the charge-shared start), flash, noise estimates, weipa_ctrl as back end; weipa_model_macro wraps it with the macro's pins and checks the operating conditions; parameters from block benches at the corner, one file a corner in model/params/ | model/, doc/model.rst, doc/model_macro.rst |
 
 The datasheet: doc/datasheet.rst. The design review's findings and where each is tested: doc/design_review.rst. Failures met on the way and
 their fixes: the notes named above and doc/integration.rst. CPU budget: doc/cpu.rst. Crossed corners (outside
-CI, `make crossed`): doc/corners.rst.
+CI, `make crossed`): doc/corners.rst. Further notes:
+
+- doc/model_macro.rst: the model with the macro's pins, its operating-condition checks and how to run it
+- doc/tone.rst: a near-Nyquist tone on transistors against the model and an ideal quantiser
+- doc/kickback.rst: the input's charge per sample and its absolute input range
+- doc/stage1_trip.rst: stage 1's comparator trip points in the converter, their cause and fix
 
 ## Results
 
@@ -120,10 +125,32 @@ make test        # builds everything and passes the tests (pytest)
 
 `.ci/run` runs both and prints `signoff/pending`. While designing, one bench at one corner:
 `signoff sim signoff/weipa.toml BENCH --corner tt`.
-Records too long for CI are make targets whose results are written down in doc/: `make model-long` (the
-model's fine ramp and long spectrum, and review R8 against the transistors; doc/model.rst) and `make crossed`
-(doc/corners.rst). `make datasheet RUN="..."` writes the datasheet's tables and plots from a sign-off run.
+Records too long for CI are make targets whose results are written down in doc/:
+
+- `make model-long`: the model's fine ramp and long spectrum, and review R8 against the transistors (doc/model.rst)
+- `make crossed`: each block's shortest bench at the crossed corners (doc/corners.rst)
+- `make tone`: a near-Nyquist tone on the whole converter at ss, 1.62 V, -20 C, against the model and an ideal
+  quantiser; `make tone-model` reruns the comparison on the saved codes (doc/tone.rst)
+- `make kickback`: stage 1 on its input pins at ff and tt, the charge per sample and the absolute input range
+  (doc/kickback.rst)
+
+`make params` writes the model's parameter files (model/params/) from the block benches at each corner.
+`make datasheet RUN="..."` writes the datasheet's tables and plots from a sign-off run.
 
 This project needs the sign-off tool **`signoff`** (on the machine image). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 with its figure and reason; parts not built yet stand there too.
+
+## Using the model
+
+The sensor chip simulates with `weipa_model_macro`, which has the macro's pins. From the top of this
+repository a bench `my_bench.sv` around it runs in Icarus with
+
+```
+iverilog -g2012 -f model/weipa_model.f my_bench.sv && vvp a.out
+```
+
+The parameter files of the corners (tt, ss at -20 C and 85 C, ff) are under model/params/, and an instance
+reads one through its PARAMS parameter or the plusarg `+weipa_params=FILE`. The Verilator command, the pin
+table and the operating-condition checks are in doc/model_macro.rst, and the datasheet's section
+"Real-number model" gives what the model holds and what it leaves out.
