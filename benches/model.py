@@ -26,7 +26,7 @@ VREF = 0.5
 # the first rising edge after the release, so period 0 takes no sample), the over-range pair, the tracking
 # ramp's and the four that the settling fit takes
 RELEASE_SAMPLES = {1: 0.30, 2: 0.30}
-SWING = {3: 0.85, 5: -0.85}
+SWING = {3: 0.95, 5: -0.95}
 RAMP = (4, 4e-9, 16e-9, 0.30)     # sample 4's level is reached by a ramp inside its own tracking phase
 SAMPLES = {7: 0.025, 8: -0.025, 9: 0.4875, 10: -0.4875}
 SWING_MARGIN = 0.05          # a stage is at its swing where its target lies this far beyond its output

@@ -27,12 +27,12 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rpd pds pd 50
 
-* differential input: samples 1 and 2 (the first after the release) at +0.30 V; 3 at +0.85 V (stages 2 to
+* differential input: samples 1 and 2 (the first after the release) at +0.30 V; 3 at +0.95 V (stages 2 to
 * 6 driven to their upper swing); 4 back at +0.30 V by a 12 ns ramp inside its own tracking phase; 5 at
-* -0.85 V (the lower swing, reached from inside the range so that no stage slews across its whole swing);
+* -0.95 V (the lower swing, reached from inside the range so that no stage slews across its whole swing);
 * 6 at +0.30 V; then +25 mV, -25 mV, +487.5 mV and -487.5 mV (samples 7 to 10). The other levels move 5 ns
 * into phi2 of the period before their sample.
-.param v0=0.30 v3=0.85 v5=-0.85 v7=0.025 v8=-0.025 v9=0.4875 v10=-0.4875
+.param v0=0.30 v3=0.95 v5=-0.95 v7=0.025 v8=-0.025 v9=0.4875 v10=-0.4875
 .func side(v) {0.9+v/2}
 vinp inps 0 pwl(0 {side(v0)} {2.5*tclk+5n} {side(v0)} {2.5*tclk+6n} {side(v3)} {4*tclk+4n} {side(v3)}
 + {4*tclk+16n} {side(v0)} {4.5*tclk+5n} {side(v0)} {4.5*tclk+6n} {side(v5)} {5.5*tclk+5n} {side(v5)}

@@ -467,3 +467,46 @@ from these runs and not a CI run. reltol 5e-3 halves the cost of a converting cl
 input, 28 % of the decoded_agreement row's limit, and pd_ua by 11 nA at ss; it is not recommended until the
 adc bench's agreement rows have been run under it. Not run: either setting at ff, on the 64-step staircase or
 with the model's agreement rows.
+
+The transfer's runs and the cuts that paid for them
+---------------------------------------------------
+
+The step, carry and agreement rows and the whole-pipeline model block bench add simulation; these cuts
+came with them, each from the measurements above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run a corner
+     - before (commit c877540)
+     - now
+   * - adc, staircase
+     - 1 run of 75 converter clocks at ngspice's default tolerance, at tt with the model's block benches
+       beside it
+     - the same 75 clocks (released at 1 ns, the first step sampled in clock 6, 64 steps, 6 clocks to the
+       last read) at reltol 5e-3 (converter.CODES_ONLY): it reads codes and power only
+   * - adc, levels (new)
+     - none
+     - a second run beside the staircase's, at the default tolerance: 6 clocks held at +0.30 V from the
+       release, 8 step levels, 10 carry levels, at tt 8 over-range levels, and 6 clocks to the last read
+       (38 clocks at tt, 30 at ss and ff); at tt the model's block benches run beside both
+   * - wake
+     - 1 run of 67 clocks (27 in power-down) at the default tolerance
+     - the same 67 clocks at reltol 5e-3 (codes, VALID and the power-down current only)
+   * - the model's stage block bench (at tt in the adc bench, at ss twice in the model bench and twice
+       more under the capacitor-ratio fault)
+     - bias, clock generator and stages 1 to 3 over 504 ns at a 0.2 ns step limit
+     - the whole analog core over 680 ns at a 0.2 ns step limit, so every stage has its own parameters
+       and swing
+
+Converter clocks of a CI run: 225 staircase clocks at the default tolerance and 201 wake clocks (81 of them in
+power-down) before; 225 staircase clocks and 201 wake clocks at reltol 5e-3 and 98 levels clocks at the
+default tolerance now. At the measured 44 to 49 % fewer time points a converting clock under reltol 5e-3
+(run R5 above), the converting clocks cost about as much as 120 + 67 clocks at the default tolerance, and
+with the 98 new ones about 285 against the 345 before. The levels run cuts the staircase run's wall time
+because the two run side by side.
+
+reltol 5e-3 read the same staircase codes as the default tolerance at tt (adc runs of the working tree
+before commit 56b9ec0: stair_err_lsb 0, agree_lsb 0 under both) and at ff (0), power 1.77304 against 1.77464
+mW at tt (-0.09 %), and the same wake-up figures in runs R5 and SS5 above. It is not used where residues are
+read: the levels run and the model's block benches keep the default.

@@ -332,8 +332,8 @@ The model's SNDR rows in the electrical characteristics therefore hold the quant
 static errors and settling, the sampler's tracking and the noise estimate, and leave out the
 transistors' distortion near Nyquist. On the same 9.84 MHz tone and the same sampling instants at ss,
 1.62 V, -20 C, ``make tone`` measured 46.4 dB on the transistors (schematic, stage 1 extracted) and
-48.4 dB on the model with its noise estimate (doc/tone.rst), so the model is about 2 dB optimistic
-there. Its agreement with the transistors on the staircase is in the electrical characteristics.
+48.2 dB on the model with its noise estimate and the committed ss_m20 parameters (doc/tone.rst), so the
+model is about 2 dB optimistic there. Its agreement with the transistors on the staircase is in the electrical characteristics.
 
 While PD is low the model checks VREFP, VREFN and their order, VCM, the input common mode and IBIAS
 against the Min and Max of the operating conditions, at every clock edge. A sample whose conversion

@@ -156,7 +156,7 @@ make target; its figures are in the README's results table and in the notes name
      - the model's stages are unbounded: the sample after a +-0.62 V input reads 3-7 LSB off on the model
      - serious
      - each stage's residue is held inside the swing that its opamp reaches on transistors (the model's
-       block bench drives stages 2 to 6 to their swing with +-0.85 V inputs; stage 1, the same opamp as
+       block bench drives stages 2 to 6 to their swing with +-0.95 V inputs; stage 1, the same opamp as
        stage 2, takes stage 2's), and the next sample starts from that clipped state
      - project row ``over_agreement``: the adc run at tt alternates +-0.62 and +-0.75 V with in-range
        levels, model against transistors

@@ -55,11 +55,12 @@ block bench                what it gives
 benches/model_stages.sp    the whole analog core (weipa_core: bias, clock generator, the drawn first
                            stage, stages 2 to 6, the flash, decoupling and wire loads) on the bench's
                            pins, released from power-down at 1 ns. Samples 1 and 2 (the first after the
-                           release) at +0.30 V give bias_delay and bias_tau; samples 3 and 4 at +-0.85 V
+                           release) at +0.30 V give bias_delay and bias_tau; samples 3 and 5 at +-0.95 V
                            drive stages 2 to 6 to their swing (swing_hi, swing_lo; stage 1, the same
-                           opamp as stage 2, takes stage 2's); sample 5 is reached by a 12 ns ramp inside
-                           its own tracking phase, and the lag of stage 1's plates behind the source
-                           gives tau_s (meas/tracking.py); samples 6 to 9 at +25 mV, -25 mV, +487.5 mV and
+                           opamp as stage 2, takes stage 2's), each reached from +0.30 V so that no stage
+                           slews across its whole swing; sample 4 is reached by a 12 ns ramp inside its
+                           own tracking phase, and the lag of stage 1's plates behind the source gives
+                           tau_s (meas/tracking.py); samples 7 to 10 at +25 mV, -25 mV, +487.5 mV and
                            -487.5 mV give each stage's gain and vos (the least-squares line through the
                            four reads, less each digit's reference step) and rho, kappa, ton, sr, wn and
                            zeta (a least-squares fit of the stage equation to the four amplification
@@ -353,18 +354,24 @@ at slow process, 1.62 V, -20 C: the model's block benches as above, then
   samples alternating between the centres of codes 3 and 252, so that every stage starts each
   amplification from the other end of its swing; the codes are in ``r8.txt``.
 
-Results (run ``make model-long`` at commit 849f6f7, ss, 1.62 V, -20 C; model with its parameters from
-that run's block benches, and the transistors for R8):
+Results (run ``make model-long`` on the working tree of commit 49ebced, before the swing samples moved
+to +-0.95 V, at ss, 1.62 V, -20 C; model with its parameters from that run's block benches, the transistors
+for R8 with the decoupling counted as m=; the model's noise on for the ramp and the tone, off for R8):
 
 ======================================  ==========  ===========================================
 figure                                  value       source
 ======================================  ==========  ===========================================
-worst DNL                               0.126 LSB   model, at code 22
-worst INL                               0.129 LSB   model, at the transition above code 175
-SNDR, 65,536 samples, 9.9997 MHz        48.24 dB    model
+worst DNL                               0.236 LSB   model, at code 96
+worst INL                               0.206 LSB   model, at the transition above code 83
+SNDR, 65,536 samples, 9.9997 MHz        48.19 dB    model
 R8: model code against transistor code  0 LSB       model and transistors, 16 of 16 codes equal
 R8: transistor code against ideal       0 LSB       transistors, stage 1 extracted
 ======================================  ==========  ===========================================
+
+The run of commit 849f6f7, with the stage equation fitted to stages 1 to 3 only, stages 4 to 6 taking
+stage 3's parameters and each gain taken from two samples, gave 0.126 and 0.129 LSB, 48.24 dB and R8
+0 LSB. The parameter fit has changed since in each of those respects; which change moved DNL and INL was
+not run apart.
 
 Tests
 ~~~~~

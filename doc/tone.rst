@@ -28,11 +28,12 @@ Results
 
 The transistor record comes from ``signoff sim`` of the tone bench at ss (1.62 V, -20 C), with the
 bench's entry in the configuration, on the working tree at commit 1fbee42. The leaf cells are
-schematics and stage 1 is extracted. The run took 60 minutes and about 57 CPU-minutes on the shared
-8-core machine (load 5 to 11). The model's parameters are the block benches' file ``blocks/model.params`` of
-``signoff sim signoff/weipa.toml model --corner ss`` at -20 C, on the working tree at commit 8613721.
-The committed parameter file ``model/params/ss_m20.params`` did not exist yet, so this comparison must
-be rerun with it (``make tone-model``). The model was built on the working tree at commit fc929fa.
+schematics and stage 1 is extracted; that netlist still had a single 0.52 pF unit on each reference
+where 10 pF were meant (doc/integration.rst, "Decoupling simulated as one unit capacitor"), and the tone
+was not rerun after the fix. The run took 60 minutes and about 57 CPU-minutes on the shared 8-core machine
+(load 5 to 11). The model's figures are from ``make tone-model TONE_RUN=build/h3/tone_ss`` with the
+committed ``model/params/ss_m20.params`` (``make params``, after the decoupling fix), on the working
+tree after commit 49ebced (the files of the commit that adds them).
 
 ===========================  ========  =================  ===================================
 record                       SNDR      amplitude (codes)  sampling instant after CLK falls
@@ -40,8 +41,8 @@ record                       SNDR      amplitude (codes)  sampling instant after
 transistors (schematic,      46.4 dB   113.65             -0.35 ns
 stage 1 extracted)
 ideal quantiser              49.1 dB   114.04             0 (by construction)
-model, noise off             48.8 dB   114.23             +0.50 ns
-model, noise on              48.4 dB   114.18             +0.50 ns
+model, noise off             48.5 dB   113.97             +0.50 ns
+model, noise on              48.2 dB   114.00             +0.50 ns
 ===========================  ========  =================  ===================================
 
 The sampling instant is the fitted phase against the source's phase at CLK's half-VDD crossing. It
@@ -57,11 +58,14 @@ over the other bins. The ENOB is 7.6 bits at -1 dBFS, and the margin to the spec
 Findings
 --------
 
-The model is 2.0 dB (noise on) to 2.4 dB (noise off) optimistic against the transistors at this tone.
-Its own loss against the ideal quantiser is 0.3 dB without noise, so most of the transistors' excess
-error at a near-Nyquist input is not yet in the model.
+The model is 1.8 dB (noise on) to 2.2 dB (noise off) optimistic against the transistors at this tone.
+Its own loss against the ideal quantiser is 0.6 dB without noise, so most of the transistors' excess
+error at a near-Nyquist input is not yet in the model. (A first comparison, with parameters from the
+block benches of commit 8613721 before the model's front end and swing were fitted, gave 48.8 and
+48.4 dB.)
 
 The model samples 0.85 ns later than the transistors. At the tone's zero crossings the code moves
 7 codes a nanosecond, so the model's codes and the transistors' differ by up to 7 codes sample by sample,
-although both fit the same sine. The model's front-end timing parameters at ss (t_sample, tau_s) should
-be checked against this instant when the committed parameter file is rerun.
+although both fit the same sine. The model holds the input tau_s before P1E's fall, both measured in its
+block bench on a ramp (0.21 ns lag, P1E 0.58 ns after CLK at tt); the transistors' earlier instant on a
+near-Nyquist sine was not explained here and stays open (signoff/pending, tone_instant).

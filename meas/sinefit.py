@@ -22,7 +22,8 @@ class SineFit:
     sndr_db: float
 
 
-def check_record(values):
+def check_record(values, min_samples=MIN_SAMPLES):
+    """The record as a float array, or MeasureError if it is missing, garbled, short or not finite."""
     if values is None:
         raise MeasureError("no record to fit")
     try:
@@ -31,8 +32,8 @@ def check_record(values):
         raise MeasureError(f"the record holds something that is not a number: {error}") from error
     if record.ndim != 1:
         raise MeasureError(f"the record has {record.ndim} dimensions, expected one")
-    if record.size < MIN_SAMPLES:
-        raise MeasureError(f"a record of {record.size} samples is shorter than {MIN_SAMPLES}")
+    if record.size < min_samples:
+        raise MeasureError(f"a record of {record.size} samples is shorter than {min_samples}")
     if not np.all(np.isfinite(record)):
         raise MeasureError("the record holds nan or inf")
     return record

@@ -8,6 +8,7 @@ import math
 
 import numpy as np
 
+from .sinefit import check_record
 from .wave import MeasureError
 
 CODES = 256
@@ -17,18 +18,7 @@ MIN_SAMPLES = 256
 
 def check_codes(codes):
     """The record as an integer array, or MeasureError if it is missing, short, non-integer or out of range."""
-    if codes is None:
-        raise MeasureError("no record of codes")
-    try:
-        values = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"the record holds something that is not a code: {error}") from error
-    if values.ndim != 1:
-        raise MeasureError(f"the record has {values.ndim} dimensions, expected one")
-    if values.size < MIN_SAMPLES:
-        raise MeasureError(f"a record of {values.size} samples is shorter than {MIN_SAMPLES}")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("the record holds nan or inf")
+    values = check_record(codes, MIN_SAMPLES)
     if np.any(values != np.round(values)):
         raise MeasureError("the record holds a code that is not an integer")
     if values.min() < 0 or values.max() > CODES - 1:

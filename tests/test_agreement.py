@@ -1,6 +1,8 @@
-"""The agreement rows tell models apart: on a committed record of the adc run at tt (the transistors'
-codes, digits and residues), the committed tt parameters meet every agreement row, and the ideal
-parameters of tests/cases/ideal.params fail each one. The limits are read from signoff/weipa.toml."""
+"""The agreement rows tell models apart: on a committed record of the adc bench's levels run at tt (the
+transistors' codes, digits and residues, tests/cases/adc_tt_record.txt, written by benches/adc.py), the
+committed tt parameters meet every agreement row of the levels run, and the ideal parameters of
+tests/cases/ideal.params fail each one. The limits are read from signoff/weipa.toml. The staircase's
+model_agreement row is not among them: an ideal quantiser meets it, which is why the others exist."""
 import sys
 import tomllib
 from pathlib import Path
@@ -14,7 +16,7 @@ from meas.agreement import figures  # noqa: E402
 
 RECORD = ROOT / "tests/cases/adc_tt_record.txt"
 ROWS = {"decoded_agreement": "decoded_err_mv", "over_agreement": "over_agree_lsb",
-        "release_agreement": "release_agree_lsb", "model_agreement": "agree_lsb"}
+        "release_agreement": "release_agree_lsb"}
 
 
 def limits():
@@ -30,13 +32,13 @@ def record():
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        assert len(words) == 8, line
+        assert len(words) == 10, line
         p, part = int(words[0]), words[1]
         assert p == len(levels), line
         spans.setdefault(part, []).append(p)
         levels.append(float(words[2]))
         measured.append(int(words[3]))
-        reads.append(((int(words[4]), float(words[5])), (int(words[6]), float(words[7]))))
+        reads.append(tuple((int(words[k]), float(words[k + 1])) for k in (4, 6, 8)))
     return levels, spans, measured, reads
 
 
@@ -58,6 +60,6 @@ def test_fitted_parameters_meet_the_row(runs, row):
     assert runs["tt"][ROWS[row]] <= limits()[row]
 
 
-@pytest.mark.parametrize("row", sorted(set(ROWS) - {"model_agreement"}))
+@pytest.mark.parametrize("row", sorted(ROWS))
 def test_ideal_parameters_fail_the_row(runs, row):
     assert runs["ideal"][ROWS[row]] > limits()[row]
