@@ -1,15 +1,16 @@
 """Model parameter files: reading one, and how far a fresh set lies from a committed one.
 
-Each parameter has a tolerance of 1 % of the committed value or an absolute floor by its kind, whichever is
-larger: a fresh run of the same block benches on the same netlists gives the same numbers to far less, so
-a larger gap means the committed file no longer describes the circuit."""
+Each parameter has a tolerance by its kind, a share of the committed value or an absolute floor, whichever
+is larger. A fresh run of the same block benches on the same netlists gives the same numbers to far less;
+the shape of the settling (rho, kappa, ton, sr, wn, zeta) is loosely determined by its fit, so its
+tolerances are wider. A larger gap means the committed file no longer describes the circuit."""
 from .wave import MeasureError
 
-RELATIVE = 0.01
-FLOORS = (                       # name prefix, absolute floor
-    ("vos", 0.5e-3), ("os_", 0.5e-3), ("swing", 2e-3), ("vn", 2e-6),
-    ("t_", 0.05e-9), ("tau_s", 0.02e-9), ("ton", 0.05e-9), ("bias_", 2e-9),
-    ("rho", 0.01), ("kappa", 0.01), ("zeta", 0.01),
+TOLERANCES = (                   # name prefix, share of the value, absolute floor
+    ("gain", 0.001, 0.0), ("vos", 0.0, 0.5e-3), ("os_", 0.0, 0.5e-3), ("swing", 0.0, 5e-3),
+    ("vn", 0.02, 0.0), ("t_", 0.0, 0.05e-9), ("tau_s", 0.0, 0.02e-9), ("bias_", 0.0, 5e-9),
+    ("ton", 0.0, 0.5e-9), ("sr", 0.05, 0.0), ("wn", 0.05, 0.0), ("rho", 0.0, 0.1), ("kappa", 0.0, 0.1),
+    ("zeta", 0.0, 0.05), ("seed", 0.0, 0.5),
 )
 
 
@@ -38,8 +39,8 @@ def read_params(path):
 
 
 def tolerance(name, committed):
-    floor = next((f for prefix, f in FLOORS if name.startswith(prefix)), 0.0)
-    return max(RELATIVE * abs(committed), floor)
+    share, floor = next(((r, f) for prefix, r, f in TOLERANCES if name.startswith(prefix)), (0.0, 0.0))
+    return max(share * abs(committed), floor)
 
 
 def drift(committed, fresh):

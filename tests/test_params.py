@@ -7,21 +7,23 @@ from meas.wave import MeasureError
 
 
 def test_tolerance_relative_or_floor():
-    assert tolerance("gain1", 2.0) == pytest.approx(0.02)
+    assert tolerance("gain1", 2.0) == pytest.approx(0.002)
     assert tolerance("vos1", 1e-4) == pytest.approx(0.5e-3)
-    assert tolerance("swing_hi2", 0.6) == pytest.approx(6e-3)
+    assert tolerance("swing_hi2", 1.7) == pytest.approx(5e-3)
     assert tolerance("t_hold", 0.5e-9) == pytest.approx(0.05e-9)
+    assert tolerance("wn3", 6e8) == pytest.approx(3e7)
+    assert tolerance("unknown", 1.0) == 0.0
 
 
 def test_drift_known_answer_and_worst_in_both_orders():
     committed = {"gain1": 2.0, "vos1": 1e-3, "wn1": 6e8}
     # gain1 off by half its tolerance, wn1 by twice its own
-    fresh = {"gain1": 2.01, "vos1": 1e-3, "wn1": 6.12e8}
+    fresh = {"gain1": 2.001, "vos1": 1e-3, "wn1": 6.6e8}
     assert drift(committed, fresh) == (pytest.approx(2.0), "wn1")
-    fresh = {"gain1": 2.04, "vos1": 1e-3, "wn1": 6.03e8}
+    fresh = {"gain1": 2.004, "vos1": 1e-3, "wn1": 6.15e8}
     assert drift(committed, fresh) == (pytest.approx(2.0), "gain1")
     # a fall counts as much as a rise
-    assert drift(committed, {"gain1": 1.96, "vos1": 1e-3, "wn1": 6e8})[0] == pytest.approx(2.0)
+    assert drift(committed, {"gain1": 1.996, "vos1": 1e-3, "wn1": 6e8})[0] == pytest.approx(2.0)
     assert drift(committed, dict(committed)) == (0.0, "gain1")
 
 
