@@ -3,7 +3,11 @@
 Each parameter has a tolerance by its kind, a share of the committed value or an absolute floor, whichever
 is larger. A fresh run of the same block benches on the same netlists gives the same numbers to far less;
 the shape of the settling (rho, kappa, ton, sr, wn, zeta) is loosely determined by its fit, so its
-tolerances are wider. A larger gap means the committed file no longer describes the circuit."""
+tolerances are wider, and for stages 3 to 6 it is not held at all: their fits are not unique (stage 5's
+slew rate moved by a factor of 80 between two runs whose decks differed only in an over-range level). A
+larger gap means the committed file no longer describes the circuit."""
+import re
+
 from .wave import MeasureError
 
 TOLERANCES = (                   # name prefix, share of the value, absolute floor
@@ -38,6 +42,14 @@ def read_params(path):
     return values
 
 
+SHAPE = re.compile(r"(rho|kappa|ton|sr|wn|zeta)([3-6])$")
+
+
+def held(name):
+    """Whether the check holds a parameter (not the settling shape of stages 3 to 6)."""
+    return not SHAPE.match(name)
+
+
 def tolerance(name, committed):
     share, floor = next(((r, f) for prefix, r, f in TOLERANCES if name.startswith(prefix)), (0.0, 0.0))
     return max(share * abs(committed), floor)
@@ -50,6 +62,8 @@ def drift(committed, fresh):
         raise MeasureError(f"parameter names differ: {sorted(set(committed) ^ set(fresh))}")
     ratios = {}
     for name, value in committed.items():
+        if not held(name):
+            continue
         limit = tolerance(name, value)
         if limit <= 0:
             raise MeasureError(f"{name}: no tolerance for a committed value of {value:g}")

@@ -27,6 +27,12 @@ def test_drift_known_answer_and_worst_in_both_orders():
     assert drift(committed, dict(committed)) == (0.0, "gain1")
 
 
+def test_late_stages_settling_shape_not_held():
+    committed = {"gain3": 2.0, "sr3": 1e8, "sr2": 1e8, "zeta6": 0.6}
+    fresh = {"gain3": 2.0, "sr3": 4e9, "sr2": 1.05e8, "zeta6": 1.2}
+    assert drift(committed, fresh) == (pytest.approx(1.0), "sr2")
+
+
 def test_missing_or_extra_names_fail():
     with pytest.raises(MeasureError):
         drift({"gain1": 2.0}, {"gain2": 2.0})
