@@ -93,7 +93,7 @@ def stage_parameters(work):
     swing it reaches at the over-range samples.
 
     The outputs are read at the next stage's sampling instant, where the 20 MS/s residue has settled to
-    within 0.1 % (review R2), so they serve as the targets of the settling fit and the model settles to them.
+    within 0.1 % (the stage1 bench's settling rows), so they serve as the targets of the settling fit and the model settles to them.
     """
     run_deck(work / "stages", "model_stages.sp")
     times, cols, windows, t_sample = stage_windows(work / "stages")

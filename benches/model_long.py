@@ -2,9 +2,9 @@
 
   ramp    the model on a slow ramp past both ends (64 samples an LSB): DNL and INL from its histogram
   tone    the model on a coherent near-Nyquist tone of 65536 samples: SNDR
-  r8      the whole converter and the model on the same run of alternating extreme codes (review R8:
-          every stage starts each amplification from the opposite end of its swing): the worst step of
-          the model's code, noise off, against the transistors'
+  r8      the whole converter and the model on the same run of alternating extreme codes, so that every
+          stage starts each amplification from the opposite end of its swing: the worst step of the
+          model's code, noise off, against the transistors'
 """
 from pathlib import Path
 

@@ -1,17 +1,17 @@
 """wake bench (command): power-down and wake-up of the whole converter, at a fixed input that uses stage 1's
-DAC (WEIPA architecture, "Benches and configurations"), in one run that wakes up twice, at two clock phases:
+DAC, in one run that wakes up twice, at two clock phases:
 
   long   the run starts in power-down from the operating point computed with PD high: every node that
-         floats in power-down sits where its leakage holds it after an arbitrarily long frame gap
-         (review case C4). PD is released 1 ns after a rising clock edge (the edge just missed: review
-         R10), and the converter runs to VALID and its settled reads.
+         floats in power-down sits where its leakage holds it after an arbitrarily long frame gap. PD is
+         released 1 ns after a rising clock edge (the edge just missed), and the converter runs to VALID
+         and its settled reads.
   short  PD is then asserted asynchronously, 13 ns into a period, for more than 1 us (capacitors still
          hold their running charge), and released 0.5 ns before a rising clock edge, so that the
-         synchroniser's first flop races the edge (review M6).
+         synchroniser's first flop races the edge.
 
 Release times are those of PD's 50 % crossing against CLK's (both have 1 ns edges). The supply current of
-each power-down is averaged over its last 200 ns (review R5: from the transient, not an operating
-point). Prints, each the worse of the two wake-ups:
+each power-down is averaged over its last 200 ns of the transient (an operating point leaves the latches
+undefined). Prints, each the worse of the two wake-ups:
   pd_ua            supply current in power-down, the macro's VDD plus the bias input
   valid_clocks     rising clock edges after the release up to and including the one that raises VALID
   first_err_lsb    the first VALID code against the settled code for the same input, in LSB
@@ -19,7 +19,7 @@ and the figures of each wake-up under names ending in _long (1 ns after an edge)
 before an edge), and
   settled_code     the settled code after the short power-down
   pd_rail_mv       the farthest that any comparator latch output (the 15 digits) sits from its nearest
-                   rail over the last 200 ns of either power-down (review R5: within 100 mV)
+                   rail over the last 200 ns of either power-down
 """
 import math
 import os

@@ -1,4 +1,4 @@
-"""The staircase test of the WEIPA specification: 64 steps, each at the centre of a code, one conversion
+"""The staircase test: 64 steps, each at the centre of a code, one conversion
 a step; the error of each step against its ideal code after an endpoint fit, in LSB.
 
 Full scale is 1 V peak-to-peak differential: code = floor(256 * (Vin + 0.5 V) / 1 V), so the centre of

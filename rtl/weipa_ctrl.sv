@@ -1,7 +1,7 @@
 // weipa_ctrl: WEIPA's digital back end (synthesisable SystemVerilog).
 // Takes each stage's two latched comparator bits (thermometer: d = hi + lo - 1) and the flash's three,
 // aligns them to one sample, adds them with the stages' 1-bit overlap, clamps to 0..255 and registers DOUT.
-// Timing (WEIPA architecture, Timing): odd stages and the flash latch on the early fall of phi1 (about
+// Timing: odd stages and the flash latch on the early fall of phi1 (about
 // CLK's fall) and are sampled at the next rising clock edge; even stages latch on the early fall of phi2
 // (about CLK's rise) and are sampled at the next falling edge; each sample is thus taken half a period
 // after its latch. A sample taken in the CLK-high half of period k is registered on DOUT at rising edge

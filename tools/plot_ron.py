@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the switch on-resistances of review R1 from a run of the ron bench (doc/ron_ss.png).
+"""Plot the switch on-resistances from a run of the ron bench (doc/ron_ss.png).
 
 Usage: python3 tools/plot_ron.py RUN_FOLDER OUT.png "CORNER WORDS"
 RUN_FOLDER is the ron bench's run folder (it holds ron_rst.txt, ron_refp.txt, ron_refn.txt and
