@@ -1,9 +1,11 @@
-"""adc bench (command): the whole converter in two runs a corner, side by side, each from a power-down
-release. The staircase run holds the 64-step staircase, one conversion a step at the centre of a code; it
-reads codes and power alone, so it runs at a looser relative tolerance (converter.CODES_ONLY). The levels
-run holds stages 1 and 2's step levels and the major carries' code levels, and at typical an over-range
-sequence, at ngspice's default tolerance; it reads stages 1 to 3's residues and digits at the next stage's
-sampling instant. DOUT is read at every period from the release on.
+"""adc bench (command): the whole converter from a power-down release. The staircase run holds the 64-step
+staircase, one conversion a step at the centre of a code, at a looser relative tolerance
+(converter.CODES_ONLY); stages 1 and 2's step levels and the major carries' code levels follow it at slow
+and fast. At typical they go in a levels run of its own beside it, at ngspice's default tolerance, with an
+over-range sequence, at a tighter tolerance (converter.RESIDUES), because the model's agreement rows read
+sub-millivolt residues there. Stages 1 to 3's
+residues and digits are read at the next stage's sampling instant, and DOUT at every period from the
+release on.
 
 Prints stair_err_lsb (the staircase's worst step after an endpoint fit), stair_worst_step, power_mw (the
 macro's VDD power plus the bias input's over the staircase's conversions), gain1 and gain2, step_err_lsb
@@ -21,7 +23,7 @@ tolerances of meas.params).
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from converter import CODES_ONLY, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from converter import CODES_ONLY, LATENCY, RESIDUES, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
 from meas.agreement import figures, stair_gap
 from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
@@ -49,13 +51,17 @@ def plan(typical):
     steps = stage_levels() + [outer[0], *inner, outer[1]]
     carries = [x for x, _ in carry_levels()]
     # the staircase run holds its first step from the release on, as the staircase rows have always run it;
-    # the levels run applies its steps from the release level down, then stage 2's upward, then the carries
-    # downward, so that no measured level follows a jump of more than a third of full scale
-    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)],
-            "levels": [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
-                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]}
+    # the steps go from the top down, then stage 2's upward, then the carries downward, so that no measured
+    # level follows a jump of more than a third of full scale. At typical they go in a levels run of their
+    # own at the default tolerance, with the release level and the over-range sequence, for the model's
+    # agreement; elsewhere they ride at the end of the staircase run.
+    measured_levels = [("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
+                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
+    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)]}
     if typical:
-        runs["levels"].append(("over", OVER, None))
+        runs["levels"] = [("release", [RELEASE_LEVEL] * FIRST, None), *measured_levels, ("over", OVER, None)]
+    else:
+        runs["stair"] += measured_levels
     out = {}
     for run_name, parts in runs.items():
         levels, spans = [], {}
@@ -136,9 +142,11 @@ def body():
     plans = plan(typical)
     stimuli = {name: stimulus(levels) for name, (levels, _) in plans.items()}
     texts = {"stair": deck("adc: release and staircase", *stimuli["stair"][:2], stimuli["stair"][3],
-                           options=CODES_ONLY),
-             "levels": deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
-                            save_probes=True)}
+                           save_probes=not typical, options=CODES_ONLY)}
+    if typical:
+        texts["levels"] = deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
+                               save_probes=True, options=RESIDUES)
+    measured_in = "levels" if typical else "stair"
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = {name: pool.submit(run, work / name, text) for name, text in texts.items()}
         blocks = pool.submit(parameters, work / "blocks") if typical else None
@@ -149,8 +157,8 @@ def body():
     for name, folder in folders.items():
         t, cols = outputs(folder)
         codes[name] = codes_at(t, cols, stimuli[name][2], vdd, need_valid=False)
-    levels, spans = plans["levels"]
-    reads = stage_reads(folders["levels"], range(len(levels)), vdd)
+    levels, spans = plans[measured_in]
+    reads = stage_reads(folders[measured_in], range(len(levels)), vdd)
 
     stair = plans["stair"][1]["stair"]
     errors = endpoint_errors(step_codes(), [codes["stair"][p] for p in stair])
@@ -159,16 +167,16 @@ def body():
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
     gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
     carry, _ = carry_errors([decoded_input(reads[p][:2])[1] for p in spans["carries"]])
-    carry_codes = carry_code_errors([codes["levels"][p] for p in spans["carries"]])
+    carry_codes = carry_code_errors([codes[measured_in][p] for p in spans["carries"]])
 
     with open(work / "record.txt", "w") as f:
-        f.write(f"# adc levels run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
+        f.write(f"# adc {measured_in} run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
                 "benches/adc.py: one line a period from the release; part, input in V, code, then stages 1, 2 "
                 "and 3's digit and residue in V (period 0 takes no sample: its reads are written as 0)\n")
         for name, span in spans.items():
             for p in sorted(span):
                 (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
-                f.write(f"{p} {name} {levels[p]:.6f} {codes['levels'][p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
+                f.write(f"{p} {name} {levels[p]:.6f} {codes[measured_in][p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
 
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k

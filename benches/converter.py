@@ -69,6 +69,9 @@ PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.s4fp xdut.s4fn xdut.
 # within 0.07 % and the same wake-up, but moves stage 2 and 3's residues by up to 3 and 6 mV (doc/cpu.rst):
 # for runs that read codes, power and wake-up alone
 CODES_ONLY = "reltol=5e-3"
+# reltol 2e-3 moved stage 1 and 2's residues by at most 0.017 mV at the input at tt and ss, for 15 to 18 %
+# less CPU (doc/cpu.rst): for runs that read residues
+RESIDUES = "reltol=2e-3"
 
 
 def pd_params(pd_levels):
