@@ -1,9 +1,9 @@
-"""adc bench (command): the whole converter from a power-down release. The staircase run holds the 64-step
-staircase, one conversion a step at the centre of a code, at a looser relative tolerance
-(converter.CODES_ONLY); stages 1 and 2's step levels and the major carries' code levels follow it at slow
-and fast. At typical they go in a levels run of its own beside it, at ngspice's default tolerance, with an
-over-range sequence, at a tighter tolerance (converter.RESIDUES), because the model's agreement rows read
-sub-millivolt residues there. Stages 1 to 3's
+"""adc bench (command): the whole converter in two runs a corner, side by side, each from a power-down
+release. The staircase run holds the 64-step staircase, one conversion a step at the centre of a code, at a
+looser relative tolerance (converter.CODES_ONLY). The levels run holds stages 1 and 2's step levels and the
+major carries' code levels, at typical with an over-range sequence and at a tighter tolerance
+(converter.RESIDUES), because the model's agreement rows read sub-millivolt residues there; at slow and
+fast the steps' 0.25 LSB allows the looser one (doc/cpu.rst). Stages 1 to 3's
 residues and digits are read at the next stage's sampling instant, and DOUT at every period from the
 release on.
 
@@ -51,17 +51,13 @@ def plan(typical):
     steps = stage_levels() + [outer[0], *inner, outer[1]]
     carries = [x for x, _ in carry_levels()]
     # the staircase run holds its first step from the release on, as the staircase rows have always run it;
-    # the steps go from the top down, then stage 2's upward, then the carries downward, so that no measured
-    # level follows a jump of more than a third of full scale. At typical they go in a levels run of their
-    # own at the default tolerance, with the release level and the over-range sequence, for the model's
-    # agreement; elsewhere they ride at the end of the staircase run.
-    measured_levels = [("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
-                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
-    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)]}
+    # the levels run applies its steps from the release level down, then stage 2's upward, then the carries
+    # downward, so that no measured level follows a jump of more than a third of full scale
+    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)],
+            "levels": [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
+                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]}
     if typical:
-        runs["levels"] = [("release", [RELEASE_LEVEL] * FIRST, None), *measured_levels, ("over", OVER, None)]
-    else:
-        runs["stair"] += measured_levels
+        runs["levels"].append(("over", OVER, None))
     out = {}
     for run_name, parts in runs.items():
         levels, spans = [], {}
@@ -142,11 +138,10 @@ def body():
     plans = plan(typical)
     stimuli = {name: stimulus(levels) for name, (levels, _) in plans.items()}
     texts = {"stair": deck("adc: release and staircase", *stimuli["stair"][:2], stimuli["stair"][3],
-                           save_probes=not typical, options=CODES_ONLY)}
-    if typical:
-        texts["levels"] = deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
-                               save_probes=True, options=RESIDUES)
-    measured_in = "levels" if typical else "stair"
+                           options=CODES_ONLY),
+             "levels": deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
+                            save_probes=True, options=RESIDUES if typical else CODES_ONLY)}
+    measured_in = "levels"
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = {name: pool.submit(run, work / name, text) for name, text in texts.items()}
         blocks = pool.submit(parameters, work / "blocks") if typical else None

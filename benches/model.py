@@ -186,14 +186,19 @@ def noise(work):
 
 
 def parameters(work):
-    """Every parameter of the model at this corner, from its block benches run one after another."""
+    """Every parameter of the model at this corner, from its three block benches run side by side."""
+    from concurrent.futures import ThreadPoolExecutor
     work.mkdir(parents=True, exist_ok=True)
-    params, figures, windows = stage_parameters(work)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        stages = pool.submit(stage_parameters, work)
+        offsets = pool.submit(comparator_offsets, work)
+        noises = pool.submit(noise, work)
+        params, figures, windows = stages.result()
+        params.update(offsets.result())
+        params.update(noises.result())
     release, release_figures = release_parameters(windows, params)
     params.update(release)
     figures += release_figures
-    params.update(comparator_offsets(work))
-    params.update(noise(work))
     params.update(seed=SEED)
     write_params(work / "model.params", params,
                  f"model parameters at {env('SIGNOFF_CORNER')}, {env('SIGNOFF_VDD')} V, {env('SIGNOFF_TEMP')} C")

@@ -236,6 +236,15 @@ commit   what changed before it                            wall        CPU (u + 
                                                                                       verdicts and table
 28de902  one worst-of-errors function; the documents'      26:06       154.4 min      exit 0: the same
          generators share their reading of the run                                    verdicts and table
+8cc31ab  the step, carry and agreement rows, the model's   34:16       211.9 min      exit 0: SIGNOFF PASS
+         whole-pipeline block bench, a levels run at                                  (both); over both
+         every corner, staircase and wake at reltol 5e-3                              budgets
+5bfdfe4  levels at the end of the staircase run at ss      32:26       186.4 min      exit 0: SIGNOFF PASS
+         and ff, reltol 2e-3 for the levels run at tt,                                (both); over the 30
+         the capacitor fault's model run at -20 C alone                               min aim
+CI_HASH  the levels run of its own at ss and ff again      CI_WALL     CI_CPU         CI_RESULT
+         (reltol 5e-3), the model's block benches side
+         by side
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
@@ -480,33 +489,46 @@ came with them, each from the measurements above:
    * - run a corner
      - before (commit c877540)
      - now
-   * - adc, staircase
-     - 1 run of 75 converter clocks at ngspice's default tolerance, at tt with the model's block benches
-       beside it
-     - the same 75 clocks (released at 1 ns, the first step sampled in clock 6, 64 steps, 6 clocks to the
-       last read) at reltol 5e-3 (converter.CODES_ONLY): it reads codes and power only
-   * - adc, levels (new)
-     - none
-     - a second run beside the staircase's, at the default tolerance: 6 clocks held at +0.30 V from the
-       release, 8 step levels, 10 carry levels, at tt 8 over-range levels, and 6 clocks to the last read
-       (38 clocks at tt, 30 at ss and ff); at tt the model's block benches run beside both
+   * - adc at tt
+     - 1 run of 75 converter clocks at ngspice's default tolerance, the model's block benches beside it
+     - the staircase run, the same 75 clocks (released at 1 ns, the first step sampled in clock 6, 64
+       steps, 6 clocks to the last read) at reltol 5e-3 (converter.CODES_ONLY: codes and power only),
+       and beside it a levels run of 38 clocks at reltol 2e-3 (converter.RESIDUES): 6 clocks held at
+       +0.30 V from the release, 8 step levels, 10 carry levels, 8 over-range levels and 6 clocks to the
+       last read; the model's block benches beside both
+   * - adc at ss and ff
+     - 1 run of 75 clocks at the default tolerance
+     - the staircase run as at tt, and beside it a levels run of 30 clocks (6 at +0.30 V from the release,
+       8 step levels, 10 carry levels, 6 to the last read), both at reltol 5e-3
    * - wake
      - 1 run of 67 clocks (27 in power-down) at the default tolerance
      - the same 67 clocks at reltol 5e-3 (codes, VALID and the power-down current only)
-   * - the model's stage block bench (at tt in the adc bench, at ss twice in the model bench and twice
-       more under the capacitor-ratio fault)
-     - bias, clock generator and stages 1 to 3 over 504 ns at a 0.2 ns step limit
+   * - the model's block benches (at tt in the adc bench, at ss twice in the model bench and once more
+       under the capacitor-ratio fault); the stage, comparator and noise decks run side by side
+     - bias, clock generator and stages 1 to 3 over 504 ns at a 0.2 ns step limit; the fault reran the
+       model bench at both temperatures
      - the whole analog core over 680 ns at a 0.2 ns step limit, so every stage has its own parameters
-       and swing
+       and swing; the fault reruns the model bench at -20 C alone (project row sndr_cold)
 
-Converter clocks of a CI run: 225 staircase clocks at the default tolerance and 201 wake clocks (81 of them in
-power-down) before; 225 staircase clocks and 201 wake clocks at reltol 5e-3 and 98 levels clocks at the
-default tolerance now. At the measured 44 to 49 % fewer time points a converting clock under reltol 5e-3
-(run R5 above), the converting clocks cost about as much as 120 + 67 clocks at the default tolerance, and
-with the 98 new ones about 285 against the 345 before. The levels run cuts the staircase run's wall time
-because the two run side by side.
+reltol 5e-3 read the same staircase codes as the default tolerance at tt and ff (adc runs of the working
+tree before commit 56b9ec0: stair_err_lsb 0 and agree_lsb 0 under both at tt, 0 at ff), power 1.77304
+against 1.77464 mW at tt (-0.09 %), and the same wake-up figures in runs R5 and SS5 above. The step and
+carry levels at ss and ff read at reltol 5e-3 (CI run of 5bfdfe4, at the end of the staircase run) against
+the default tolerance (CI run of 8cc31ab, in a levels run of their own): step_err_lsb 0.0934 against 0.0929
+at ss and 0.0580 against 0.0571 at ff, carry_err_lsb 0.1335 against 0.1332 and 0.0661 against 0.0648; the
+largest single step moved by 0.065 LSB (stage 1's upper step at ss, which followed the staircase's top in
+the one run and the release level in the other). At tt, where the model's agreement rows read the residues
+to 0.35 mV, the levels run keeps reltol 2e-3: the same figures against the default to 0.001 LSB (step) and
+0.0009 mV (decoded_err_mv).
 
-reltol 5e-3 read the same staircase codes as the default tolerance at tt (adc runs of the working tree
-before commit 56b9ec0: stair_err_lsb 0, agree_lsb 0 under both) and at ff (0), power 1.77304 against 1.77464
-mW at tt (-0.09 %), and the same wake-up figures in runs R5 and SS5 above. It is not used where residues are
-read: the levels run and the model's block benches keep the default.
+The first form, with a levels run of its own at the default tolerance at every corner and the fault on
+both temperatures, took 34:16 and 211.9 CPU-min in a clean clone (commit 8cc31ab, exit 0, SIGNOFF PASS for
+both configurations; the spec rows 1616 s, the faults 328 s): over both budgets. The adc jobs ran 21 to 23
+minutes with up to 11 ngspice processes on the 8 cores, and the spec phase was bound by the cores
+(about 6.7 of 8 busy throughout). The cuts of the table's last form (levels at the end of the staircase run
+at ss and ff, reltol 2e-3 for the typical levels run, the fault's model run at one temperature) came after
+it. The run of 5bfdfe4 took 32:26 and 186.4 CPU-min (the spec rows 1438 s, the faults 387 s): inside the
+CPU budget, over the wall time, because the single 93-clock adc runs at ss and ff ended last (22 to 23 min)
+and the fault phase waited on the model bench's block benches one after another. The last form puts the
+ss and ff levels back into a run of their own beside the staircase (at reltol 5e-3) and runs the model's
+three block benches side by side; the CI table below has its run.

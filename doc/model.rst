@@ -45,8 +45,8 @@ Parameters from the block benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench (``benches/model.py``, a command bench of signoff/weipa.toml), the adc bench at typical
-and ``make params`` measure every parameter at the corner they run at, in three block benches one after
-another, and write them to ``blocks/model.params`` in their run folder (``make params`` to
+and ``make params`` measure every parameter at the corner they run at, in three block benches side by
+side, and write them to ``blocks/model.params`` in their run folder (``make params`` to
 ``model/params/``). Nothing is typed in or carried from another run.
 
 =========================  ==============================================================================
@@ -309,8 +309,8 @@ Results in CI
 
 The model bench runs at slow process, 1.62 V, at -20 C and 85 C: 4096 samples of a coherent tone of 2047
 cycles (9.995 MHz at 20 MS/s) at -1 dBFS, after 16 settled periods, with the noise estimates drawn from
-seed 1. Results of the run ``.ci/run`` in a clean clone of commit 59e7123 (model; parameters from block
-benches on the schematic with the first stage extracted):
+seed 1. Results of the run ``.ci/run`` in a clean clone of commit 8cc31ab (model; parameters from block
+benches on the schematic with the first stage extracted; the model bench is the same at commit 5bfdfe4):
 
 .. list-table::
    :header-rows: 1
@@ -318,27 +318,49 @@ benches on the schematic with the first stage extracted):
    * - figure
      - ss, -20 C
      - ss, 85 C
-   * - SNDR (rows sndr, at least 44 dB, and sndr_stretch, 47 dB)
-     - 48.24 dB
-     - 48.10 dB
-   * - gain of stages 1, 2 and 3 to 6
-     - 1.9976, 1.9993, 1.9990
-     - 1.9981, 1.9995, 2.0013
+   * - SNDR (rows sndr and sndr_cold, at least 44 dB, and sndr_stretch, 47 dB)
+     - 48.23 dB
+     - 48.16 dB
+   * - gain of stages 1, 2, 3 and 6
+     - 1.9937, 1.9984, 1.9989, 1.9994
+     - 1.9979, 1.9996, 1.9951, 2.0030
+   * - swing of stages 2 and 6 (differential)
+     - +1.547 / -1.542, +1.535 / -1.533 V
+     - +1.522 / -1.516, +1.508 / -1.508 V
+   * - tau_s, t_hold, t_latch
+     - 0.230, 0.794, 1.156 ns
+     - 0.237, 0.749, 1.041 ns
+   * - bias_delay, bias_tau
+     - 87.5, 80 ns
+     - 102.5, 80 ns
    * - vn_s, vn1, vn3 (input-referred)
-     - 99, 331, 431 uV
-     - 119, 386, 500 uV
-   * - fit rms, stages 1, 2, 3
-     - 9.8, 8.2, 16 mV
-     - 11, 11, 21 mV
+     - 99, 331, 430 uV
+     - 119, 386, 499 uV
+   * - fit rms, stages 1 to 6
+     - 28, 8, 30, 25, 35, 19 mV
+     - 25, 10, 32, 28, 40, 21 mV
+   * - params_drift (row params_match, against model/params/ss_m20 and ss_85)
+     - 2.3e-6
+     - 2.4e-6
 
-An ideal 8-bit converter gives 48.9 dB at -1 dBFS; the estimated noise takes about 0.7 dB of it.
+An ideal 8-bit converter gives 48.9 dB at -1 dBFS. On the 128-sample tone of ``make tone`` the model
+gives 48.5 dB with its noise off and 48.2 dB with it (doc/tone.rst), so the noise estimate takes about 0.4
+dB. Stage 1's gain at ss, -20 C is the line through its four samples, whose outer reads at +-0.475 V fall
+about 1.5 mV short of a gain of 2; the stage1 bench's small-signal gain there is 1.9954 to 1.9998. The
+release fit leaves 75 to 80 mV rms at ss (10 mV at tt): at ss the first samples after a release are
+further from the stage equation's slowed settling than at tt.
 
-The adc bench at typical ran the model on its own 64-step staircase with parameters from its own block
-benches: every step's code equals the transistors' (agree_lsb 0, model_agreement at most 1).
+The adc bench at typical ran the model on both of its stimuli with parameters from its own block benches
+(``.ci/run`` of commit 8cc31ab; figures in the README's table): the staircase's codes agree at 0 LSB, the
+codes from the release at 0 LSB (the ideal parameters 3 LSB), the over-range sequence at 0.27 LSB (ideal
+24.6 LSB, from stage 3's residue at its swing), and the input decoded through stages 1 and 2 at 0.22 mV
+(ideal 0.41 mV).
 
-Under the capacitor-ratio fault (tests/faults/mdac_cf_unit_moved.patch, one Cf unit a side of stages 1 and 2
-on the Cs_a plate) the block benches read stage 1's gain as 2.66, and the model's SNDR falls to 10.1 and
-15.0 dB: the fault's entry on sndr is caught.
+Under the capacitor-ratio fault (tests/faults/mdac_cf_unit_moved.patch, one Cf unit a side of stages 1 and
+2 on the Cs_a plate) the stage1 bench reads stage 1's gain as 2.66; the model's block benches, whose gain
+is the line through samples on both sides of the decision points, read stage 1 and 2's gains as 1.964
+and 2.146, and the model's SNDR falls to 40.3 dB at ss, -20 C (40.1 dB at 85 C; run of commit 8cc31ab,
+where the fault's entry was on both temperatures): the fault's entry on sndr_cold is caught.
 
 Long records and review R8
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
