@@ -1,29 +1,23 @@
-"""adc bench (command): the whole converter in two runs a corner, side by side, each from a power-down
-release. The staircase run holds the 64-step staircase, one conversion a step at the centre of a code, at a
-looser relative tolerance (converter.CODES_ONLY). The levels run holds stages 1 and 2's step levels and the
-major carries' code levels, at typical with an over-range sequence and at a tighter tolerance
-(converter.RESIDUES), because the model's agreement rows read sub-millivolt residues there; at slow and
-fast the steps' 0.25 LSB allows the looser one (doc/cpu.rst). Stages 1 to 3's
-residues and digits are read at the next stage's sampling instant, and DOUT at every period from the
-release on.
+"""adc bench (command): the whole converter in one run a corner from a power-down release, at a looser
+relative tolerance (converter.CODES_ONLY, doc/cpu.rst). The input is held at +0.30 V from the release;
+stages 1 and 2's step levels and the major carries' code levels follow, at typical an over-range sequence,
+and then the 64-step staircase, one conversion a step at the centre of a code. Stages 1 to 3's residues and
+digits are read at the next stage's sampling instant, and DOUT at every period from the release on.
 
 Prints stair_err_lsb (the staircase's worst step after an endpoint fit), stair_worst_step, power_mw (the
 macro's VDD power plus the bias input's over the staircase's conversions), gain1 and gain2, step_err_lsb
 (the worst DAC step of stages 1 and 2, input-referred), carry_err_lsb (the worst carry level's error of the
 input as stages 1 and 2 decode it, after the endpoint fit through the end transitions' levels) and
 carry_code_err_lsb (the carry levels' codes against their ideal codes, no fit). At typical the model runs
-on both stimuli with parameters from its block benches beside the converter, noise off, and the bench
-prints agree_lsb (the
-staircase's codes), release_agree_lsb (the levels run's codes from the release to its first level),
-over_agree_lsb (the over-range sequence), decoded_err_mv (stages 1 and 2's decoded input at every step and
-carry read), the same four for the ideal parameters of tests/cases/ideal.params under names ending in
-_ideal, and params_drift (how far the block benches' parameters lie from model/params/tt.params, in
-tolerances of meas.params).
+on the same stimulus with the committed parameters of model/params/tt.params (which the model bench holds
+to its block benches at typical: row params_match_typ), noise off, and the bench prints agree_lsb (the
+staircase's codes), release_agree_lsb (the codes from the release to the first level), over_agree_lsb (the
+over-range sequence), decoded_err_mv (stages 1 and 2's decoded input at every step and carry read), and
+the same four for the ideal parameters of tests/cases/ideal.params under names ending in _ideal.
 """
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from converter import CODES_ONLY, LATENCY, RESIDUES, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from converter import CODES_ONLY, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
 from meas.agreement import figures, stair_gap
 from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
@@ -33,16 +27,16 @@ from meas.transfer import (LSB, carry_code_errors, carry_errors, carry_levels, d
 from meas.wave import crossing, value_at
 
 RELEASE = 1e-9               # power-down released 1 ns after the rising clock edge at 0
-FIRST = 6                    # first level's sample period in either run: 300 ns after release, past the bias
-RELEASE_LEVEL = 0.30         # held from the release on in the levels run: stage 1's digit is +1
+FIRST = 6                    # first level's sample period: 300 ns after the release, past the bias
+RELEASE_LEVEL = 0.30         # held from the release on: stage 1's digit is +1
 OVER = [0.62, 0.20, -0.62, -0.20, 0.75, -0.05, -0.75, 0.35]   # over-range at both ends between in-range levels
 RESIDUE_READ = 0.5e-9        # a residue is read this far before the next stage's early phase falls
 IDEAL = ROOT / "tests/cases/ideal.params"
 
 
 def plan(typical):
-    """The input level of every period of the two runs from the release on, and the sample periods of each
-    part, in the part's own order (steps and carries rising)."""
+    """The input level of every period of the run from the release on, and the sample periods of each part,
+    in the part's own order (steps and carries rising)."""
     stair = [centre_volts(c) for c in step_codes()]
     # stage 2's levels: its inner ones through stage 1's zero digit, its outer ones through stage 1's
     # outer digits, where stage 2's input is 2 * (x -+ Vref / 2)
@@ -50,26 +44,23 @@ def plan(typical):
     outer = [x / 2 + (0.25 if x > 0 else -0.25) for x in (stage_levels()[0], stage_levels()[3])]
     steps = stage_levels() + [outer[0], *inner, outer[1]]
     carries = [x for x, _ in carry_levels()]
-    # the staircase run holds its first step from the release on, as the staircase rows have always run it;
-    # the levels run applies its steps from the release level down, then stage 2's upward, then the carries
-    # downward, so that no measured level follows a jump of more than a third of full scale
-    runs = {"stair": [("release", [stair[0]] * FIRST, None), ("stair", stair, None)],
-            "levels": [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
-                       ("carries", carries, list(range(len(carries) - 1, -1, -1)))]}
+    # the steps go from the release level down, then stage 2's upward, then the carries downward, so that no
+    # measured level follows a jump of more than a third of full scale; the staircase's codes do not depend
+    # on what came before its first step
+    parts = [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
+             ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
     if typical:
-        runs["levels"].append(("over", OVER, None))
-    out = {}
-    for run_name, parts in runs.items():
-        levels, spans = [], {}
-        for name, part, order in parts:
-            order = order or list(range(len(part)))
-            periods = [0] * len(part)
-            for k, index in enumerate(order):
-                periods[index] = len(levels) + k
-            levels += [part[index] for index in order]
-            spans[name] = periods
-        out[run_name] = (levels, spans)
-    return out
+        parts.append(("over", OVER, None))
+    parts.append(("stair", stair, None))
+    levels, spans = [], {}
+    for name, part, order in parts:
+        order = order or list(range(len(part)))
+        periods = [0] * len(part)
+        for k, index in enumerate(order):
+            periods[index] = len(levels) + k
+        levels += [part[index] for index in order]
+        spans[name] = periods
+    return levels, spans
 
 
 def stimulus(levels):
@@ -113,65 +104,46 @@ def steps_of(levels, reads):
     return gain1, gain2, errors
 
 
-def model_run(work, params_file, levels, with_stages=False):
+def agreement(work, params_file, levels, spans, measured, reads):
+    """The model's figures against the transistors' on the same stimulus, noise off."""
     from model import quiet, run_model
-    return run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=with_stages)
-
-
-def agreement(work, params_file, plans, stair_codes, measured, reads):
-    """The model's figures against the transistors' on both stimuli, noise off."""
-    levels, spans = plans["stair"]
-    codes = model_run(work / "stair", params_file, levels)
-    out = {"agree_lsb": stair_gap([stair_codes[p] for p in spans["stair"]], [codes[p] for p in spans["stair"]])}
-    levels, spans = plans["levels"]
-    codes, stages = model_run(work / "levels", params_file, levels, with_stages=True)
+    codes, stages = run_model(work, quiet(params_file, work / "quiet.params"), levels, with_stages=True)
+    out = {"agree_lsb": stair_gap([measured[p] for p in spans["stair"]], [codes[p] for p in spans["stair"]])}
     out.update(figures(spans, measured, reads, codes, stages))
     return out
 
 
 def body():
     from converter import deck
-    from model import parameters, params_drift
+    from model import committed_params
     work = Path(env("SIGNOFF_DIR"))
     typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
-    plans = plan(typical)
-    stimuli = {name: stimulus(levels) for name, (levels, _) in plans.items()}
-    texts = {"stair": deck("adc: release and staircase", *stimuli["stair"][:2], stimuli["stair"][3],
-                           options=CODES_ONLY),
-             "levels": deck("adc: release, step and carry levels", *stimuli["levels"][:2], stimuli["levels"][3],
-                            save_probes=True, options=RESIDUES if typical else CODES_ONLY)}
-    measured_in = "levels"
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {name: pool.submit(run, work / name, text) for name, text in texts.items()}
-        blocks = pool.submit(parameters, work / "blocks") if typical else None
-        folders = {name: job.result() for name, job in runs.items()}
-        params_file, params, _ = blocks.result() if typical else (None, None, None)
+    levels, spans = plan(typical)
+    vin, pd, read_at, stop = stimulus(levels)
+    folder = run(work / "run", deck("adc: release, step and carry levels, staircase", vin, pd, stop,
+                                    save_probes=True, options=CODES_ONLY))
+    t, cols = outputs(folder)
+    codes = codes_at(t, cols, read_at, vdd, need_valid=False)
+    reads = stage_reads(folder, range(len(levels)), vdd)
 
-    codes = {}
-    for name, folder in folders.items():
-        t, cols = outputs(folder)
-        codes[name] = codes_at(t, cols, stimuli[name][2], vdd, need_valid=False)
-    levels, spans = plans[measured_in]
-    reads = stage_reads(folders[measured_in], range(len(levels)), vdd)
-
-    stair = plans["stair"][1]["stair"]
-    errors = endpoint_errors(step_codes(), [codes["stair"][p] for p in stair])
+    stair = spans["stair"]
+    errors = endpoint_errors(step_codes(), [codes[p] for p in stair])
     err, k = worst(errors)
-    ts, current = supply(folders["stair"])
+    ts, current = supply(folder)
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
     gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
     carry, _ = carry_errors([decoded_input(reads[p][:2])[1] for p in spans["carries"]])
-    carry_codes = carry_code_errors([codes[measured_in][p] for p in spans["carries"]])
+    carry_codes = carry_code_errors([codes[p] for p in spans["carries"]])
 
     with open(work / "record.txt", "w") as f:
-        f.write(f"# adc {measured_in} run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
+        f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
                 "benches/adc.py: one line a period from the release; part, input in V, code, then stages 1, 2 "
                 "and 3's digit and residue in V (period 0 takes no sample: its reads are written as 0)\n")
-        for name, span in spans.items():
-            for p in sorted(span):
-                (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
-                f.write(f"{p} {name} {levels[p]:.6f} {codes[measured_in][p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
+        for p in range(len(levels)):
+            name = next(name for name, span in spans.items() if p in span)
+            (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
+            f.write(f"{p} {name} {levels[p]:.6f} {codes[p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
 
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k
@@ -185,13 +157,13 @@ def body():
     yield "carry_code_err_lsb", max(abs(e) for e in carry_codes)
 
     if typical:
-        model_figures = agreement(work / "model", params_file, plans, codes["stair"], codes["levels"], reads)
-        ideal_figures = agreement(work / "ideal", IDEAL, plans, codes["stair"], codes["levels"], reads)
+        params_file = committed_params()
+        if not params_file.exists():
+            raise BenchError(f"{params_file} is missing: run 'make params'")
+        model_figures = agreement(work / "model", params_file, levels, spans, codes, reads)
+        ideal_figures = agreement(work / "ideal", IDEAL, levels, spans, codes, reads)
         yield from model_figures.items()
         yield from ((f"{name}_ideal", value) for name, value in ideal_figures.items())
-        worst_ratio, worst_name = params_drift(params)
-        yield "params_drift", worst_ratio
-        print(f"# the committed parameters' worst drift is in {worst_name}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,10 @@ def main():
     work = Path(env("SIGNOFF_DIR"))
     cm_a, cm_b, drift_a, drift_b = need(run_deck(work / "cm", "cmp_trip_cm.sp"),
                                         ["cm_a", "cm_b", "drift_a", "drift_b"], work / "cm")
-    trips = run_deck(work / "trip", "cmp_trip.sp", f".param cma={cm_a:.6f} cmb={cm_b:.6f} tr0=0.2u tr1=3.2u")
+    # +-30 mV (stages) and +-60 mV (flash) hold every trip point seen at any corner (within 20 mV of its
+    # threshold) with 10 mV to spare, at 2 and 4 mV a clock
+    trips = run_deck(work / "trip", "cmp_trip.sp",
+                     f".param cma={cm_a:.6f} cmb={cm_b:.6f} hs=0.03 hf=0.06 tr0=0.2u tr1=1.7u")
     hi_a, lo_a, hi_b, lo_b, fhi, fmid, flo, static = need(
         trips, ["hi_a", "lo_a", "hi_b", "lo_b", "fhi_mv", "fmid_mv", "flo_mv", "static_ua"], work / "trip")
 

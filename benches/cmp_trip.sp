@@ -1,7 +1,6 @@
 * WEIPA cmp_trip bench, second deck: comparator trip points at the opamps' switched output common mode
-* cma and cmb come from the first deck; the ramps run from tr0 to tr1 (a multiple of the 50 ns clock), set
-* by the command with them
-.param hs=0.06 hf=0.12
+* cma and cmb come from the first deck; the ramps run from tr0 to tr1 (a multiple of the 50 ns clock) over
+* thr +/- hs (stage pairs) and thr +/- hf (flash), all set by the command with them
 .csparam tr0={tr0}
 .csparam tr1={tr1}
 vdd vdd 0 {vdd}
@@ -15,11 +14,12 @@ vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_s clk 50
 vpd pd 0 0
 
-* ramps through 200 ohm a side, each side at its common mode +/- vd/2: the stage pairs from thr - 60 mV to
-* thr + 60 mV from tr0 to tr1 (the cmp_trip bench: 60 clocks from 0.2 us, 2 mV a clock), at opamp 1's and
-* opamp 3's common mode; the flash at opamp 3's, over thr +/- 120 mV (4 mV a clock in the cmp_trip bench),
-* because its thresholds move further with the common mode.
-* Against 1.2 mV a clock the trip points moved by at most 1.2 mV (stage) and 3 mV (flash) at tt.
+* ramps through 200 ohm a side, each side at its common mode +/- vd/2: the stage pairs from thr - hs to
+* thr + hs from tr0 to tr1 (the cmp_trip bench: 30 mV over 30 clocks from 0.2 us, 2 mV a clock), at opamp
+* 1's and opamp 3's common mode; the flash at opamp 3's over thr +/- hf (60 mV, 4 mV a clock in the cmp_trip
+* bench), because its thresholds move further with the common mode.
+* Against 1.2 mV a clock the trip points moved by at most 1.2 mV (stage) and 3 mV (flash) at tt; against
+* the windows of twice the width at the same slope, by at most 2.2 mV (one clock's step, doc/cpu.rst).
 vcma cma 0 {cma}
 vcmb cmb 0 {cmb}
 vap a_p_s cma pwl(0 {(0.125-hs)/2} {tr0} {(0.125-hs)/2} {tr1} {(0.125+hs)/2})

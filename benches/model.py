@@ -166,7 +166,8 @@ def comparator_offsets(work):
     cm_a, cm_b = need(run_deck(work / "cm", "cmp_trip_cm.sp"), names, work / "cm")
     # a ramp six times as steep as the cmp_trip bench's: the trip points to 12 mV (stages) and 24 mV (flash),
     # which is 0.1 LSB at the input for the flash and inside the stages' redundancy
-    trips = run_deck(work / "trip", "cmp_trip.sp", f".param cma={cm_a:.6f} cmb={cm_b:.6f} tr0=0.1u tr1=0.6u")
+    trips = run_deck(work / "trip", "cmp_trip.sp",
+                     f".param cma={cm_a:.6f} cmb={cm_b:.6f} hs=0.06 hf=0.12 tr0=0.1u tr1=0.6u")
     hi_a, lo_a, hi_b, lo_b, fhi, fmid, flo = [v / 1000 for v in need(
         trips, ["hi_a", "lo_a", "hi_b", "lo_b", "fhi_mv", "fmid_mv", "flo_mv"], work / "trip")]
     params = {"os_f0": flo + VREF / 2, "os_f1": fmid, "os_f2": fhi - VREF / 2}
@@ -186,16 +187,12 @@ def noise(work):
 
 
 def parameters(work):
-    """Every parameter of the model at this corner, from its three block benches run side by side."""
-    from concurrent.futures import ThreadPoolExecutor
+    """Every parameter of the model at this corner, from its three block benches run one after another (the
+    sign-off runs as many benches at once as there are cores, so a bench starts one ngspice run at a time)."""
     work.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        stages = pool.submit(stage_parameters, work)
-        offsets = pool.submit(comparator_offsets, work)
-        noises = pool.submit(noise, work)
-        params, figures, windows = stages.result()
-        params.update(offsets.result())
-        params.update(noises.result())
+    params, figures, windows = stage_parameters(work)
+    params.update(comparator_offsets(work))
+    params.update(noise(work))
     release, release_figures = release_parameters(windows, params)
     params.update(release)
     figures += release_figures

@@ -242,9 +242,15 @@ commit   what changed before it                            wall        CPU (u + 
 5bfdfe4  levels at the end of the staircase run at ss      32:26       186.4 min      exit 0: SIGNOFF PASS
          and ff, reltol 2e-3 for the levels run at tt,                                (both); over the 30
          the capacitor fault's model run at -20 C alone                               min aim
-CI_HASH  the levels run of its own at ss and ff again      CI_WALL     CI_CPU         CI_RESULT
-         (reltol 5e-3), the model's block benches side
-         by side
+6dac6e3  the levels run of its own at ss and ff again      36:36       228.3 min      exit 0: SIGNOFF PASS
+         (reltol 5e-3), the model's block benches side                                (both); over both
+         by side                                                                      budgets
+6dac6e3  the same commit again, with every ngspice         34:56       220.4 min      exit 0: the same
+         process's CPU time sampled (below)                                           verdicts
+CI_HASH  one ngspice run a bench: one adc run a corner,    CI_WALL     CI_CPU         CI_RESULT
+         the typical block benches in the model bench,
+         narrower comparator ramps, the drawn stage's
+         configuration after the converter's spec rows
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
@@ -531,4 +537,104 @@ it. The run of 5bfdfe4 took 32:26 and 186.4 CPU-min (the spec rows 1438 s, the f
 CPU budget, over the wall time, because the single 93-clock adc runs at ss and ff ended last (22 to 23 min)
 and the fault phase waited on the model bench's block benches one after another. The last form puts the
 ss and ff levels back into a run of their own beside the staircase (at reltol 5e-3) and runs the model's
-three block benches side by side; the CI table below has its run.
+three block benches side by side; the CI table above has its run, and the next section the cuts after it.
+
+One ngspice run a bench
+-----------------------
+
+The run of 6dac6e3 took 36:36 and 228.3 CPU-min. A second clean-clone run of the same commit, with every
+ngspice process's cumulative CPU time, working folder and the load average sampled every 5 s (a scratch
+script outside the repository; each figure below is low by up to 5 s), took 34:56 and 220.4 CPU-min, of
+which ngspice took 205 CPU-min:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - CPU-min
+     - wall time of each, min
+   * - adc staircase runs, 76 clocks at reltol 5e-3 (tt, ss, ff)
+     - 17.4, 17.8, 18.9
+     - 23.8 to 25.7
+   * - adc levels runs: tt 38 clocks at 2e-3, ss and ff 30 clocks at 5e-3
+     - 13.4, 7.2, 7.8
+     - 19.5, 12.7, 13.0
+   * - the model's block benches at tt in the adc bench (stage deck; comparator and noise decks)
+     - 4.6; 2.2
+     - 8.7; 0.8 to 2.7
+   * - wake, 67 clocks (tt, ss, ff)
+     - 10.8, 10.9, 11.7
+     - 13.8 to 15.2
+   * - stb, 7 runs
+     - 25.1 (3.2 to 4.2 each)
+     - 3.6 to 5.6
+   * - stage1: 20 mismatch samples; the typical and slow runs; the capacitor fault's run
+     - 15.5; 3.8; 1.3
+     - 1.0 to 2.3 each
+   * - the model bench at ss, -20 and 85 C (four decks each); the capacitor fault's entry at -20 C
+     - 9.8; 4.3
+     - 4.3; 3.6
+   * - cmp_trip (tt, ss, ff: the common-mode deck, then the ramps)
+     - 13.4 (the ramps 3.8 to 4.3 each)
+     - 4.3 to 4.5
+   * - clkgen, bias and ron
+     - 4.2
+     - 0.1 to 1.3
+   * - the drawn stage's configuration: its stability deck at six corners, and again under its fault
+     - 5.4
+     - 0.8 to 1.5
+
+Up to 20 ngspice processes stood on the 8 cores: 15 on average in the first 5 minutes, 13.5 in the next
+5, 11 from 10 to 15, 9 from 15 to 20 and 6 from 25 to 30 minutes. The adc bench started its staircase run,
+its levels run and at tt the stage, comparator and noise decks side by side, the sign-off started one
+bench a core beside them, and the drawn stage's configuration its six stability runs on top. The staircase
+runs took 24 to 26 min of wall time for 17 to 19 CPU-min: the sign-off phase of the converter's rows ended
+when they did (1709 s), and the planted faults (241 s) followed with two to three processes on the 8
+cores.
+
+The cuts that follow keep every bench to one ngspice run at a time, so that the sign-off, which runs as
+many benches at once as there are cores, puts no more ngspice runs on the machine than it has cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - measured
+     - what it moves
+   * - adc: one run a corner. The input is held at +0.30 V from the release (6 clocks), then the 8 step
+       levels, the 10 carry levels, at tt the 8 over-range levels, then the 64-step staircase: 101 clocks at
+       tt, 93 at ss and ff, all at reltol 5e-3
+     - the typical levels run at reltol 5e-3 (a scratch run of the same 38-clock deck) against the CI run's
+       at 2e-3: step_err_lsb 0.0786 against 0.0774, carry_err_lsb 0.0586 against 0.0579, decoded_err_mv
+       0.2147 against 0.2165 (ideal parameters 0.4180 against 0.4123), over_agree_lsb 0.232 against
+       0.270, release_agree_lsb 0 and 3 (ideal) in both, with the committed tt parameters
+     - two whole-converter runs a corner become one: 6 release and 6 latency clocks and a netlist's
+       expansion (about a minute) fewer at each corner, and the typical levels at 5e-3 (8.2 against 14.1
+       CPU-s a clock in runs R5 and R2)
+   * - the model's block benches at tt move from the adc bench to the model bench at tt (row
+       params_match_typ, the first of the project's rows, so that the sign-off starts it early); the
+       adc bench's agreement rows take the committed model/params/tt.params, which that row holds to the
+       block benches
+     - params_drift 2.1e-6 in the CI run (the committed file against the block benches)
+     - the adc bench at tt runs one ngspice run; the model bench adds its tone (seconds)
+   * - the model bench's stage, comparator and noise decks one after another
+     -
+     - 3 processes become 1; its wall time about 4.5 min in place of 4.3 (the stage deck's)
+   * - cmp_trip's ramps over +-30 mV (stages) and +-60 mV (flash) in 30 clocks, at the same 2 and 4 mV a
+       clock, in place of twice the window in 60 clocks
+     - scratch runs of the CI run's decks: trip points within 0.06 mV of the wider ramps' but hi_b at ss
+       (123.39 against 121.56 mV) and at ff (114.28 against 112.07 mV), one clock's step; static_ua 0.432
+       against 0.429 uA at tt; 102 to 121 CPU-s against 224 (tt, alone)
+     - about 7 CPU-min and 2 min of the sign-off's last minutes
+   * - ``.ci/run`` starts the drawn stage's configuration when the converter's spec rows are done (the
+       sign-off writes spec/values.csv then), beside the converter's planted faults
+     -
+     - its six stability runs no longer stand on top of the converter's first minutes
+
+Tried and dropped: a 200 ps step limit in cmp_trip (75 CPU-s against 224) moved lo_a at tt by 21.6 mV
+(-140.9 against -119.3 mV), so the comparators' regeneration needs the 50 ps step. Changing reltol at a
+``stop`` and ``resume`` inside one transient, to read the levels at 2e-3 and the staircase at 5e-3 in one
+run, does not work: a test circuit took the same time points after ``option reltol`` at the resume as
+without it. Of the stb bench's 186 CPU-s at tt, -20 C alone, 80 s are ngspice's subcircuit and parameter
+expansion of the kit's devices (its ``rusage``), 45 s the transient and 30 s the four AC sweeps; the
+expansion is the sign-off header's and the kit's, and is not cut here.

@@ -171,9 +171,9 @@ make target; its figures are in the README's results table and in the notes name
      - serious
      - decoded stage values, the over-range sequence and the codes from the release compared with the
        noise off; each row states what the ideal parameters score
-     - project rows ``decoded_agreement``, ``over_agreement``, ``release_agreement`` (adc at tt, which
-       prints the ideal parameters' figures beside the model's); tests/test_agreement.py runs both sets
-       on a committed record of the transistor run
+     - project rows ``decoded_agreement``, ``over_agreement``, ``release_agreement`` (adc at tt, with the
+       committed tt parameters, and the ideal parameters' figures printed beside the model's);
+       tests/test_agreement.py runs both sets on a committed record of the transistor run
    * - M4
      - the model's SNDR is blind to input dynamics
      - serious
@@ -188,8 +188,9 @@ make target; its figures are in the README's results table and in the notes name
      - ``weipa_model_macro`` with the macro's pins, per-corner files under model/params/ written by ``make
        params``, a per-instance seed, the clock generator's start and the bias's late turn-on after a
        release
-     - tests/test_model_macro.py (Icarus and Verilator); project rows ``release_agreement`` and
-       ``params_match`` (the committed tt and ss files against CI's own block benches)
+     - tests/test_model_macro.py (Icarus and Verilator); project rows ``release_agreement``,
+       ``params_match`` and ``params_match_typ`` (the committed ss and tt files against the model bench's
+       block benches in CI)
    * - M6
      - both wake-ups released 1 ns after a rising edge
      - minor

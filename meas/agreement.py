@@ -1,5 +1,5 @@
 """The model against the transistors on the same stimulus: codes in LSB over the staircase and over each
-part of the levels run, and stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every step and
+part of the adc run, and stages 1 and 2's decoded values d * Vref / 2 + r / 2 in mV at every step and
 carry read, as the converter's input decoded through stage 1 and through stages 1 and 2 (a
 decoded value is continuous across a digit flip, so a model whose comparator trips a few mV from the
 transistors' still agrees); over the over-range sequence the codes and stages 1 to 3's residues referred
@@ -10,7 +10,7 @@ that the same simulation gives at the last of those periods is unsettled: the bi
 clock generator are still starting. Two unsettled codes agree; an unsettled code against a settled one
 counts its whole gap, so a model that settles earlier or later than the transistors fails.
 
-Each part of the levels run is a range of sample periods: release (from the release to the first level),
+Each part of the adc run is a range of sample periods: release (from the release to the first level),
 steps, carries and over. measured and codes are the transistors' and the model's code of every period;
 reads and stages their ((d1, r1), (d2, r2), (d3, r3)) of every period."""
 from .staircase import worst
@@ -40,7 +40,7 @@ def stair_gap(measured, codes):
 
 
 def figures(spans, measured, reads, codes, stages):
-    """release_agree_lsb, over_agree_lsb and decoded_err_mv of the levels run (parts PARTS)."""
+    """release_agree_lsb, over_agree_lsb and decoded_err_mv of the adc run (parts PARTS)."""
     missing = [name for name in PARTS if name not in spans or len(spans[name]) == 0]
     if missing:
         raise MeasureError(f"agreement: no periods for {', '.join(missing)}")

@@ -1,6 +1,6 @@
-"""The agreement rows tell models apart: on a committed record of the adc bench's levels run at tt (the
+"""The agreement rows tell models apart: on a committed record of the adc bench's levels at tt (the
 transistors' codes, digits and residues, tests/cases/adc_tt_record.txt, written by benches/adc.py), the
-committed tt parameters meet every agreement row of the levels run, and the ideal parameters of
+committed tt parameters meet every agreement row on those levels, and the ideal parameters of
 tests/cases/ideal.params fail each one. The limits are read from signoff/weipa.toml. The staircase's
 model_agreement row is not among them: an ideal quantiser meets it, which is why the others exist."""
 import sys

@@ -143,7 +143,7 @@ def source(row, found, drawn):
     if bench == "model":
         return "model; parameters from block benches on the schematic, first stage extracted"
     if row["figure"] in AGREEMENT:
-        return "model against schematic, first stage extracted"
+        return "model (committed typical parameters) against schematic, first stage extracted"
     if bench == "logic":
         return "RTL around the model (Verilator)" if figure == "failures" else "RTL (Icarus)"
     if bench == "flow":

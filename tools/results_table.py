@@ -60,7 +60,8 @@ def main():
     drawn = drawn_benches(spec)
     run = args.run or f"`signoff run signoff/weipa.toml`, {datetime.date.today().isoformat()}"
     out = [f"Run: {run}. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;",
-           "`model` = the real-number model, its parameters from block benches at the same corner;",
+           "`model` = the real-number model, its parameters from block benches at the same corner (the agreement rows:",
+           "the committed typical parameter file, which params_match_typ holds to the block benches);",
            "`stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),",
            "the rest of the converter schematics; `layout` = the drawn cell alone; `configured` = the logic and flow",
            "benches' own netlists; `not measured` rows are pending.",
@@ -75,7 +76,7 @@ def main():
         elif netlist != "-" and bench.get(name) == "model":
             netlist = f"model (block benches: {netlist})"
         elif netlist != "-" and figure.get(name) in AGREEMENT:
-            netlist = f"model against {netlist}"
+            netlist = f"model (committed typical parameters) against {netlist}"
         out.append(line.rstrip("|") + f"| {name} | {netlist} |")
     if args.stage1:
         out += ["", *stage1_lines(Path(args.stage1))]

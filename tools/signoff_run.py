@@ -5,7 +5,7 @@ matched to the configuration's row names, and the benches whose netlist holds th
 # figures that set the model against the transistors on the adc bench's stimulus
 AGREEMENT = {"adc.agree_lsb", "adc.release_agree_lsb", "adc.over_agree_lsb", "adc.decoded_err_mv"}
 # figures that hold the committed model parameter files to the block benches' parameters
-PARAMETERS = {"adc.params_drift", "model.params_drift"}
+PARAMETERS = {"model.params_drift"}
 
 
 class RunError(Exception):
