@@ -128,8 +128,14 @@ def body():
     reads = stage_reads(folder, range(len(levels)), vdd)
 
     stair = spans["stair"]
-    errors = endpoint_errors(step_codes(), [codes[p] for p in stair])
+    measured = [codes[p] for p in stair]
+    errors = endpoint_errors(step_codes(), measured)
     err, k = worst(errors)
+    # the staircase, step by step, for the datasheet's plot (tools/datasheet.py)
+    with open(work / "staircase.txt", "w") as f:
+        f.write("# step ideal measured error_lsb\n")
+        for n, (c, m, e) in enumerate(zip(step_codes(), measured, errors)):
+            f.write(f"{n} {c} {m} {e:+.3f}\n")
     ts, current = supply(folder)
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
     gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])

@@ -247,8 +247,8 @@ commit   what changed before it                            wall        CPU (u + 
          by side                                                                      budgets
 6dac6e3  the same commit again, with every ngspice         34:56       220.4 min      exit 0: the same
          process's CPU time sampled (below)                                           verdicts
-CI_HASH  one ngspice run a bench: one adc run a corner,    CI_WALL     CI_CPU         CI_RESULT
-         the typical block benches in the model bench,
+8ee1a7e  one ngspice run a bench: one adc run a corner,    29:19       178.3 min      exit 0: SIGNOFF PASS
+         the typical block benches in the model bench,                                (both)
          narrower comparator ramps, the drawn stage's
          configuration after the converter's spec rows
 =======  ================================================  ==========  =============  ======================
@@ -638,3 +638,48 @@ run, does not work: a test circuit took the same time points after ``option relt
 without it. Of the stb bench's 186 CPU-s at tt, -20 C alone, 80 s are ngspice's subcircuit and parameter
 expansion of the kit's devices (its ``rusage``), 45 s the transient and 30 s the four AC sweeps; the
 expansion is the sign-off header's and the kit's, and is not cut here.
+
+The clean-clone run of commit 8ee1a7e, sampled in the same way, took 29:19 (1759 s by ``.ci/run``) and
+178.3 CPU-min (10589 s user, 110 s system), exit 0, SIGNOFF PASS for both configurations and every row
+met: the converter's spec rows 1309 s and its planted faults 327 s; the drawn stage's configuration ran
+beside those faults (spec 40 s, faults 67 s). No more than 8 ngspice processes stood on the 8 cores at any
+sample (7.2 to 8.0 on average up to 20 minutes, 4.9 from 20 to 25). ngspice took 162 CPU-min:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - CPU-min
+     - wall time of each, min
+   * - adc, one run a corner (tt 101 clocks, ss and ff 93)
+     - 21.0, 20.2, 20.8
+     - 20.6 to 21.4
+   * - wake (tt, ss, ff)
+     - 9.9, 9.9, 10.7
+     - 10.0 to 10.8
+   * - stb, 7 runs
+     - 19.9
+     - 2.3 to 3.6
+   * - stage1, 22 runs
+     - 16.0
+     - 0.5 to 1.6
+   * - the model bench at tt, ss -20 C and ss 85 C (stage deck; comparator, noise and common-mode decks)
+     - 11.7; 3.0
+     - 4.0 to 4.2; 0.1 to 0.8
+   * - cmp_trip (common-mode deck and ramps)
+     - 6.5
+     - 1.6 to 2.5 (ramps)
+   * - the planted faults' runs (stage1 at tt; the model bench's decks at ss, -20 C)
+     - 1.9; 4.6
+     - 1.9; 2.1 (stage deck)
+   * - clkgen, bias, ron; the drawn stage's stability runs (12)
+     - 2.9; 3.4
+     - up to 0.9
+
+Against the run of 6dac6e3 with samples, a converting clock of the adc runs cost about the same CPU (20 to
+21 CPU-min for 93 to 101 clocks against 17 to 19 for 76), and each run held a core to itself: 21 min of
+wall time in place of 24 to 26. The stability runs took 2.3 to 3.6 CPU-min against 3.2 to 4.2, the wake
+runs 10 against 11. The adc runs end the spec rows at about 23 minutes; from 21 minutes on they are the
+only runs left, and the planted faults' five minutes (the model bench's four decks one after another at
+ss, -20 C) follow. The wall time stands 41 s inside the 30 minutes, less than the spread between two runs
+of one commit seen above (1:40 for 6dac6e3), so the next whole-converter clock needs a cut of its own.
