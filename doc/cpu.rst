@@ -251,6 +251,8 @@ commit   what changed before it                            wall        CPU (u + 
          the typical block benches in the model bench,                                (both)
          narrower comparator ramps, the drawn stage's
          configuration after the converter's spec rows
+f5997f7  the adc bench writes its staircase for the        29:36       177.4 min      exit 0: the same
+         datasheet again                                                              verdicts and figures
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
@@ -494,7 +496,7 @@ came with them, each from the measurements above:
 
    * - run a corner
      - before (commit c877540)
-     - now
+     - then (commit 6dac6e3; the next section gives the present form)
    * - adc at tt
      - 1 run of 75 converter clocks at ngspice's default tolerance, the model's block benches beside it
      - the staircase run, the same 75 clocks (released at 1 ns, the first step sampled in clock 6, 64
@@ -683,3 +685,6 @@ runs 10 against 11. The adc runs end the spec rows at about 23 minutes; from 21 
 only runs left, and the planted faults' five minutes (the model bench's four decks one after another at
 ss, -20 C) follow. The wall time stands 41 s inside the 30 minutes, less than the spread between two runs
 of one commit seen above (1:40 for 6dac6e3), so the next whole-converter clock needs a cut of its own.
+The next run, of commit f5997f7 (the same decks; the adc bench also writes its staircase step by step),
+took 29:36 (1776 s) and 177.4 CPU-min with the same figures: the spec rows 1330 s, the faults 351 s, the
+adc runs 19.5 to 20.8 CPU-min and ngspice 162 CPU-min in all.

@@ -278,9 +278,9 @@ the next one, so the receiver samples them on the next rising edge.
      -
      -
 
-The measured wake-up figures come from the wake bench at tt, ``signoff sim signoff/weipa.toml wake
---corner tt`` (schematic, stage 1 extracted), with release times taken at the 50 % crossings of PD and
-CLK. Its long
+The measured wake-up figures come from the wake bench at tt (schematic, stage 1 extracted) in the
+sign-off run named in the electrical characteristics, with release times taken at the 50 % crossings of PD
+and CLK. Its long
 wake-up is released 1 ns after a rising edge and its short one 0.5 ns before one, so that the
 synchroniser's first flop races the edge. In both, VALID rose at the 14th rising edge after the release.
 
@@ -295,8 +295,9 @@ PD may be asserted at any time. Its release passes a two-flop synchroniser in th
 which VALID rises a fixed count of rising edges later (see Timing). By then the bias tree has settled and
 the pipeline has been flushed, so the first code flagged valid is a full conversion of an input sampled
 after the wake-up. The wake-up was characterised from a power-down long enough for every floating node
-to leak to its rest level and from one of 1 us. In the sign-off run both were released 1 ns after a
-rising CLK edge, and the wake-up plot in the electrical characteristics comes from that run.
+to leak to its rest level and from one of 1 us. In the sign-off run the first was released 1 ns after a
+rising CLK edge and the second 0.5 ns before one, and the wake-up plot in the electrical characteristics
+comes from that run.
 
 Real-number model
 -----------------
@@ -333,7 +334,10 @@ static errors and settling, the sampler's tracking and the noise estimate, and l
 transistors' distortion near Nyquist. On the same 9.84 MHz tone and the same sampling instants at ss,
 1.62 V, -20 C, ``make tone`` measured 46.4 dB on the transistors (schematic, stage 1 extracted) and
 48.2 dB on the model with its noise estimate and the committed ss_m20 parameters (doc/tone.rst), so the
-model is about 2 dB optimistic there. Its agreement with the transistors on the staircase is in the electrical characteristics.
+model is about 2 dB optimistic there. Its agreement with the transistors at typical, with the committed
+tt.params and its noise off (the staircase's codes, the decoded values of stages 1 and 2, the over-range
+sequence and the codes from a release), is in the electrical characteristics; the sign-off holds the
+committed tt and ss files to the block benches of their corners (rows params_match_typ and params_match).
 
 While PD is low the model checks VREFP, VREFN and their order, VCM, the input common mode and IBIAS
 against the Min and Max of the operating conditions, at every clock edge. A sample whose conversion

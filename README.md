@@ -52,7 +52,7 @@ CI, `make crossed`): doc/corners.rst. Further notes:
 
 <!-- results:begin -->
 <!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->
-Run: `.ci/run` in a clean clone of commit 8ee1a7e (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-21. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+Run: `.ci/run` in a clean clone of commit f5997f7 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-21. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
 `model` = the real-number model, its parameters from block benches at the same corner (the agreement rows:
 the committed typical parameter file, which params_match_typ holds to the block benches);
 `stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),
@@ -116,16 +116,17 @@ LSB on transistors, stages 1 and 2's worst DAC step 0.093 LSB and the worst majo
 ss, against 0.25 and 0.5); the model's SNDR at ss at both temperature ends (48.23 and 48.16 dB; stretch 47 dB
 met); the model with the committed typical parameters against the transistors at tt, noise off: 0 LSB on
 every staircase step, 0.215 mV on the decoded stage values (ideal parameters 0.421 mV), 0.27 LSB over the
-over-range sequence (ideal 24.6) and 0 LSB from the release (ideal 3); the committed parameter files within
-2.4e-6 of their tolerances of the block benches at tt and at ss at both temperatures; and the controller's
+over-range sequence (ideal 24.6) and 0 LSB from the release (ideal 3); the committed parameter files off the
+block benches at tt and at ss at both temperatures by at most 2.4e-6 of their tolerances; and the controller's
 self-checking bench (0 failures of 1679 checks). The planted faults are caught: two in circuits (the
 capacitor-ratio slip on stage1_gain_typ, gain 2.663, and on the model's SNDR at its cold end, 40.3 dB; the
 quarter Miller capacitor on the drawn stage's margin), one in the layout and two in the logic. The drawn first
 stage is 48,614 um2; the rest of the macro is not drawn, so no whole-macro area exists (signoff/pending). CI
-took 1759 s (29:19) of wall time and 178.3 CPU-minutes in this clean clone on 8 cores, with no more ngspice
-runs at once than cores (doc/cpu.rst). The datasheet (doc/datasheet.rst) comes from the same run. Records
-too long for CI and review R8: doc/model.rst; the tone on transistors: doc/tone.rst; the input's charge per
-sample: doc/kickback.rst; crossed corners: doc/corners.rst.
+took 1776 s (29:36) of wall time and 177.4 CPU-minutes in this clean clone on 8 cores, with no more ngspice
+runs at once than cores; a run of the commit before, with the same decks, took 29:19 and 178.3 (doc/cpu.rst).
+The datasheet (doc/datasheet.rst) comes from the same run. Records too long for CI and review R8:
+doc/model.rst; the tone on transistors: doc/tone.rst; the input's charge per sample: doc/kickback.rst;
+crossed corners: doc/corners.rst.
 
 ## Set-up and use
 
