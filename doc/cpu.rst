@@ -253,6 +253,9 @@ commit   what changed before it                            wall        CPU (u + 
          configuration after the converter's spec rows
 f5997f7  the adc bench writes its staircase for the        29:36       177.4 min      exit 0: the same
          datasheet again                                                              verdicts and figures
+f6616b9  README, datasheet and notes only                  32:17       192.6 min      exit 0: the same
+                                                                                      verdicts; over the
+                                                                                      30 min aim
 =======  ================================================  ==========  =============  ======================
 
 In the run of 05db069 the spec rows of signoff/weipa.toml took 1369 s and its two faults 232 s; the drawn
@@ -687,4 +690,10 @@ ss, -20 C) follow. The wall time stands 41 s inside the 30 minutes, less than th
 of one commit seen above (1:40 for 6dac6e3), so the next whole-converter clock needs a cut of its own.
 The next run, of commit f5997f7 (the same decks; the adc bench also writes its staircase step by step),
 took 29:36 (1776 s) and 177.4 CPU-min with the same figures: the spec rows 1330 s, the faults 351 s, the
-adc runs 19.5 to 20.8 CPU-min and ngspice 162 CPU-min in all.
+adc runs 19.5 to 20.8 CPU-min and ngspice 162 CPU-min in all. A third run, of commit f6616b9, which changed
+only documents, took 32:17 (1936 s) and 192.6 CPU-min, exit 0 with the same verdicts: its spec rows took
+1468 s against 1330 s and its faults 353 s, the capacitor fault's model bench about 6 minutes of them (its
+stage deck alone 4 minutes on an otherwise idle machine). The same decks thus took 29:19 to 32:17 and 177 to
+193 CPU-min: the CPU bound holds in each, the 30-minute aim in two of three, and the aim stands open in
+signoff/pending (row ci_wall) until a cut larger than the spread between runs pays for it; the adc runs
+(one a corner, about 21 minutes each on a core of their own) and the fault's model bench set it.

@@ -123,7 +123,8 @@ capacitor-ratio slip on stage1_gain_typ, gain 2.663, and on the model's SNDR at 
 quarter Miller capacitor on the drawn stage's margin), one in the layout and two in the logic. The drawn first
 stage is 48,614 um2; the rest of the macro is not drawn, so no whole-macro area exists (signoff/pending). CI
 took 1776 s (29:36) of wall time and 177.4 CPU-minutes in this clean clone on 8 cores, with no more ngspice
-runs at once than cores; a run of the commit before, with the same decks, took 29:19 and 178.3 (doc/cpu.rst).
+runs at once than cores; runs of the commit before and of the next, with the same decks, took 29:19 and 178.3,
+and 32:17 and 192.6: the 30-minute aim is not held with margin (signoff/pending, row ci_wall; doc/cpu.rst).
 The datasheet (doc/datasheet.rst) comes from the same run. Records too long for CI and review R8:
 doc/model.rst; the tone on transistors: doc/tone.rst; the input's charge per sample: doc/kickback.rst;
 crossed corners: doc/corners.rst.
