@@ -1,5 +1,5 @@
 """adc bench (command): the whole converter in one run a corner from a power-down release, at a looser
-relative tolerance (converter.CODES_ONLY, doc/cpu.rst). The input is held at +0.30 V from the release;
+relative tolerance (converter.RELTOL, doc/cpu.rst). The input is held at +0.30 V from the release;
 stages 1 and 2's step levels and the major carries' code levels follow, at typical an over-range sequence,
 and then the 64-step staircase, one conversion a step at the centre of a code. Stages 1 to 3's residues and
 digits are read at the next stage's sampling instant, and DOUT at every period from the release on.
@@ -17,7 +17,7 @@ the same four for the ideal parameters of tests/cases/ideal.params under names e
 """
 from pathlib import Path
 
-from converter import CODES_ONLY, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
+from converter import RELTOL, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
 from meas.agreement import figures, stair_gap
 from meas.codes import bit, codes_at
 from meas.power import supply_power_mw
@@ -115,26 +115,26 @@ def agreement(work, params_file, levels, spans, measured, reads):
 
 def body():
     from converter import deck
-    from model import committed_params
+    from model import existing_params
     work = Path(env("SIGNOFF_DIR"))
     typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
     levels, spans = plan(typical)
     vin, pd, read_at, stop = stimulus(levels)
     folder = run(work / "run", deck("adc: release, step and carry levels, staircase", vin, pd, stop,
-                                    save_probes=True, options=CODES_ONLY))
+                                    save_probes=True, options=RELTOL))
     t, cols = outputs(folder)
     codes = codes_at(t, cols, read_at, vdd, need_valid=False)
     reads = stage_reads(folder, range(len(levels)), vdd)
 
     stair = spans["stair"]
-    measured = [codes[p] for p in stair]
-    errors = endpoint_errors(step_codes(), measured)
+    ideal, measured = step_codes(), [codes[p] for p in stair]
+    errors = endpoint_errors(ideal, measured)
     err, k = worst(errors)
     # the staircase, step by step, for the datasheet's plot (tools/datasheet.py)
     with open(work / "staircase.txt", "w") as f:
         f.write("# step ideal measured error_lsb\n")
-        for n, (c, m, e) in enumerate(zip(step_codes(), measured, errors)):
+        for n, (c, m, e) in enumerate(zip(ideal, measured, errors)):
             f.write(f"{n} {c} {m} {e:+.3f}\n")
     ts, current = supply(folder)
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
@@ -163,9 +163,7 @@ def body():
     yield "carry_code_err_lsb", max(abs(e) for e in carry_codes)
 
     if typical:
-        params_file = committed_params()
-        if not params_file.exists():
-            raise BenchError(f"{params_file} is missing: run 'make params'")
+        params_file = existing_params()
         model_figures = agreement(work / "model", params_file, levels, spans, codes, reads)
         ideal_figures = agreement(work / "ideal", IDEAL, levels, spans, codes, reads)
         yield from model_figures.items()

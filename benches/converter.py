@@ -66,12 +66,10 @@ PROBE_NODES = "xdut.s2fp xdut.s2fn xdut.s3fp xdut.s3fn xdut.s4fp xdut.s4fn xdut.
 
 
 # a relative tolerance of 5e-3 (ngspice's default 1e-3) takes 44 % less CPU and reads the same codes, power
-# within 0.07 % and the same wake-up, but moves stage 2 and 3's residues by up to 3 and 6 mV (doc/cpu.rst):
-# for runs that read codes, power and wake-up alone
-CODES_ONLY = "reltol=5e-3"
-# reltol 2e-3 moved stage 1 and 2's residues by at most 0.017 mV at the input at tt and ss, for 15 to 18 %
-# less CPU (doc/cpu.rst): for runs that read residues
-RESIDUES = "reltol=2e-3"
+# within 0.07 % and the same wake-up; it moves stage 1 and 2's residues by at most 0.05 and 0.10 mV at the
+# input, and the adc run's step, carry and agreement figures by at most 0.04 LSB and 0.002 mV against reltol
+# 2e-3 at tt (doc/cpu.rst): for every whole-converter run
+RELTOL = "reltol=5e-3"
 
 
 def pd_params(pd_levels):

@@ -215,12 +215,17 @@ def committed_params():
     return ROOT / "model/params" / f"{name}.params"
 
 
-def params_drift(params):
-    """How far this run's parameters lie from the committed file's, in tolerances (meas.params)."""
+def existing_params():
+    """committed_params(), which must exist."""
     path = committed_params()
     if not path.exists():
         raise BenchError(f"{path} is missing: run 'make params'")
-    return drift(read_params(path), {name: float(value) for name, value in params.items()})
+    return path
+
+
+def params_drift(params):
+    """How far this run's parameters lie from the committed file's, in tolerances (meas.params)."""
+    return drift(read_params(existing_params()), {name: float(value) for name, value in params.items()})
 
 
 NOISE = ["vn_s"] + [f"vn{j}" for j in range(1, 7)]

@@ -25,7 +25,7 @@ import math
 import os
 from pathlib import Path
 
-from converter import CODES_ONLY, DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run, supply
+from converter import RELTOL, DIGITS, READ_BEFORE, T, BenchError, deck, digits, env, main, outputs, run, supply
 from meas.codes import codes_at
 from meas.wave import average
 
@@ -65,7 +65,7 @@ def body():
         raise BenchError("the short power-down is under 1 us")
     text = deck("wake from a long and from a 1 us power-down", [(0.0, VIN)],
                 [(0.0, 1), (RELEASE_LONG, 0), (PD_AT, 1), (RELEASE_SHORT, 0)], STOP, save_digits=True,
-                options=CODES_ONLY)
+                options=RELTOL)
     folder = run(work / "run", text)
     t, cols = outputs(folder)
     ts, current = supply(folder)

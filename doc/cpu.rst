@@ -503,8 +503,9 @@ came with them, each from the measurements above:
    * - adc at tt
      - 1 run of 75 converter clocks at ngspice's default tolerance, the model's block benches beside it
      - the staircase run, the same 75 clocks (released at 1 ns, the first step sampled in clock 6, 64
-       steps, 6 clocks to the last read) at reltol 5e-3 (converter.CODES_ONLY: codes and power only),
-       and beside it a levels run of 38 clocks at reltol 2e-3 (converter.RESIDUES): 6 clocks held at
+       steps, 6 clocks to the last read) at reltol 5e-3 (converter.CODES_ONLY at that commit: codes and
+       power only), and beside it a levels run of 38 clocks at reltol 2e-3 (converter.RESIDUES at that
+       commit): 6 clocks held at
        +0.30 V from the release, 8 step levels, 10 carry levels, 8 over-range levels and 6 clocks to the
        last read; the model's block benches beside both
    * - adc at ss and ff
