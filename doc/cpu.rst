@@ -158,6 +158,13 @@ Power-down current read from a window with one clock edge too many
   nA at tt where the whole clocks give 11 nA, run W1). Fix: the window is the four whole clocks before the
   edge that the release follows.
 
+Staircase record dropped from the adc bench
+  Cause: when the adc bench was split into a staircase run and a levels run (commits after c877540), it
+  stopped writing staircase.txt, the step-by-step staircase that tools/datasheet.py plots, and no test reads
+  that file; ``tools/datasheet.py`` failed on the CI run of 8ee1a7e with the file missing, and the datasheet
+  had still shown the run of 59e7123. Fix: the bench writes it again (commit f5997f7), and the datasheet and
+  the README's table come from the run of that commit.
+
 The model's benches
 -------------------
 
