@@ -38,6 +38,9 @@ sf_cold         156.2     1.09-1.19    97.0         121-131   -119..-129  57.8  
 fs_cold         144.8     1.02-1.04    108.4        123-127   -121..-127  58.8    -7.4      2.000
 ==============  ========  ===========  ===========  ========  ==========  ======  ========  =========
 
+The converter with the drawn first stage fails its staircase at ff_cold (Stage 1's comparator trip points in
+the converter).
+
 Limits: bias settling <= 500 ns, non-overlap 0.5-1.5 ns, sampler Ron <= 150 ohm, stage comparator trips
 +/-125 +/- 20 mV at the switched output CM of the opamp that feeds them (the larger magnitude of the two
 opamps' pairs, range over both pairs), phase margin >= 50 deg over the six opamps and both loops, review R6's check

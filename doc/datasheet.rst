@@ -379,9 +379,9 @@ In the converter, stage 1's drawn comparators trip at +/-154 mV (ss) to +/-214 m
 differential input, against +/-125 mV nominal and 112 to 127 mV for the schematic cell in the comparator
 bench. The samplers' turn-off pulls the pins while the drawn comparator, three times slower than its
 schematic, is still deciding (doc/stage1_trip.rst: runs of stage 1 alone, drawn and extracted, at tt,
-ss and ff on the working tree of commit a4632e3). The shift lies inside the redundancy, and the staircase reads 0 LSB at every corner in
-the sign-off run, but at ff it exceeds the redundancy's 60 mV threshold budget before any offset is
-added. It is to be fixed with the stage redraw, by a break-before-make boost switch in the sampler and a
+ss and ff on the working tree of commit a4632e3). At the sign-off corners the shift lies inside the redundancy and the staircase
+reads 0 LSB. At fast, -20 C it lies outside, and the staircase fails. At ff it exceeds the redundancy's
+60 mV threshold budget before any offset is added. It is to be fixed with the stage redraw, by a break-before-make boost switch in the sampler and a
 comparator drawn with less wiring on its internal nodes. The model takes its comparator offsets from the
 comparator bench and does not carry the shift.
 
