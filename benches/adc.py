@@ -14,7 +14,12 @@ to its block benches at typical: row params_match_typ), noise off, and the bench
 staircase's codes), release_agree_lsb (the codes from the release to the first level), over_agree_lsb (the
 over-range sequence), decoded_err_mv (stages 1 and 2's decoded input at every step and carry read), and
 the same four for the ideal parameters of tests/cases/ideal.params under names ending in _ideal.
+
+With the parameter stair_only = 1 (SIGNOFF_STAIR_ONLY, set by a row's `at`) the run holds the release level
+and then goes straight to the staircase, and prints only the staircase's figures and power_mw: the row that
+sets it judges the staircase alone, at a corner where the step levels need not decode.
 """
+import os
 from pathlib import Path
 
 from converter import RELTOL, LATENCY, READ_BEFORE, ROOT, T, BenchError, env, main, outputs, probes, run, supply
@@ -34,9 +39,10 @@ RESIDUE_READ = 0.5e-9        # a residue is read this far before the next stage'
 IDEAL = ROOT / "tests/cases/ideal.params"
 
 
-def plan(typical):
+def plan(typical, stair_only=False):
     """The input level of every period of the run from the release on, and the sample periods of each part,
-    in the part's own order (steps and carries rising)."""
+    in the part's own order (steps and carries rising); with stair_only, the release level and the staircase
+    alone."""
     stair = [centre_volts(c) for c in step_codes()]
     # stage 2's levels: its inner ones through stage 1's zero digit, its outer ones through stage 1's
     # outer digits, where stage 2's input is 2 * (x -+ Vref / 2)
@@ -47,9 +53,11 @@ def plan(typical):
     # the steps go from the release level down, then stage 2's upward, then the carries downward, so that no
     # measured level follows a jump of more than a third of full scale; the staircase's codes do not depend
     # on what came before its first step
-    parts = [("release", [RELEASE_LEVEL] * FIRST, None), ("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
-             ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
-    if typical:
+    parts = [("release", [RELEASE_LEVEL] * FIRST, None)]
+    if not stair_only:
+        parts += [("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
+                  ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
+    if typical and not stair_only:
         parts.append(("over", OVER, None))
     parts.append(("stair", stair, None))
     levels, spans = [], {}
@@ -113,16 +121,41 @@ def agreement(work, params_file, levels, spans, measured, reads):
     return out
 
 
+def stair_only_flag():
+    """The stair_only parameter: absent or 0 for the whole run, 1 for the staircase alone."""
+    value = os.environ.get("SIGNOFF_STAIR_ONLY", "0")
+    try:
+        flag = float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_STAIR_ONLY is {value!r}, not 0 or 1")
+    if flag not in (0, 1):
+        raise BenchError(f"SIGNOFF_STAIR_ONLY is {value!r}, not 0 or 1")
+    return flag == 1
+
+
+def write_record(work, levels, spans, codes, reads, vdd):
+    """record.txt: every period's part, input, code and stages 1 to 3's reads."""
+    with open(work / "record.txt", "w") as f:
+        f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
+                "benches/adc.py: one line a period from the release; part, input in V, code, then stages 1, 2 "
+                "and 3's digit and residue in V (period 0 takes no sample: its reads are written as 0)\n")
+        for p in range(len(levels)):
+            name = next(name for name, span in spans.items() if p in span)
+            (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
+            f.write(f"{p} {name} {levels[p]:.6f} {codes[p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
+
+
 def body():
     from converter import deck
     from model import existing_params
     work = Path(env("SIGNOFF_DIR"))
     typical = env("SIGNOFF_CORNER") == "tt"
     vdd = float(env("SIGNOFF_VDD"))
-    levels, spans = plan(typical)
+    stair_only = stair_only_flag()
+    levels, spans = plan(typical, stair_only)
     vin, pd, read_at, stop = stimulus(levels)
-    folder = run(work / "run", deck("adc: release, step and carry levels, staircase", vin, pd, stop,
-                                    save_probes=True, options=RELTOL))
+    title = "adc: release level and staircase" if stair_only else "adc: release, step and carry levels, staircase"
+    folder = run(work / "run", deck(title, vin, pd, stop, save_probes=True, options=RELTOL))
     t, cols = outputs(folder)
     codes = codes_at(t, cols, read_at, vdd, need_valid=False)
     reads = stage_reads(folder, range(len(levels)), vdd)
@@ -138,22 +171,16 @@ def body():
             f.write(f"{n} {c} {m} {e:+.3f}\n")
     ts, current = supply(folder)
     power = supply_power_mw(ts, current, vdd, stair[0] * T, (stair[-1] + 1) * T)
-    gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
-    carry, _ = carry_errors([decoded_input(reads[p][:2])[1] for p in spans["carries"]])
-    carry_codes = carry_code_errors([codes[p] for p in spans["carries"]])
-
-    with open(work / "record.txt", "w") as f:
-        f.write(f"# adc run at {env('SIGNOFF_CORNER')}, {vdd} V, {env('SIGNOFF_TEMP')} C, written by "
-                "benches/adc.py: one line a period from the release; part, input in V, code, then stages 1, 2 "
-                "and 3's digit and residue in V (period 0 takes no sample: its reads are written as 0)\n")
-        for p in range(len(levels)):
-            name = next(name for name, span in spans.items() if p in span)
-            (d1, r1), (d2, r2), (d3, r3) = reads[p] or ((0, 0.0), (0, 0.0), (0, 0.0))
-            f.write(f"{p} {name} {levels[p]:.6f} {codes[p]} {d1} {r1:.6f} {d2} {r2:.6f} {d3} {r3:.6f}\n")
-
+    write_record(work, levels, spans, codes, reads, vdd)
     yield "stair_err_lsb", abs(err)
     yield "stair_worst_step", k
     yield "power_mw", power
+    if stair_only:
+        return
+
+    gain1, gain2, step_errors = steps_of([levels[p] for p in spans["steps"]], [reads[p] for p in spans["steps"]])
+    carry, _ = carry_errors([decoded_input(reads[p][:2])[1] for p in spans["carries"]])
+    carry_codes = carry_code_errors([codes[p] for p in spans["carries"]])
     yield "gain1", gain1
     yield "gain2", gain2
     yield "step_err_lsb", max(abs(e) for e in step_errors.values())
