@@ -60,13 +60,38 @@ is equal for all three. Off (CK=0): G is pulled to 0 through the cascode M3C/M3 
 holds NX at BOT = VIN, so every Vgs stays at VDD. The PMOS wells ride on TOP. M8 holds NX at VDD while off.
 M9 holds the cascode source at VDD while on.
 
+The switch breaks before it makes. M4 reaches VIN through a transmission gate (MTN, lvt W=16, on CK and MTP W=16 on CKB),
+and M1 takes its gate from OFF = NOR(CK, not CKB), which rises only once CK has fallen and falls as soon as
+CKB falls. At the off edge the gate has opened before M1 grounds BOT, so BOT and G fall without drawing
+charge from VIN while M4 is still on. M1 grounded BOT through M4 from VIN when it shared CKB with M3, and
+each pin gave about 0.4 pC to that path as the samplers opened (Stage 1's comparator trip points in the
+converter). The gate's series resistance slows the boost. At ss, 1.62 V, -20 C and VIN = 1.15 V, G reaches
+90 % of its boosted level 1.4 ns after CK rises (0.8 ns without the gate) and BOT settles to VIN within
+10 mV in 1.9 ns, inside the 25 ns sampling phase.
+
 Scratch transient: 20 MHz, a 1.3 MHz sine of 0.6-1.2 V through 200 ohm, and MIM loads of 250/125/125 fF.
-The boosted Vgs is 1.53 V at ss/1.62 V/-20 C and 1.83 V at ff/1.98 V/85 C. The largest difference between
-any two terminals of one device (gate-source, gate-drain, drain-source, and the wells on TOP) is 1.96 V at
-ss with VIN = 1.2 V. That peak is M3C's drain-source, lasting ~0.2 ns at the off edge. At ff it is 1.99 V:
-a clock-edge overshoot of 11 mV at the M3 drain. NMOS gate-to-substrate and drain-to-substrate voltages
-exceed VDD while boosted. This holds for any bootstrapped switch on a common substrate, and the oxide
-then sees only Vgs.
+The boosted Vgs is 1.53 V at ss/1.62 V/-20 C and 1.83 V at ff/1.98 V/85 C. NMOS gate-to-substrate and
+drain-to-substrate voltages exceed VDD while boosted. This holds for any bootstrapped switch on a common
+substrate, and the oxide then sees only Vgs.
+
+The largest difference between gate, drain and source of one device, read from a scratch transient of both
+samplers driven by the clock generator (schematic, P1 and P1B loaded with 1.2 pF, the pins at 1.15 and
+0.65 V through 200 ohm, plates 250/125/125 fF to an ideal bottom-plate switch), lasts about 0.2 ns at a
+clock edge:
+
+=================  ===============  ======================================
+corner             largest          device
+=================  ===============  ======================================
+ss, 1.62 V, -20 C  2.10 V           M3C drain-source (off edge)
+tt, 1.8 V, 27 C    2.06 V           M3C drain-source
+ff, 1.98 V, -20 C  2.18 V           M8 drain-source
+ff, 1.98 V, 85 C   2.10 V           MOP2 drain-source (the NOR's inner node)
+=================  ===============  ======================================
+
+Before the transmission gate the same transient read 1.97 V at ss (M3C) and 2.19 V at ff, -20 C (M8). M3
+now pulls the cascode source down while BOT, and with it G, is still high, because M1 waits for CK to fall,
+so M3C takes 0.13 V more at ss. Driving M3 from OFF as well removed that, but left G 0.4 V above BOT for a
+moment at ff (M4's gate-source 2.23 V) and quadrupled the differential kick on the pins, so M3 stays on CKB.
 
 weipa_mdac_a / weipa_mdac_b
 ---------------------------
@@ -135,3 +160,13 @@ Design failures met
 6. Decoder overlap: a falling digit turned the NMOS reference switch on ~90 ps before the PMOS one was
    off (a brief VREFP-VREFN path). Fix: strong NAND pull-ups (W=3), weak NOR series pull-ups (W=0.42)
    and strong NOR pull-downs.
+7. Sampler turn-off pulled the pins. Cause: M1 grounded BOT on CKB, which rises before CK falls, while G
+   and with it M4 were still high, so each pin was pulled towards ground through M4 and M1 (about 0.4 pC
+   and a 0.2 V step on each pin) while stage 1's comparators were still deciding. Fix: the transmission
+   gate in series with M4 and M1 on OFF (break before make, above). Stage 1's comparator trip points in
+   the converter has the runs.
+8. Stage 1's settled gain at 20 MS/s fell 0.07 % (settling error 0.138 % against 0.1 % at ss, 1.62 V,
+   -20 C) with a standard-Vt NMOS (W=4) in the transmission gate. Cause: near mid-rail at ss and -20 C both
+   of the gate's devices were barely on, so BOT was still 9 to 23 mV below VIN when P1E fell and the pins
+   still fed it through 200 ohm, by an amount that depends on the input. Fix: MTN lvt and W=16, after which
+   BOT reaches VIN within a microvolt at 0.65, 0.9 and 1.15 V.

@@ -153,9 +153,17 @@ foreach side {xchi xclo} {
         xs/$side/XMIP3 xs/$side/XMIN3 xs/$side/XMIN4 xs/$side/XMIP4 xs/$side/XMRP1 xs/$side/XMRN1 xs/$side/XM*]]
 }
 lappend rows [list pfet [concat xs/xchi/XM* xs/xclo/XM*]]
-lappend rows [list nfet [concat xsp/XMSF xsp/XMSA xsp/XMSB xsp/XM* xsn/XMSF xsn/XMSA xsn/XMSB xsn/XM* \
-    $m/XMNC* $m/XNN* $m/XON*]]
-lappend rows [list pfet [concat xsp/XM* xsn/XM* $m/XMPC* $m/XNP* $m/XOP*]]
+# each sampler's break-before-make gate and its OFF logic sit at the right end of the rows, so that the
+# decoder's digit and reference wiring keeps its length
+set boost_n {XM1 XM4 XM6 XM6G XM3C XM3}
+set boost_p {XM2 XM5 XM7 XM8 XM9}
+set gate_n {XMTN XMIN XMON1 XMON2}
+set gate_p {XMTP XMIP XMOP1 XMOP2}
+proc in_sampler {side names} { return [lmap name $names { string cat $side / $name }] }
+lappend rows [list nfet [concat xsp/XMSF xsp/XMSA xsp/XMSB [in_sampler xsp $boost_n] xsn/XMSF xsn/XMSA xsn/XMSB \
+    [in_sampler xsn $boost_n] $m/XMNC* $m/XNN* $m/XON* [in_sampler xsp $gate_n] [in_sampler xsn $gate_n]]]
+lappend rows [list pfet [concat [in_sampler xsp $boost_p] [in_sampler xsn $boost_p] $m/XMPC* $m/XNP* $m/XOP* \
+    [in_sampler xsp $gate_p] [in_sampler xsn $gate_p]]]
 lappend rows [list cap [list xsp/XCB xsn/XCB]]
 foreach line $array {
     set entries {}

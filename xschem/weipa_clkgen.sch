@@ -465,10 +465,10 @@ C {lab_pin.sym} 7870 150 2 0 {name=lg23d lab=VSS}
 T {early phase from a:
 0.4 pF, ~0.3 ns edges} 7560 430 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 8100 -270 0 0 {name=MNL1P1,MNL2P1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 8100 -150 0 0 {name=MNL1P2,MNL2P2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 8100 150 0 0 {name=MNL1N1,MNL2N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 8300 150 0 0 {name=MNL1N2,MNL2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8100 -270 0 0 {name=MNL1P1,MNL2P1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8100 -150 0 0 {name=MNL1P2,MNL2P2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8100 150 0 0 {name=MNL1N1,MNL2N1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 150 0 0 {name=MNL1N2,MNL2N2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 8120 -400 8120 -300 {lab=VDD}
 N 8120 -240 8120 -180 {lab=NL1_m1,NL2_m1}
 C {lab_wire.sym} 8120 -210 0 0 {name=lg24a lab=NL1_m1,NL2_m1}
@@ -490,8 +490,8 @@ C {lab_pin.sym} 8320 150 2 0 {name=lg24j lab=VSS}
 T {L = NOR(r1b, a): high in the other
 half, held low until run} 8060 430 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 8550 -150 0 0 {name=MIL1AP,MIL2AP W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 8550 150 0 0 {name=MIL1AN,MIL2AN W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 8550 -150 0 0 {name=MIL1AP,MIL2AP W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8550 150 0 0 {name=MIL1AN,MIL2AN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 8570 -400 8570 -180 {lab=VDD}
 N 8570 -120 8570 120 {lab=l1b,l2b}
 N 8570 180 8570 400 {lab=VSS}
@@ -502,8 +502,8 @@ C {lab_pin.sym} 8630 0 2 0 {name=lg25b lab=l1b,l2b}
 C {lab_pin.sym} 8570 -150 2 0 {name=lg25c lab=VDD}
 C {lab_pin.sym} 8570 150 2 0 {name=lg25d lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 8800 -150 0 0 {name=MIL1BP,MIL2BP W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 8800 150 0 0 {name=MIL1BN,MIL2BN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 8800 -150 0 0 {name=MIL1BP,MIL2BP W=16 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 150 0 0 {name=MIL1BN,MIL2BN W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 8820 -400 8820 -180 {lab=VDD}
 N 8820 -120 8820 120 {lab=L1,L2}
 N 8820 180 8820 400 {lab=VSS}
