@@ -6,7 +6,7 @@ S {}
 E {}
 T {weipa_clkgen: non-overlapping two-phase clock generator. The requests g1 = NAND(CLK, run) and g2 = NOR(CLK, !run) feed the
 NOR3 gates a1/a2, each of which waits until the other phase's loaded P and PB have turned off. P1E/P2E follow a1/a2; P1/P2
-and P1B/P2B come from NOR(a, a delayed), so they fall later. L1 = NOR(a1, !run), L2 likewise; LCLK = CLK AND run. run is set
+and P1B/P2B come from NOR(a, a delayed), so they fall later. L1 = NOR(P1E, !run) rises only after P1E has fallen, L2 likewise; LCLK = CLK AND run. run is set
 at the first CLK rise after a CLK-low half seen with PD=0; PD=1 clears both latches and holds every clock low (PB high).
 The phase-1 and phase-2 chains are drawn once: each instance and net name lists phase 1, then phase 2.} -40 -940 0 0 0.35 0.35 {}
 C {iopin.sym} -340 -720 0 0 {name=p1 lab=VDD}
@@ -480,15 +480,15 @@ C {lab_pin.sym} 8200 0 2 0 {name=lg24b lab=l1a,l2a}
 N 8120 180 8120 400 {lab=VSS}
 N 8320 180 8320 400 {lab=VSS}
 C {lab_pin.sym} 8080 -270 0 0 {name=lg24c lab=r1b}
-C {lab_pin.sym} 8080 -150 0 0 {name=lg24d lab=a1,a2}
+C {lab_pin.sym} 8080 -150 0 0 {name=lg24d lab=P1E,P2E}
 C {lab_pin.sym} 8080 150 0 0 {name=lg24e lab=r1b}
-C {lab_pin.sym} 8280 150 0 0 {name=lg24f lab=a1,a2}
+C {lab_pin.sym} 8280 150 0 0 {name=lg24f lab=P1E,P2E}
 C {lab_pin.sym} 8120 -270 2 0 {name=lg24g lab=VDD}
 C {lab_pin.sym} 8120 -150 2 0 {name=lg24h lab=VDD}
 C {lab_pin.sym} 8120 150 2 0 {name=lg24i lab=VSS}
 C {lab_pin.sym} 8320 150 2 0 {name=lg24j lab=VSS}
-T {L = NOR(r1b, a): high in the other
-half, held low until run} 8060 430 0 0 0.2 0.2 {}
+T {L = NOR(r1b, PE): rises only once the
+early phase has fallen, held low until run} 8060 430 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 8550 -150 0 0 {name=MIL1AP,MIL2AP W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8550 150 0 0 {name=MIL1AN,MIL2AN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -502,6 +502,8 @@ C {lab_pin.sym} 8630 0 2 0 {name=lg25b lab=l1b,l2b}
 C {lab_pin.sym} 8570 -150 2 0 {name=lg25c lab=VDD}
 C {lab_pin.sym} 8570 150 2 0 {name=lg25d lab=VSS}
 
+T {16/6: nine comparator clocks in the
+converter; 5/2 rose 0.4 ns late at ff, -20 C} 8700 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 8800 -150 0 0 {name=MIL1BP,MIL2BP W=16 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8800 150 0 0 {name=MIL1BN,MIL2BN W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 8820 -400 8820 -180 {lab=VDD}
