@@ -60,14 +60,14 @@ is equal for all three. Off (CK=0): G is pulled to 0 through the cascode M3C/M3 
 holds NX at BOT = VIN, so every Vgs stays at VDD. The PMOS wells ride on TOP. M8 holds NX at VDD while off.
 M9 holds the cascode source at VDD while on.
 
-The switch breaks before it makes. M4 reaches VIN through a transmission gate (MTN, lvt W=16, on CK and MTP W=16 on CKB),
-and M1 takes its gate from OFF = NOR(CK, not CKB), which rises only once CK has fallen and falls as soon as
-CKB falls. At the off edge the gate has opened before M1 grounds BOT, so BOT and G fall without drawing
-charge from VIN while M4 is still on. M1 grounded BOT through M4 from VIN when it shared CKB with M3, and
-each pin gave about 0.4 pC to that path as the samplers opened (Stage 1's comparator trip points in the
-converter). The gate's series resistance slows the boost. At ss, 1.62 V, -20 C and VIN = 1.15 V, G reaches
-90 % of its boosted level 1.4 ns after CK rises (0.8 ns without the gate) and BOT settles to VIN within
-10 mV in 1.9 ns, inside the 25 ns sampling phase.
+The switch breaks before it makes. M4 reaches VIN through a transmission gate (MTN, lvt W=16, on CK and MTP
+W=16 on CKB), and M1 takes its gate from OFF = NOR(CK, not CKB), which rises only once CK has fallen and
+falls as soon as CKB falls. At the off edge the gate has opened before M1 grounds BOT, so BOT and G fall
+without drawing charge from VIN while M4 is still on. M1 grounded BOT through M4 from VIN when it shared CKB
+with M3, and each pin gave about 0.4 pC to that path as the samplers opened (note "Stage 1's comparator trip
+points in the converter"). The gate's series resistance slows the boost. At ss, 1.62 V, -20 C and VIN = 1.15
+V, G reaches 90 % of its boosted level 1.4 ns after CK rises (0.8 ns without the gate) and BOT settles to
+VIN within 10 mV in 1.9 ns, inside the 25 ns sampling phase.
 
 Scratch transient: 20 MHz, a 1.3 MHz sine of 0.6-1.2 V through 200 ohm, and MIM loads of 250/125/125 fF.
 The boosted Vgs is 1.53 V at ss/1.62 V/-20 C and 1.83 V at ff/1.98 V/85 C. NMOS gate-to-substrate and
@@ -163,8 +163,8 @@ Design failures met
 7. Sampler turn-off pulled the pins. Cause: M1 grounded BOT on CKB, which rises before CK falls, while G
    and with it M4 were still high, so each pin was pulled towards ground through M4 and M1 (about 0.4 pC
    and a 0.2 V step on each pin) while stage 1's comparators were still deciding. Fix: the transmission
-   gate in series with M4 and M1 on OFF (break before make, above). Stage 1's comparator trip points in
-   the converter has the runs.
+   gate in series with M4 and M1 on OFF (break before make, above). The note "Stage 1's comparator trip
+   points in the converter" has the runs.
 8. Stage 1's settled gain at 20 MS/s fell 0.07 % (settling error 0.138 % against 0.1 % at ss, 1.62 V,
    -20 C) with a standard-Vt NMOS (W=4) in the transmission gate. Cause: near mid-rail at ss and -20 C both
    of the gate's devices were barely on, so BOT was still 9 to 23 mV below VIN when P1E fell and the pins

@@ -64,25 +64,29 @@ VDD shows every gate output at a rail and unchanged). Phase requests g1 = NAND(r
 g2 = NOR(CLK, !r1) drive two NOR3 gates that also wait for the other phase's loaded outputs (P low
 and PB high): this sets the non-overlap at the 1.5 pF loads, not inside. P1E/P2E follow a1/a2 in two
 stages; P1/P2 (3 stages) and P1B/P2B (2 stages) come from NOR(a, a delayed by two long-L inverters),
-so they fall later. L1 = NOR(a1, !run) buffered, L2 likewise; LCLK = CLK AND run.
+so they fall later. L1 = NOR(P1E, !run), buffered by 5/2 and 16/6 um inverters, so it rises only
+after P1E has fallen, and L2 likewise; LCLK = CLK AND run. Each latch clock drives nine comparators in the
+converter (L1: stages 1, 3 and 5 and the flash). Taken from a1 through 5/2 um drivers, L1 rose 0.40 ns after
+P1E at ff, 1.98 V, -20 C in the converter, 0.05 ns before P1 fell (note "Stage 1's comparator trip points in
+the converter").
 Driver-chain PMOS are pfet_01v8_hvt (leakage in PD, below).
 
 ``benches/clkgen.sp`` with the estimated loads (1.5 pF on P1, P2, P1B, P2B; 0.4 pF on P1E, P2E;
-0.15 pF on L1, L2; 20 fF on LCLK):
+0.15 pF on L1, L2; 20 fF on LCLK), run by ``signoff sim signoff/weipa.toml clkgen --corner tt,ss,ff`` on the
+design of commit 67d51ee:
 
-==================  =============  =================  ========  =======  ========  =======  ==============
-corner              nonoverlap_ns  nonoverlap_max_ns  early_ns  edge_ns  power_mw  pd_ua    restart_p1_ns
-==================  =============  =================  ========  =======  ========  =======  ==============
-tt, 1.80 V, 27 C    0.86           0.89               0.77      0.33     0.55      0.008    25.3
-ss, 1.62 V, -20 C   1.23           1.30               1.19      0.48     0.44      0.002    25.4
-ss, 1.62 V, 85 C    1.18           1.22               1.12      0.42     0.45      0.014    25.4
-ff, 1.98 V, 85 C    0.71           0.73               0.57      0.29     0.68      0.61     25.2
-ff, 1.98 V, -20 C   0.64           0.68               0.51      0.29     0.67      0.008    25.2
-==================  =============  =================  ========  =======  ========  =======  ==============
+==================  =============  =================  ========  =======  ========  =======  =====
+corner              nonoverlap_ns  nonoverlap_max_ns  early_ns  edge_ns  power_mw  pd_ua    l1_ns
+==================  =============  =================  ========  =======  ========  =======  =====
+tt, 1.80 V, 27 C    0.84           0.86               0.77      0.33     0.56      0.008    0.28
+ss, 1.62 V, -20 C   1.19           1.27               1.17      0.48     0.45      0.002    0.42
+ff, 1.98 V, 85 C    0.69           0.71               0.57      0.29     0.69      0.63     0.21
+==================  =============  =================  ========  =======  ========  =======  =====
 
-Non-overlap (smallest and largest of the four gaps P1->P2, P2->P1, P1B->P2B, P2B->P1B) holds
-0.5-1.5 ns at all five corners. LCLK rises 0.16-0.38 ns after the CLK pin; L1 rises 0.1-0.28 ns
-after P1E falls. After the release of PD the first P1 pulse is a full phase (25.2-25.4 ns).
+Non-overlap (smallest and largest of the four gaps P1->P2, P2->P1, P1B->P2B, P2B->P1B) holds 0.5-1.5 ns.
+LCLK rises 0.18-0.38 ns after the CLK pin; L1 rises 0.21-0.42 ns after P1E falls (l1_ns) and 0.36-0.75 ns
+before P1 falls. The crossed corners (note "Crossed corners") include ss at 85 C and ff at -20 C. After the
+release of PD the first P1 pulse is a full phase (restart_p1_ns 25.22, 25.38 and 25.28 ns at tt, ss and ff).
 
 Power is over the 0.4 mW budget (WEIPA architecture, Budgets): the estimated loads alone take
 7.12 pF x (1.8 V)^2 x 20 MHz = 0.46 mW at tt, so the budget cannot be met with these loads; the

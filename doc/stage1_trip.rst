@@ -1,24 +1,69 @@
 Stage 1's comparator trip points in the converter
 ==================================================
 
-In the whole-converter run at tt (``signoff sim signoff/weipa.toml adc --corner tt``) stage 1's digit
-changes between input levels of 0.166 and 0.182 V and between -0.178 and -0.162 V, so its comparators trip
-near +-170 mV. The comparator bench (``cmp_trip``) measures the same cell at 112-127 mV, and stages 2 to 6
-trip near +-125 mV in the same run. The runs below find the cause on stage 1 alone.
+Stage 1's two comparators read the input pins directly and latch on L1, which rises just after P1E has
+opened the bottom plates; the samplers open when P1 falls. In the whole converter with the drawn first
+stage extracted, their trip points sit 15 to 35 mV beyond the nominal +-125 mV at every corner:
 
-Each run is a scratch deck (not committed) run by ``signoff sim`` from a copy of the sign-off
-configuration with one deck bench added, on the working tree of commit a4632e3. The deck holds the bias,
-the clock generator, the drawn ``weipa_stage1`` from its extracted layout (C only), stage 2 and stage 3's
-capacitors as its load (as in the stage1 bench), the pins at 0.9 V common mode through 200 ohm a side with
-the core's 30 fF route estimate, and a 0.1 ns step limit. Two pairs of schematic ``weipa_cmp_q`` are added
-as witnesses, both clocked by the same L1: pair A on the pins themselves, pair B on inputs of their own
-through 200 ohm from the same sources (the block bench's arrangement). The input is either a ramp of 4 mV a
-clock over 30 clocks or held levels of alternating sign stepping outwards, 6.7-12 mV a step. A trip point is
-the mean of the last source level that gives the old digit and the first that gives the new one, the
-digit read 10 ns after the latch edge. Every figure is nominal (no mismatch sample).
+==================  ===============  ==============  ================  ============  ============
+corner              L1 after P1E     P1 after L1     digit after L1    upper trip    lower trip
+==================  ===============  ==============  ================  ============  ============
+tt, 1.8 V, 27 C     0.23 ns          0.44-0.45 ns    1.3-2.5 ns        +140..+150    -140..-150
+ss, 1.62 V, -20 C   0.33 ns          0.64-0.66 ns    1.8-4.3 ns        +140..+150    -140..-150
+ff, 1.98 V, 85 C    0.19-0.20 ns     0.32-0.35 ns    1.1-1.8 ns        +150..+160    -150..-160
+ff, 1.98 V, -20 C   0.19 ns          0.25-0.26 ns    1.1-1.8 ns        +150..+160    -150..-160
+==================  ===============  ==============  ================  ============  ============
 
-Results
--------
+Trip points are in mV of the source's differential level. Each run is a scratch command bench (not
+committed) that ``signoff sim`` ran from a copy of the sign-off configuration with the bench added, on the
+design of commit 67d51ee: the adc bench's deck (the whole converter, stage 1 extracted, the controller in
+d_cosim), the release level for six clocks, then held levels of +-120 to +-190 mV in 10 mV steps, each
+sign in turn, with stage 1's digit read as the adc bench reads it. A trip point lies between the last level
+that gives the old digit and the first that gives the new one. The digit delay runs from L1's crossing of
+VDD/2 to the last crossing of the digit outputs. From L1's rise to 2 ns later the pins' differential
+voltage stays within 10 mV of the source level. MISMATCH_LINE
+
+The drawn comparator still decides after the samplers have opened, because its internal nodes carry the
+wiring of the netlist-driven layout and it is about three times slower than its schematic (the runs
+below). Since the samplers now open without drawing charge from the pins, that late decision sees the
+input as it was at the latch edge. The remaining shift lies inside the 60 mV threshold budget of the
+redundancy (WEIPA architecture, Budgets). A comparator drawn with less wiring on its internal nodes would
+decide before P1 falls; it comes with the stage redraw.
+
+Design failure
+--------------
+
+Before the repair the same cell tripped at +-154 mV (ss) to +-214 mV (ff, 85 C) in the converter, and
+at fast, -20 C its digits changed near -311 and +283 mV, beyond the +-250 mV that the redundancy corrects.
+``signoff sim signoff/weipa.toml adc --corner ff --at temp=-20 --at stair_only=1`` on the design of commit
+23a6b64 read the staircase 14 LSB off (worst step 12, the steps at ideal codes 50 to 62 all reading 64).
+
+*Cause.* The sampler's M1 grounded the boost capacitor's bottom plate on P1B, which rises one gate before
+P1 falls, while the switch gate and with it M4 were still high, so each pin was pulled towards ground
+through M4 and M1: 0.4 pC a pin, a common-mode step of 190 to 250 mV and a differential dip of 26 to 50 mV,
+just as the slow drawn comparator was deciding. L1, driven by a 5/2 um inverter into nine comparator
+clocks (stages 1, 3 and 5 and the flash), rose 0.40 ns after P1E at fast, -20 C, and only 0.05 ns before
+P1 fell, so at that corner the step arrived at the start of the decision.
+
+*Fix.* The sampler breaks before it makes: a transmission gate between VIN and M4 opens with CK, and M1
+waits for CK to fall (note "Bias tree, input sampler and stage capacitor arrays"). L1 and L2 are taken
+from the early phases and end in 16/6 um drivers, so L1 rises only after P1E has fallen, 0.19 to 0.33 ns
+after it in the converter, and leads P1's fall by 0.25 to 0.66 ns. The row ``staircase_ff_cold`` holds the
+staircase at fast, 1.98 V, -20 C.
+
+Diagnosis runs
+--------------
+
+The runs that found the cause used stage 1 alone. Each is a scratch deck (not committed) run by ``signoff
+sim`` from a copy of the sign-off configuration with one deck bench added, on the working tree of commit
+a4632e3. The deck holds the bias, the clock generator, the drawn ``weipa_stage1`` from its extracted layout
+(C only), stage 2 and stage 3's capacitors as its load (as in the stage1 bench), the pins at 0.9 V common
+mode through 200 ohm a side with the core's 30 fF route estimate, and a 0.1 ns step limit. Two pairs of
+schematic ``weipa_cmp_q`` are added as witnesses, both clocked by the same L1: pair A on the pins
+themselves, pair B on inputs of their own through 200 ohm from the same sources (the block bench's
+arrangement). The input is either a ramp of 4 mV a clock over 30 clocks or held levels of alternating sign
+stepping outwards, 6.7-12 mV a step. Every figure is nominal (no mismatch sample).
+
 
 =========================  ======  ==============  ============  ============  ============  ===============
 run                        corner  L1 after P1E,   stage 1       pair A        pair B        digit delay,
@@ -54,8 +99,9 @@ later, after the pins' step. The extraction puts 24 fF of wiring on each of xp a
 on, and 29 fF on the tail node. In the upper comparator the pins also couple to the latch nodes
 unequally (VINN to op 3.6 fF, VINP to on 1.5 fF); the lower comparator has no such coupling.
 
-Cause
------
+
+Findings
+--------
 
 The shift has two parts. The drawn comparator trips at +145/-152 mV even when it is latched 5 ns before the
 samplers open, on quiet pins, where its schematic trips at +-125 mV on the same pins and edge. This static
@@ -70,30 +116,3 @@ is pulled towards ground. The race part grows as the gap from L1 to P1 shrinks (
 A 1 pF capacitor on each pin reduces the step only to 158 mV and the trip points to +-158 mV, because the path
 to ground draws charge for as long as the gate is high.
 
-Recommendation
---------------
-
-This is a fault to be fixed in the circuit, not a threshold for the model to carry. Its size depends on the
-corner, on the decision time and on the source impedance that drives the pins, and at ff it exceeds the
-60 mV threshold budget of the redundancy (WEIPA architecture, Budgets) before any offset is added.
-
-The sampler must break before it makes: ``XM1`` must stay off until the switch gate has fallen, for example
-driven from P1B through two small inverters (about 0.5 ns), so that P1's fall leaves only the switches'
-channel charge on the pins. This costs two inverters per sampler and no static power, and it leaves the
-phases and the non-overlap as they are. Delaying P1 itself would cost the same time out of phi2, and stage
-1's settling error already reads 0.076 % of the 0.1 % allowed at ss. The drawn comparator should then be
-redrawn with the wiring on xp, xn, op, on and the tail cut towards the schematic's and the pins kept clear
-of op and on, so that it decides before P1 falls as its schematic does at tt, and L1 to P1's fall should exceed the
-drawn comparator's decision time at every corner. The slow cell also costs amplification time: at ss the
-drawn upper comparator's digit arrives 3.0-4.7 ns after L1, well into phi2, where the digit gates the
-reference switches and the budget allows 1.5 ns for decision and reference switching.
-
-The cmp_trip bench cannot see either part, because it runs the schematic cell on inputs of its own with no
-sampler. The check that does is this set-up: stage 1 alone, drawn, on the pins through 200 ohm, with held
-levels of alternating sign at 125 +- 20 mV and one or two between (about 10 clocks, 4-5 minutes), run at ff
-where L1 to P1 is shortest and at ss. The same levels can ride in the model's block bench
-(``benches/model_stages.sp``, the whole pipeline over about 12 clocks) to give the model stage 1's
-in-circuit thresholds once the fault is fixed.
-
-Not run here: mismatch samples, the ss and ff early-latch runs (so the static part is known at tt only),
-a sampler or comparator with the changes above, and the whole converter.
