@@ -6,8 +6,10 @@ The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capaci
 temperature and passives that the specification's ranges allow, with the limits of the locked and project
 rows (``benches/crossed.toml``, ``make crossed``). Every figure here is from the schematic (no extraction:
 ``benches/crossed.toml`` lists the leaf cells only, so stage 1 is its schematic too), run
-``build/signoff/crossed`` of ``make crossed JOBS=3`` on the committed design, and run
-``build/signoff/crossed_ct`` for ``cmp_trip`` (rerun after its ramp was changed).
+``build/signoff/crossed`` of ``make crossed JOBS=3`` on an earlier design, run ``build/signoff/crossed_ct``
+for ``cmp_trip`` (rerun after its ramp was changed), and for the clock generator and stage 1 (the
+overlap and gain columns) run ``build/signoff/crossed_v2`` of ``signoff sim -j 4 benches/crossed.toml clkgen
+stage1`` on the design of commit 67d51ee, after the sampler and the latch clocks were changed.
 
 ==============  =======  =====  ====  ========
 crossing        process  VDD    temp  R and C
@@ -28,24 +30,25 @@ Results
 ==============  ========  ===========  ===========  ========  ==========  ======  ========  =========
 crossing        bias ns   overlap ns   R1 Cs (ohm)  trip hi   trip lo     PM min  R6 (mV)   gain
 ==============  ========  ===========  ===========  ========  ==========  ======  ========  =========
-ss_hot          161.0     1.19-1.22    149.7        119-125   -119..-123  58.2    -3.0      1.999
-ss_cold_hiv     155.1     0.83-0.86    93.0         115-117   -113..-115  55.1    -12.8     1.998
-ff_hot_lowv     126.6     0.93-0.96    129.9        121-123   -119..-123  58.8    +3.4      1.999
-ff_cold         124.4     0.64-0.68    67.0         114       -114        56.3    -4.4      2.000
-ss_low_rc       141.1     1.23-1.30    119.7        125-129   -123..-127  55.6    +0.9      1.998
-ff_high_rc      139.0     0.71-0.72    109.5        112-114   -112..-114  59.0    -6.4      1.999
-sf_cold         156.2     1.09-1.19    97.0         121-131   -119..-129  57.8    +1.0      1.998
-fs_cold         144.8     1.02-1.04    108.4        123-127   -121..-127  58.8    -7.4      2.000
+ss_hot          161.0     1.15-1.19    149.7        119-125   -119..-123  58.2    -3.0      1.999
+ss_cold_hiv     155.1     0.80-0.83    93.0         115-117   -113..-115  55.1    -12.8     1.998
+ff_hot_lowv     126.6     0.90-0.93    129.9        121-123   -119..-123  58.8    +3.4      1.999
+ff_cold         124.4     0.62-0.66    67.0         114       -114        56.3    -4.4      1.999
+ss_low_rc       141.1     1.19-1.27    119.7        125-129   -123..-127  55.6    +0.9      1.999
+ff_high_rc      139.0     0.69-0.71    109.5        112-114   -112..-114  59.0    -6.4      1.999
+sf_cold         156.2     1.05-1.15    97.0         121-131   -119..-129  57.8    +1.0      1.998
+fs_cold         144.8     0.99-1.01    108.4        123-127   -121..-127  58.8    -7.4      2.000
 ==============  ========  ===========  ===========  ========  ==========  ======  ========  =========
 
-The converter with the drawn first stage fails its staircase at ff_cold (Stage 1's comparator trip points in
-the converter).
+The converter with the drawn first stage reads its staircase 0 LSB at ff_cold (project row
+``staircase_ff_cold``; before the samplers were made to break before they make it read 14 LSB there, note
+"Stage 1's comparator trip points in the converter").
 
 Limits: bias settling <= 500 ns, non-overlap 0.5-1.5 ns, sampler Ron <= 150 ohm, stage comparator trips
 +/-125 +/- 20 mV at the switched output CM of the opamp that feeds them (the larger magnitude of the two
 opamps' pairs, range over both pairs), phase margin >= 50 deg over the six opamps and both loops, review R6's check
 within 10 mV, stage-1 gain 2 +/- 0.5 % (nominal devices). Not listed, and met at every crossing: the
-settling error of stage 1's gain (at most 0.065 %, sf_cold) and the branch agreement (at most 0.005 mV).
+settling error of stage 1's gain (at most 0.070 %, sf_cold) and the branch agreement (at most 0.009 mV).
 
 Findings
 --------

@@ -187,9 +187,9 @@ Analog input
 While CLK is high each pin drives the top plates of stage 1's capacitor array through a bootstrapped
 switch. The Cs halves start every sampling phase at the reference that the previous digit chose, so each
 pin takes a charge from its driver every clock, which depends on the level and on the previous sample.
-At the end of the phase the bottom plates open first and the sample is held. The samplers then open and
-return their channel charge to the pins, which step by about 0.2 V for 0.6 ns. This step comes after the
-sample is held and does not enter it.
+At the end of the phase the bottom plates open first and the sample is held. The samplers then open,
+breaking before they make, and return only their switches' channel charge to the pins, which step by 20 to
+30 mV. This step comes after the sample is held and does not enter it.
 
 .. list-table::
    :header-rows: 1
@@ -199,41 +199,44 @@ sample is held and does not enter it.
      - ff, 1.98 V, 85 C
      - tt, 1.8 V, 27 C
    * - Charge per clock from VINP, mean / worst
-     - 0.47 / 0.81 pC
-     - 0.44 / 0.79 pC
+     - 0.15 / 0.46 pC
+     - 0.15 / 0.49 pC
    * - Charge per clock from VINN, mean / worst
-     - 0.52 / 0.91 pC
-     - 0.49 / 0.90 pC
+     - 0.18 / 0.54 pC
+     - 0.17 / 0.57 pC
    * - Mean pin current at 20 MS/s
-     - 9.5 to 10.3 uA
-     - 8.8 to 9.7 uA
+     - 3.1 to 3.5 uA
+     - 2.9 to 3.4 uA
    * - Step on a pin as the samplers open
-     - 230 mV
-     - 204 mV
+     - 29 mV
+     - 21 mV
    * - Absolute input range, differential
-     - +/-0.6 V
-     - +/-0.6 V
+     - +/-0.75 V
+     - +/-0.45 V
    * - Absolute input range, each pin
-     - 0.6 to 1.2 V
-     - 0.6 to 1.2 V
+     - 0.525 to 1.275 V
+     - 0.675 to 1.125 V
 
 The figures come from the kickback bench (``make kickback``), run by ``signoff sim`` at ff and at tt on
-the working tree of commit 8613721 (schematic, stage 1 extracted). The pins are driven at 0.9 V common
+the design of commit 67d51ee (schematic, stage 1 extracted). The pins are driven at 0.9 V common
 mode through 200 ohm a side, at levels of 0, +/-0.25, +/-0.45, +/-0.6, +/-0.75 and +/-1.0 V
 differential (doc/kickback.rst). The charge is the integral of the pin source's current over one clock.
-Over every level run, out-of-range levels included, the worst single clock is 1.24 pC on VINP and
-1.41 pC on VINN (ff, +/-1.0 V).
+Over every level run, out-of-range levels included, the worst single clock is 0.87 pC on VINP and
+1.03 pC on VINN (ff, +/-1.0 V).
 
 A driver must settle each clock's charge within the sampling phase, so that its pin has reached the
 source value when the sample is held at CLK's fall. Only an ideal source behind 200 ohm a side was
-characterised. At that impedance the pins recover from the samplers' step to within 10 mV in 0.6 ns.
+characterised.
 
 The absolute input range is the largest level run at which, for it and every smaller level of either
 sign, no plate or opamp output of stage 1 goes more than 0.3 V beyond a rail and the input drives no
 MOSFET's gate-source, gate-drain or drain-source voltage past VDD. Two cells exceed VDD at zero input
-already, independent of the input: the sampler's boost circuit (2.12 V gate-source at ff) and the
-comparators' latches as they regenerate (up to 2.22 V across a device at ff). For these the limit is
-their zero-input figure plus 0.05 V. Between +/-0.5 and +/-0.6 V the code clamps at 0 or 255.
+already, independent of the input: the sampler's boost circuit and the node that drives its
+bottom-plate switch (up to 2.18 V at ff) and the comparators' latches as they regenerate (up to 2.22 V
+across a device at ff). For these the limit is their zero-input figure plus 0.05 V. At tt the range ends
+at +/-0.45 V, because at +/-0.6 V the sampler's gate pull-down cascode takes 2.09 V drain-source, 0.07 V
+above its zero-input figure. At ff the range reaches +/-0.75 V only because the larger zero-input figure
+raises the allowance. Between +/-0.5 and +/-0.6 V the code clamps at 0 or 255.
 Beyond the range stage 1's outputs rise above VDD. At +/-0.75 V they rise 0.21 V above it (ff), so the
 split output gates see more than VDD from gate to drain while they are off, and at +/-1.0 V they rise
 0.46 V above it, with the plates more than 0.3 V beyond the rails. The range was run at 0.9 V common
@@ -375,17 +378,18 @@ schematics, with estimated wire loads.
 Known limitations
 -----------------
 
-In the converter, stage 1's drawn comparators trip at +/-154 mV (ss) to +/-214 mV (ff) of the
-differential input, against +/-125 mV nominal and 112 to 127 mV for the schematic cell in the comparator
-bench. The samplers' turn-off pulls the pins while the drawn comparator, three times slower than its
-schematic, is still deciding (doc/stage1_trip.rst: runs of stage 1 alone, drawn and extracted, at tt,
-ss and ff on the working tree of commit a4632e3). At the sign-off corners the shift lies inside the redundancy and the staircase
-reads 0 LSB. At fast, -20 C it lies outside, and the staircase fails. At ff it exceeds the redundancy's
-60 mV threshold budget before any offset is added. It is to be fixed with the stage redraw, by a break-before-make boost switch in the sampler and a
-comparator drawn with less wiring on its internal nodes. The model takes its comparator offsets from the
+In the converter, stage 1's drawn comparators trip at +140 to +160 mV and -140 to -160 mV of the
+differential input at tt, ss, ff and fast, -20 C, against +/-125 mV nominal and 112 to 127 mV for the
+schematic cell in the comparator bench (doc/stage1_trip.rst: scratch runs of the whole converter on the
+design of commit 67d51ee). The drawn comparator, about three times slower than its schematic, still
+decides after the samplers open. Because the samplers break before they make, the pins stay within
+10 mV of the input meanwhile, and the shift lies inside the redundancy's 60 mV threshold budget at every
+corner. The staircase reads 0 LSB at fast, 1.98 V, -20 C as at the sign-off corners (rows staircase and
+staircase_ff_cold). A comparator drawn with less wiring on its internal nodes, which would decide before
+the samplers open, comes with the stage redraw. The model takes its comparator offsets from the
 comparator bench and does not carry the shift.
 
 The sampler's boost circuit and the comparators' latches put more than VDD across some of their devices
-at every input level, up to 2.12 V and 2.22 V at ff against a VDD of 1.98 V (Analog input). Both are open items of the sampler
+at every input level, up to 2.18 V and 2.22 V at ff against a VDD of 1.98 V (Analog input). Both are open items of the sampler
 and comparator cells. The split output gates' PMOS halves turn on 0.1 to 0.2 ns before their NMOS
 halves, and the bias tree's VBN branch feeds nothing. Both are to be fixed with the stage redraw.

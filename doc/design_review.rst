@@ -4,7 +4,8 @@ Design review findings
 The plan of WEIPA was reviewed before design work (WEIPA design review of the plan, one round, R1-R10),
 a second reading of the plan and the specification raised four more cases (C1-C4), the re-planned
 output stage of the switching opamp was read once more (S0-S4), and the signed-off design and its
-amended plan were read again (M1-M8, P1-P5). Each row says the
+amended plan were read again (M1-M8, P1-P5); T1 is a fault found in the converter at a corner
+inside the specification's ranges. Each row says the
 failing case in short, its severity, the fix or the reason for none, and the test or run that covers it.
 "Run" names a bench of ``signoff/weipa.toml`` (``signoff sim signoff/weipa.toml BENCH --corner C``) or a
 make target; its figures are in the README's results table and in the notes named.
@@ -233,3 +234,9 @@ make target; its figures are in the README's results table and in the notes name
      - serious
      - steps measured from residues on both sides of each decision point, 20 mV outside the nominal trip
      - project row ``step_error``
+   * - T1
+     - fast, -20 C: the samplers' turn-off pulled the pins while stage 1's drawn comparators decided;
+       staircase 14 LSB
+     - serious
+     - samplers break before they make; latch clocks from the early phases, 16/6 um drivers
+     - project row ``staircase_ff_cold``; doc/stage1_trip.rst
