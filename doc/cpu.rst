@@ -705,3 +705,22 @@ stage deck alone 4 minutes on an otherwise idle machine). The same decks thus to
 193 CPU-min: the CPU bound holds in each, the 30-minute aim in two of three, and the aim stands open in
 signoff/pending (row ci_wall) until a cut larger than the spread between runs pays for it; the adc runs
 (one a corner, about 21 minutes each on a core of their own) and the fault's model bench set it.
+
+The staircase at fast, -20 C
+----------------------------
+
+The row ``staircase_ff_cold`` adds a fourth adc run: the release level for six clocks and the 64-step
+staircase, 75 clocks at ff, 1.98 V, -20 C (the bench's ``stair_only`` parameter leaves out the step, carry and
+over-range levels). No cut was found to pay for it. The clean-clone run of commit 3f45407 took 50:24 of wall
+time (3024 s) and 240.3 CPU-min (14289 s user, 126 s system), exit 0 and SIGNOFF PASS for both
+configurations; the converter's spec rows took 2537 s and its planted faults 380 s. Sampled every 20 s, the
+four adc runs took 25.2 (tt), 23.0 (ss), 24.9 (ff) and 26.2 CPU-min (ff at -20 C), against 20.2 to 21.0 for
+the three in the run of 8ee1a7e. A converting clock costs about a sixth more than before, with the drawn
+stage's 16 added devices and its longer rows in the extracted netlist and the stronger latch-clock
+drivers; that was not separated further. The sign-off dispatches its runs in row order with the locked
+rows first, so the fourth adc run started about 15 minutes after the other three, once the stage1 bench's
+mismatch samples had freed a core, and it set the wall time alone for its last 10 minutes. Both the
+30-minute aim and the 200 CPU-min bound are missed; on a machine with 2 cores the same decks would take
+about two hours if a clock cost what it costs here, and less if fewer runs beside each other leave each
+clock cheaper (14 CPU-s alone against 20 to 25 beside ten others, table above). The row ci_wall of
+signoff/pending records it.

@@ -8,16 +8,16 @@ generators, with every device size read from the cell's LVS schematic (``spice/w
 netlists of its children). Only the script is kept; the GDS is built in ``build/layout``.
 
 =================================  ==============================================================
-result                             value (``signoff run -j 2 signoff/weipa_stage1.toml``, extracted)
+result                             value (``signoff/weipa_stage1.toml`` in ``.ci/run`` of 3f45407)
 =================================  ==============================================================
 DRC, KLayout deck and Magic rules  0 errors
-LVS (netgen)                       match, 275 devices of the schematic
-area (``weipa_stage1.area_um2``)   48 614 um2 (87.8 x 498.3 um of rows)
-wiring capacitance                 2519 fF in all (``weipa_stage1.wiring_fF``)
-stage-1 phase margin, worst        57.0 deg at ff, 85 C (row: at least 50)
-output CM error, worst             5.9 mV at ff, 85 C (review R6: within 10 mV)
+LVS (netgen)                       match, 291 devices of the schematic
+area (``weipa_stage1.area_um2``)   58 734 um2
+wiring capacitance                 2798 fF in all (``weipa_stage1.wiring_fF``)
+stage-1 phase margin, worst        56.9 deg at ff, 85 C (row: at least 50)
+output CM error, worst             5.8 mV at ff, 85 C (review R6: within 10 mV)
 planted layout fault               ``layout_wells_on_vdd``, caught by LVS
-stage-1 output offset              +0.7 mV at tt, 27 C (stage1 bench, see below; -47.5 mV before
+stage-1 output offset              +0.7 mV at tt, 27 C (stage1 bench before the sampler change, see below; -47.5 mV before
                                    the summing-node rework)
 =================================  ==============================================================
 
@@ -27,7 +27,8 @@ The devices sit in rows, and every row has a routing channel below it and one ab
 guard-ring stubs rise on metal2 to metal3 tracks in the channel above, gate stubs fall to the channel below,
 and MIM top plates rise through a metal4 strip while bottom plates fall through a metal3 tab. A net that
 reaches more than one channel is joined by one vertical metal4 line. From the bottom, the rows hold the two
-comparators (NMOS, NMOS, PMOS), the samplers with the reference switches and their decoders (NMOS, PMOS),
+comparators (NMOS, NMOS, PMOS), the samplers with the reference switches and their decoders (NMOS, PMOS;
+each sampler's break-before-make gate at the right end of these two rows),
 the two 1.2 pF boost capacitors and the 6 x 6 capacitor array. The opamp follows in eight rows, laid out
 so that the first stage's outputs G1P and G1N, the nodes whose wiring costs the most phase margin, stay
 within four rows:

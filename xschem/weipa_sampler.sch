@@ -6,7 +6,7 @@ S {}
 E {}
 T {weipa_sampler: bootstrapped NMOS input sampler, one side. One boost circuit drives the gates G of three switches
 from VIN to stage 1's Cf, Cs_a and Cs_b plates. CK=0: G held at 0, CB charged to VDD. CK=VDD: CB sits between
-VIN and G, so Vgs ~0.92 VDD whatever VIN. No pair of terminals sees more than VDD; no static current.
+VIN and G, so Vgs ~0.92 VDD whatever VIN. Between clock edges no pair of terminals sees more than VDD; no static current.
 CB's bottom plate reaches VIN through a transmission gate that opens before M1 grounds BOT (OFF = CK low and
 CKB high), so the turn-off draws no charge from VIN while G is still high.} -40 -640 0 0 0.35 0.35 {}
 C {iopin.sym} -280 -460 0 0 {name=p1 lab=VDD}

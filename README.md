@@ -52,7 +52,7 @@ CI, `make crossed`): doc/corners.rst. Further notes:
 
 <!-- results:begin -->
 <!-- written by tools/results_table.py from the sign-off run's table; do not edit by hand -->
-Run: `.ci/run` in a clean clone of commit f5997f7 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-21. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
+Run: `.ci/run` in a clean clone of commit 3f45407 (`signoff run` on signoff/weipa.toml and signoff/weipa_stage1.toml), 2026-12-21. Netlist: `schematic` = transistor-level leaf cells from their xschem schematics;
 `model` = the real-number model, its parameters from block benches at the same corner (the agreement rows:
 the committed typical parameter file, which params_match_typ holds to the block benches);
 `stage 1 extracted` = the bench's first stage is the drawn weipa_stage1 from its extracted layout (C only),
@@ -63,68 +63,68 @@ benches' own netlists; `not measured` rows are pending.
 |---|---|---|---|---|---|---|---|---|---|
 | worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors, first stage extracted) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase_typ | schematic, stage 1 extracted |
 | worst step of the 64-step staircase against the ideal code, after an endpoint fit (transistors) | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic | staircase | schematic, stage 1 extracted |
-| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 1.9955 |  | tt temp=-20 vdd=1.62 sample 4 | 1.9955 | 1.9997 | met on the schematic | stage1_gain | schematic, stage 1 extracted |
-| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 1.7757 | mW | tt | 1.7757 | 1.7757 | met on the schematic | power | schematic, stage 1 extracted |
-| power-down supply current including the bias input (transistors) | at most 10 | 1.0673 | uA | ff | 0.024057 | 1.0673 | met on the schematic | pd_current | schematic, stage 1 extracted |
-| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.0673 | uA | ff | 1.0673 | 1.0673 | met on the schematic (stretch) | pd_current_stretch | schematic, stage 1 extracted |
+| first-stage closed-loop gain, within 0.5 % of 2 (transistors) | at least 1.99, at most 2.01 | 1.9952 |  | tt temp=-20 vdd=1.62 sample 2 | 1.9952 | 1.9994 | met on the schematic | stage1_gain | schematic, stage 1 extracted |
+| active supply power including the bias input, at 20 MS/s (transistors) | at most 5 | 1.8046 | mW | tt | 1.8046 | 1.8046 | met on the schematic | power | schematic, stage 1 extracted |
+| power-down supply current including the bias input (transistors) | at most 10 | 1.2217 | uA | ff | 0.024781 | 1.2217 | met on the schematic | pd_current | schematic, stage 1 extracted |
+| stretch: power-down current at fast, 85 C (transistors) | at most 2 | 1.2217 | uA | ff | 1.2217 | 1.2217 | met on the schematic (stretch) | pd_current_stretch | schematic, stage 1 extracted |
 | clocks from power-down release to the first valid-flagged code (transistors) | at most 16 | 14 | clocks | tt | 14 | 14 | met on the schematic | wake_clocks | schematic, stage 1 extracted |
 | first valid-flagged code against the settled code for the same input (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | wake_error | schematic, stage 1 extracted |
 | bias tree settles within 1 % after power-down release, inside 10 clocks (transistors) | at most 500 | 164.84 | ns | ss temp=-20 | 115.51 | 164.84 | met on the schematic | bias_startup | schematic |
 | each opamp's phase margin in its amplification-phase feedback, with its real load (transistors; first stage extracted once drawn) | at least 50 | 56.239 | deg | tt temp=-20 | 56.239 | 69.741 | met on the schematic | phase_margin | schematic, stage 1 extracted |
-| SNDR with a near-Nyquist tone (model, parameters from block benches at the same corner) | at least 44 | 48.164 | dB | ss temp=85 | 48.164 | 48.227 | met on the schematic | sndr | model (block benches: schematic, stage 1 extracted) |
-| stretch: SNDR with a near-Nyquist tone (model) | at least 47 | 48.164 | dB | ss temp=85 | 48.164 | 48.227 | met on the schematic (stretch) | sndr_stretch | model (block benches: schematic, stage 1 extracted) |
+| SNDR with a near-Nyquist tone (model, parameters from block benches at the same corner) | at least 44 | 48.164 | dB | ss temp=85 | 48.164 | 48.247 | met on the schematic | sndr | model (block benches: schematic, stage 1 extracted) |
+| stretch: SNDR with a near-Nyquist tone (model) | at least 47 | 48.164 | dB | ss temp=85 | 48.164 | 48.247 | met on the schematic (stretch) | sndr_stretch | model (block benches: schematic, stage 1 extracted) |
 | model code against transistor code on every staircase step | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | model_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
 | failed checks of the controller's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | logic_bench | configured |
 | unknown controller outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic_reset | configured |
 | routing DRC and antenna violations of the controller after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow_violations | configured |
 | worst setup or hold slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.6055 | ns | tt | 0.6055 | 0.6055 | met | flow_slack_slow | configured |
 | worst setup or hold slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.1046 | ns | tt | 0.1046 | 0.1046 | met | flow_slack_fast | configured |
-| the committed model parameter file against the parameters of this run's block benches, in tolerances by kind (gain 0.1 %, offsets 0.5 mV, swing 5 mV, times 0.05 ns, settling shape of stages 1 and 2 5 % or 0.1, that of stages 3 to 6 not held) | at most 1 | 2.1195e-06 |  | tt | 2.1195e-06 | 2.1195e-06 | met on the schematic | params_match_typ | committed model parameters against block benches on: schematic, stage 1 extracted |
-| the stage comparator's upper trip point at +Vref/4 = 125 mV, within 20 mV, at the driving opamp's switched common mode (transistors) | at least 105, at most 145 | 112.07 | mV | ff | 112.07 | 127.21 | met on the schematic | review_r4_hi | schematic |
-| the stage comparator's lower trip point at -Vref/4 = -125 mV, within 20 mV, at the driving opamp's switched common mode (transistors) | at least -145, at most -105 | -113.67 | mV | ff | -126.58 | -113.67 | met on the schematic | review_r4_lo | schematic |
-| the non-overlap gap between the clock phases is at least 0.5 ns (transistors) | at least 0.5 | 0.7081 | ns | ff | 0.7081 | 1.2282 | met on the schematic | review_nonoverlap | schematic |
-| the non-overlap gap between the clock phases is at most 1.5 ns (transistors) | at most 1.5 | 1.3015 | ns | ss | 0.7246 | 1.3015 | met on the schematic | review_nonoverlap_max | schematic |
-| the bootstrapped switch onto stage 1's Cf stays under 150 ohm over the input range (transistors) | at most 150 | 58.03 | ohm | ss | 52.388 | 58.03 | met on the schematic | review_r1_sampler_cf | schematic |
-| the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm over the input range (transistors) | at most 150 | 116.84 | ohm | ss | 105.22 | 116.84 | met on the schematic | review_r1_sampler_cs | schematic |
-| the stability bench's DC point of opamp 1 lies within 10 mV of the transient's end of amplification (transistors) | at least -10, at most 10 | -3.0604 | mV | tt temp=-20 | -3.0604 | 3.0496 | met on the schematic | review_r6_op | schematic, stage 1 extracted |
-| crossed corner: the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm at slow, 1.62 V, 85 C (transistors) | at most 150 | 149.75 | ohm | ss temp=85 | 149.75 | 149.75 | met on the schematic | crossed_r1_sampler_cs_hot | schematic |
-| crossed corner: the stability bench's DC point of opamp 1 within 10 mV of the switched run at slow, 1.98 V, -20 C (transistors) | at least -10, at most 10 | -9.2148 | mV | ss vdd=1.98 | -9.2148 | -9.2148 | met on the schematic | crossed_r6_op_hiv | schematic, stage 1 extracted |
-| stage 1's split output branches agree within 1 mV when stage 2 samples them (transistors) | at most 1 | 0.011093 | mV | ss temp=-20 | 0.011093 | 0.011093 | met on the schematic | review_c1_branches | schematic, stage 1 extracted |
-| first-stage closed-loop gain within 0.5 % of 2 at typical without mismatch (transistors, first stage extracted) | at least 1.99, at most 2.01 | 1.9984 |  | tt | 1.9984 | 1.9984 | met on the schematic | stage1_gain_typ | schematic, stage 1 extracted |
-| stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.02593 | % | tt | 0.02593 | 0.02593 | met on the schematic | review_r2_settle_tt | schematic, stage 1 extracted |
-| stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.076049 | % | ss temp=-20 | 0.076049 | 0.076049 | met on the schematic | review_r2_settle_ss | schematic, stage 1 extracted |
-| SNDR with a near-Nyquist tone at slow, 1.62 V, -20 C (model, parameters from block benches at the same corner) | at least 44 | 48.227 | dB | ss temp=-20 | 48.227 | 48.227 | met on the schematic | sndr_cold | model (block benches: schematic, stage 1 extracted) |
-| stages 1 and 2's DAC steps from their residues on either side of each decision point: the worst step's error referred to the input (transistors) | at most 0.25 | 0.093331 | LSB | ss | 0.07971 | 0.093331 | met on the schematic | step_error | schematic, stage 1 extracted |
-| the major carries (63/64, 127/128, 191/192): the input as stages 1 and 2 decode it at levels a quarter LSB either side, after the endpoint fit through the end transitions' levels (transistors) | at most 0.5 | 0.13394 | LSB | ss | 0.058702 | 0.13394 | met on the schematic | carry_error | schematic, stage 1 extracted |
-| the input as stages 1 and 2 decode it (d * Vref / 2 + r / 2 through each), model against transistors at every step and carry read; ideal parameters score 0.41 mV | at most 0.35 | 0.21483 | mV | tt | 0.21483 | 0.21483 | met on the schematic | decoded_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
-| over-range inputs (+-0.62 and +-0.75 V) alternating with in-range levels: the codes, and stages 1 to 3's residues referred to the input, model against transistors; ideal parameters score 24.6 LSB | at most 1 | 0.27185 | LSB | tt | 0.27185 | 0.27185 | met on the schematic | over_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
+| the committed model parameter file against the parameters of this run's block benches, in tolerances by kind (gain 0.1 %, offsets 0.5 mV, swing 5 mV, times 0.05 ns, settling shape of stages 1 and 2 5 % or 0.1, that of stages 3 to 6 not held) | at most 1 | 2.0339e-06 |  | tt | 2.0339e-06 | 2.0339e-06 | met on the schematic | params_match_typ | committed model parameters against block benches on: schematic, stage 1 extracted |
+| worst step of the 64-step staircase against the ideal code, after an endpoint fit, at fast, 1.98 V, -20 C (transistors, first stage extracted) | at most 1.5 | 0 | LSB | ff stair_only=1 temp=-20 | 0 | 0 | met on the schematic | staircase_ff_cold | schematic, stage 1 extracted |
+| the stage comparator's upper trip point at +Vref/4 = 125 mV, within 20 mV, at the driving opamp's switched common mode (transistors) | at least 105, at most 145 | 112 | mV | ff | 112 | 127.21 | met on the schematic | review_r4_hi | schematic |
+| the stage comparator's lower trip point at -Vref/4 = -125 mV, within 20 mV, at the driving opamp's switched common mode (transistors) | at least -145, at most -105 | -113.67 | mV | ff | -126.59 | -113.67 | met on the schematic | review_r4_lo | schematic |
+| the non-overlap gap between the clock phases is at least 0.5 ns (transistors) | at least 0.5 | 0.6895 | ns | ff | 0.6895 | 1.192 | met on the schematic | review_nonoverlap | schematic |
+| the non-overlap gap between the clock phases is at most 1.5 ns (transistors) | at most 1.5 | 1.2654 | ns | ss | 0.7061 | 1.2654 | met on the schematic | review_nonoverlap_max | schematic |
+| the bootstrapped switch onto stage 1's Cf stays under 150 ohm over the input range (transistors) | at most 150 | 58.076 | ohm | ss | 52.44 | 58.076 | met on the schematic | review_r1_sampler_cf | schematic |
+| the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm over the input range (transistors) | at most 150 | 116.94 | ohm | ss | 105.33 | 116.94 | met on the schematic | review_r1_sampler_cs | schematic |
+| the stability bench's DC point of opamp 1 lies within 10 mV of the transient's end of amplification (transistors) | at least -10, at most 10 | -3.0727 | mV | tt temp=-20 | -3.0727 | 2.9893 | met on the schematic | review_r6_op | schematic, stage 1 extracted |
+| crossed corner: the bootstrapped switches onto stage 1's Cs halves stay under 150 ohm at slow, 1.62 V, 85 C (transistors) | at most 150 | 149.78 | ohm | ss temp=85 | 149.78 | 149.78 | met on the schematic | crossed_r1_sampler_cs_hot | schematic |
+| crossed corner: the stability bench's DC point of opamp 1 within 10 mV of the switched run at slow, 1.98 V, -20 C (transistors) | at least -10, at most 10 | -9.2476 | mV | ss vdd=1.98 | -9.2476 | -9.2476 | met on the schematic | crossed_r6_op_hiv | schematic, stage 1 extracted |
+| stage 1's split output branches agree within 1 mV when stage 2 samples them (transistors) | at most 1 | 0.010018 | mV | ss temp=-20 | 0.010018 | 0.010018 | met on the schematic | review_c1_branches | schematic, stage 1 extracted |
+| first-stage closed-loop gain within 0.5 % of 2 at typical without mismatch (transistors, first stage extracted) | at least 1.99, at most 2.01 | 1.9985 |  | tt | 1.9985 | 1.9985 | met on the schematic | stage1_gain_typ | schematic, stage 1 extracted |
+| stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.025429 | % | tt | 0.025429 | 0.025429 | met on the schematic | review_r2_settle_tt | schematic, stage 1 extracted |
+| stage 1's 20 MS/s gain within 0.1 % of its fully settled gain (transistors) | at most 0.1 | 0.053888 | % | ss temp=-20 | 0.053888 | 0.053888 | met on the schematic | review_r2_settle_ss | schematic, stage 1 extracted |
+| SNDR with a near-Nyquist tone at slow, 1.62 V, -20 C (model, parameters from block benches at the same corner) | at least 44 | 48.247 | dB | ss temp=-20 | 48.247 | 48.247 | met on the schematic | sndr_cold | model (block benches: schematic, stage 1 extracted) |
+| stages 1 and 2's DAC steps from their residues on either side of each decision point: the worst step's error referred to the input (transistors) | at most 0.25 | 0.092393 | LSB | ss | 0.074767 | 0.092393 | met on the schematic | step_error | schematic, stage 1 extracted |
+| the major carries (63/64, 127/128, 191/192): the input as stages 1 and 2 decode it at levels a quarter LSB either side, after the endpoint fit through the end transitions' levels (transistors) | at most 0.5 | 0.13479 | LSB | ss | 0.05743 | 0.13479 | met on the schematic | carry_error | schematic, stage 1 extracted |
+| the input as stages 1 and 2 decode it (d * Vref / 2 + r / 2 through each), model against transistors at every step and carry read; ideal parameters score 0.41 mV | at most 0.35 | 0.20727 | mV | tt | 0.20727 | 0.20727 | met on the schematic | decoded_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
+| over-range inputs (+-0.62 and +-0.75 V) alternating with in-range levels: the codes, and stages 1 to 3's residues referred to the input, model against transistors; ideal parameters score 24.6 LSB | at most 1 | 0.28162 | LSB | tt | 0.28162 | 0.28162 | met on the schematic | over_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
 | the codes from the power-down release to the first level, model against transistors, two codes still settling agreeing; ideal parameters score 3 LSB | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | release_agreement | model (committed typical parameters) against schematic, stage 1 extracted |
-| the committed model parameter file against the parameters of this run's block benches, in tolerances by kind (gain 0.1 %, offsets 0.5 mV, swing 5 mV, times 0.05 ns, settling shape of stages 1 and 2 5 % or 0.1, that of stages 3 to 6 not held) | at most 1 | 2.4405e-06 |  | ss temp=85 | 2.3255e-06 | 2.4405e-06 | met on the schematic | params_match | committed model parameters against block benches on: schematic, stage 1 extracted |
+| the committed model parameter file against the parameters of this run's block benches, in tolerances by kind (gain 0.1 %, offsets 0.5 mV, swing 5 mV, times 0.05 ns, settling shape of stages 1 and 2 5 % or 0.1, that of stages 3 to 6 not held) | at most 1 | 2.2671e-06 |  | ss temp=-20 | 2.0705e-06 | 2.2671e-06 | met on the schematic | params_match | committed model parameters against block benches on: schematic, stage 1 extracted |
 
 Drawn first stage (`signoff run signoff/weipa_stage1.toml`, same run, verdict PASS): DRC and LVS as
-judged there, area 48,614 um2, extracted wiring capacitance 2,519 fF.
+judged there, area 58,734 um2, extracted wiring capacitance 2,798 fF.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| stage 1's opamp phase margin in its amplification-phase feedback, differential and common-mode loops, with its extracted load | at least 50 | 56.888 | deg | ff temp=85 | 56.888 | 64.7 | met |
+| stage 1's opamp phase margin in its amplification-phase feedback, differential and common-mode loops, with its extracted load | at least 50 | 56.873 | deg | ff temp=85 | 56.873 | 64.679 | met |
 <!-- results:end -->
 
 Verdict of that run: **SIGNOFF PASS** for signoff/weipa.toml and for the drawn first stage
 (signoff/weipa_stage1.toml). Every row is met: the transistor rows at tt, ss and ff with the first stage drawn
-and extracted in every bench that uses it (stage1, stb, adc, wake, and the model's block benches); below one
-LSB on transistors, stages 1 and 2's worst DAC step 0.093 LSB and the worst major carry 0.134 LSB (both at
-ss, against 0.25 and 0.5); the model's SNDR at ss at both temperature ends (48.23 and 48.16 dB; stretch 47 dB
-met); the model with the committed typical parameters against the transistors at tt, noise off: 0 LSB on
-every staircase step, 0.215 mV on the decoded stage values (ideal parameters 0.421 mV), 0.27 LSB over the
-over-range sequence (ideal 24.6) and 0 LSB from the release (ideal 3); the committed parameter files off the
-block benches at tt and at ss at both temperatures by at most 2.4e-6 of their tolerances; and the controller's
-self-checking bench (0 failures of 1679 checks). The planted faults are caught: two in circuits (the
-capacitor-ratio slip on stage1_gain_typ, gain 2.663, and on the model's SNDR at its cold end, 40.3 dB; the
-quarter Miller capacitor on the drawn stage's margin), one in the layout and two in the logic. The drawn first
-stage is 48,614 um2; the rest of the macro is not drawn, so no whole-macro area exists (signoff/pending). CI
-took 1776 s (29:36) of wall time and 177.4 CPU-minutes in this clean clone on 8 cores, with no more ngspice
-runs at once than cores; runs of the commit before and of the next, with the same decks, took 29:19 and 178.3,
-and 32:17 and 192.6: the 30-minute aim is not held with margin (signoff/pending, row ci_wall; doc/cpu.rst).
+and extracted in every bench that uses it (stage1, stb, adc, wake, and the model's block benches); the
+staircase at fast, 1.98 V, -20 C at 0 LSB (row staircase_ff_cold); below one LSB on transistors, stages 1 and
+2's worst DAC step 0.092 LSB and the worst major carry 0.135 LSB (both at ss, against 0.25 and 0.5); the
+model's SNDR at ss at both temperature ends (48.25 and 48.16 dB; stretch 47 dB met); the model with the
+committed typical parameters against the transistors at tt, noise off: 0 LSB on every staircase step,
+0.207 mV on the decoded stage values, 0.28 LSB over the over-range sequence and 0 LSB from the release; the
+committed parameter files off the block benches at tt and at ss at both temperatures by at most 2.3e-6 of
+their tolerances; and the controller's self-checking bench (0 failures of 1679 checks). The planted faults
+are caught: two in circuits (the capacitor-ratio slip on stage1_gain_typ, gain 2.663, and on the model's SNDR
+at its cold end, 40.2 dB; the quarter Miller capacitor on the drawn stage's margin), one in the layout and
+two in the logic. The drawn first stage is 58,734 um2; the rest of the macro is not drawn, so no whole-macro
+area exists (signoff/pending). CI took 3024 s (50:24) of wall time and 240.3 CPU-minutes in this clean clone
+on 8 cores, over the 30-minute aim and the 200 CPU-minute bound (signoff/pending, row ci_wall; doc/cpu.rst).
 The datasheet (doc/datasheet.rst) comes from the same run. Records too long for CI and review R8:
 doc/model.rst; the tone on transistors: doc/tone.rst; the input's charge per sample: doc/kickback.rst;
 crossed corners: doc/corners.rst.
