@@ -59,7 +59,8 @@ the drawn stage, it reads -9.3 mV (met, thin); the README's results name the run
 
 *Sampler Cs switches at ss, 85 C.* The bootstrapped Cs switches reach 149.7 ohm against 150 at slow and
 hot, the worst of every corner. The case is kept as the project row ``crossed_r1_sampler_cs_hot`` (ss
-corner at 85 C), met by 0.3 ohm.
+corner at 85 C). With the break-before-make sampler it reads 149.78 ohm in the clean-clone run of commit
+3f45407 (the README's results), met by 0.2 ohm.
 
 An earlier ``make crossed`` run read the comparator trips at a 0.2 ns step limit that was being tried in
 the deck at the time: the lower trip moved by 20 mV at tt and the skewed corners missed. That limit was
