@@ -389,7 +389,8 @@ staircase_ff_cold). A comparator drawn with less wiring on its internal nodes, w
 the samplers open, comes with the stage redraw. The model takes its comparator offsets from the
 comparator bench and does not carry the shift.
 
-The sampler's boost circuit and the comparators' latches put more than VDD across some of their devices
-at every input level, up to 2.18 V and 2.22 V at ff against a VDD of 1.98 V (Analog input). Both are open items of the sampler
-and comparator cells. The split output gates' PMOS halves turn on 0.1 to 0.2 ns before their NMOS
-halves, and the bias tree's VBN branch feeds nothing. Both are to be fixed with the stage redraw.
+The sampler's boost circuit and the comparators' latches put more than VDD across some of their devices at
+every input level, up to 2.18 V and 2.22 V at ff against a VDD of 1.98 V (Analog input). Both are open
+items of the sampler and comparator cells (signoff/pending, row device_stress). The split output gates'
+PMOS halves turn on 0.1 to 0.2 ns before their NMOS halves, and the bias tree's VBN branch feeds nothing.
+Both are to be fixed with the stage redraw.

@@ -17,14 +17,14 @@ ff, 1.98 V, -20 C   0.19 ns          0.25-0.26 ns    1.1-1.8 ns        +150..+16
 Trip points are in mV of the source's differential level. Each run is a scratch command bench (not
 committed) that ``signoff sim`` ran from a copy of the sign-off configuration with the bench added, on the
 design of commit 67d51ee: the adc bench's deck (the whole converter, stage 1 extracted, the controller in
-d_cosim), the release level for six clocks, then held levels of +-120 to +-190 mV in 10 mV steps, each
-sign in turn, with stage 1's digit read as the adc bench reads it. A trip point lies between the last level
-that gives the old digit and the first that gives the new one. The digit delay runs from L1's crossing of
-VDD/2 to the last crossing of the digit outputs. From L1's rise to 2 ns later the pins' differential
-voltage stays within 10 mV of the source level. Three fixed-seed mismatch samples at fast, -20 C (the same bench with
-``--samples 3``) trip between +150 and +160 mV and between -150 and -160 mV, as the nominal run does; at
-the 10 mV step of the levels they do not differ from one another (with an earlier state of the sampler the
-same three samples differed by one step, so the bench does draw mismatch). MISMATCH_LINE
+d_cosim), the release level for six clocks, then held levels of +-120 to +-190 mV in 10 mV steps, each sign
+in turn, with stage 1's digit read as the adc bench reads it. A trip point lies between the last level that
+gives the old digit and the first that gives the new one. The digit delay runs from L1's crossing of VDD/2
+to the last crossing of the digit outputs. From L1's rise to 2 ns later the pins' differential voltage stays
+within 10 mV of the source level. Three fixed-seed mismatch samples at fast, -20 C (the same bench with
+``--samples 3``) trip between +150 and +160 mV and between -150 and -160 mV, as the nominal run does; at the
+10 mV step of the levels they do not differ from one another (with an earlier state of the sampler the same
+three samples differed by one step, so the bench does draw mismatch).
 
 The drawn comparator still decides after the samplers have opened, because its internal nodes carry the
 wiring of the netlist-driven layout and it is about three times slower than its schematic (the runs
