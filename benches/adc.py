@@ -57,8 +57,8 @@ def plan(typical, stair_only=False):
     if not stair_only:
         parts += [("steps", steps, [3, 2, 1, 0, 4, 5, 6, 7]),
                   ("carries", carries, list(range(len(carries) - 1, -1, -1)))]
-    if typical and not stair_only:
-        parts.append(("over", OVER, None))
+        if typical:
+            parts.append(("over", OVER, None))
     parts.append(("stair", stair, None))
     levels, spans = [], {}
     for name, part, order in parts:
@@ -127,7 +127,7 @@ def stair_only_flag():
     try:
         flag = float(value)
     except ValueError:
-        raise BenchError(f"SIGNOFF_STAIR_ONLY is {value!r}, not 0 or 1")
+        flag = None
     if flag not in (0, 1):
         raise BenchError(f"SIGNOFF_STAIR_ONLY is {value!r}, not 0 or 1")
     return flag == 1

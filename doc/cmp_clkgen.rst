@@ -65,8 +65,8 @@ g2 = NOR(CLK, !r1) drive two NOR3 gates that also wait for the other phase's loa
 and PB high): this sets the non-overlap at the 1.5 pF loads, not inside. P1E/P2E follow a1/a2 in two
 stages; P1/P2 (3 stages) and P1B/P2B (2 stages) come from NOR(a, a delayed by two long-L inverters),
 so they fall later. L1 = NOR(P1E, !run), buffered by 5/2 and 16/6 um inverters, so it rises only
-after P1E has fallen, and L2 likewise; LCLK = CLK AND run. Each latch clock drives nine comparators in the
-converter (L1: stages 1, 3 and 5 and the flash). Taken from a1 through 5/2 um drivers, L1 rose 0.40 ns after
+after P1E has fallen, and L2 likewise; LCLK = CLK AND run. In the converter L1 drives nine comparators
+(stages 1, 3 and 5 and the flash) and L2 six (stages 2, 4 and 6). Taken from a1 through 5/2 um drivers, L1 rose 0.40 ns after
 P1E at ff, 1.98 V, -20 C in the converter, 0.05 ns before P1 fell (note "Stage 1's comparator trip points in
 the converter").
 Driver-chain PMOS are pfet_01v8_hvt (leakage in PD, below).

@@ -502,8 +502,6 @@ C {lab_pin.sym} 8630 0 2 0 {name=lg25b lab=l1b,l2b}
 C {lab_pin.sym} 8570 -150 2 0 {name=lg25c lab=VDD}
 C {lab_pin.sym} 8570 150 2 0 {name=lg25d lab=VSS}
 
-T {16/6: nine comparator clocks in the
-converter; 5/2 rose 0.4 ns late at ff, -20 C} 8700 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 8800 -150 0 0 {name=MIL1BP,MIL2BP W=16 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8800 150 0 0 {name=MIL1BN,MIL2BN W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 8820 -400 8820 -180 {lab=VDD}
@@ -515,8 +513,8 @@ N 8820 0 8880 0 {lab=L1,L2}
 C {lab_pin.sym} 8880 0 2 0 {name=lg26b lab=L1,L2}
 C {lab_pin.sym} 8820 -150 2 0 {name=lg26c lab=VDD}
 C {lab_pin.sym} 8820 150 2 0 {name=lg26d lab=VSS}
-T {L buffer: 0.15 pF (nine comparator
-clocks), ~0.3 ns edges} 8510 430 0 0 0.2 0.2 {}
+T {L buffer 16/6: nine comparator clocks on L1, six on L2;
+5/2 let L1 rise 0.4 ns after P1E at ff, -20 C} 8510 430 0 0 0.2 0.2 {}
 
 T {The PMOS of the delay, P, PB, PE and L inverters are hvt: standard PMOS leaked ~9 uA in PD at ff/85 C (whole cell).
 Inverter PMOS are 2.3-3.3x their NMOS for near-equal edges.} 5360 560 0 0 0.25 0.25 {}
